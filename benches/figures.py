@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from tools.measure import mean_between, phase_margin, read_wrdata, settle_time  # noqa: E402
+
+BAND = (0.3, 0.9)   # a live reference ends here, a dead one at 0 V
+TOLERANCE = 1e-3
+TAIL_THRESHOLD = 0.7   # V, |vth| of the amplifier tail at typical
+
+
+def edges(t, v, level):
+    rising, falling = [], []
+    for i in range(1, len(t)):
+        if v[i - 1] < level <= v[i]:
+            rising.append(t[i])
+        elif v[i - 1] >= level > v[i]:
+            falling.append(t[i])
+    return rising, falling
+
+
+def window(t, v, start, stop):
+    inside = [(time, value) for time, value in zip(t, v) if start <= time < stop]
+    return [time for time, _ in inside], [value for _, value in inside]
+
+
+# START-UP AFTER ENABLE
+
+def startup(folder, events):
+    rows = read_wrdata(os.path.join(folder, "startup.dat"), 4)
+    t = [row[0] for row in rows]
+    vref = [row[1] for row in rows]
+    supply = [-row[2] for row in rows]
+    en = [row[3] for row in rows]
+    enb = [row[4] for row in rows]
+
+    rising, falling = edges(t, en, 0.5 * max(en))
+    if len(rising) != events:
+        raise ValueError(f"{len(rising)} enable edges in the record, {events} expected")
+    stops = [next((edge for edge in falling if edge > start), t[-1]) for start in rising]
+    _, tail_on = edges(t, enb, max(enb) - TAIL_THRESHOLD)
+    tail_on = [edge for edge in tail_on if rising[0] <= edge < stops[0]]
+    if not tail_on:
+        raise ValueError("ENB does not fall within the first enabled window")
+
+    settles = []
+    for start, stop in zip(rising, stops):
+        times, values = window(t, vref, start, stop)
+        settles.append(settle_time(times, values, start, TOLERANCE, band=BAND))
+
+    first_times, first_values = window(t, vref, rising[0], stops[0])
+    current = mean_between(t, supply, stops[0] - 1e-6, stops[0])
+    figures = [("settle_us", max(settles) * 1e6), ("vref_mv", first_values[-1] * 1e3), ("ivdd_ua", current * 1e6)]
+    figures += [(f"settle_{index}_us", value * 1e6) for index, value in enumerate(settles, 1)]
+    figures.append(("tail_on_ns", (tail_on[0] - rising[0]) * 1e9))
+    return figures
+
+
+# START-UP AFTER SUPPLY RAMP
+
+def powerup(folder, level):
+    rows = read_wrdata(os.path.join(folder, "powerup.dat"), 2)
+    t = [row[0] for row in rows]
+    vref = [row[1] for row in rows]
+    vdd = [row[2] for row in rows]
+
+    rising, _ = edges(t, vdd, level)
+    if not rising:
+        raise ValueError(f"the supply never reaches {level} V")
+
+    # settling is found from the start of the ramp, where VREF is surely off, and counted from the
+    # crossing, so an output already settled at the crossing reads 0
+    settled = t[0] + settle_time(t, vref, t[0], TOLERANCE, band=BAND)
+    return [("settle_us", max(0.0, settled - rising[0]) * 1e6), ("vref_mv", vref[-1] * 1e3)]
+
+
+# LOOP GAIN
+
+def loop(folder):
+    figures = []
+    for name in ("core", "buffer"):
+        rows = read_wrdata(os.path.join(folder, f"loop_{name}.dat"), 2)
+        unity, margin = phase_margin([row[0] for row in rows], [row[1:] for row in rows])
+        figures += [(f"{name}_pm_deg", margin), (f"{name}_unity_mhz", unity / 1e6)]
+    return figures
+
+
+# POWER-DOWN CURRENT
+
+def powerdown(folder, start, stop):
+    rows = read_wrdata(os.path.join(folder, "powerdown.dat"), 1)
+    t = [row[0] for row in rows]
+    supply = [-row[1] for row in rows]
+    return [("ivdd_na", mean_between(t, supply, start, stop) * 1e9)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="figures.py")
+    parser.add_argument("bench", choices=["startup", "powerup", "loop", "powerdown"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--events", type=int, default=3, help="enable edges in a start-up record")
+    parser.add_argument("--level", type=float, default=1.62, help="supply level that starts the power-up clock, V")
+    parser.add_argument("--window", type=float, nargs=2, default=(15e-6, 25e-6), help="power-down averaging window, s")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.bench == "startup":
+            figures = startup(args.folder, args.events)
+        elif args.bench == "powerup":
+            figures = powerup(args.folder, args.level)
+        elif args.bench == "loop":
+            figures = loop(args.folder)
+        else:
+            figures = powerdown(args.folder, *args.window)
+    except (ValueError, ArithmeticError) as error:
+        sys.stderr.write(f"figures.py {args.bench}: refused: {str(error).replace('=', ' ')}\n")
+        return 1
+    for name, value in figures:
+        if not math.isfinite(value):
+            sys.stderr.write(f"figures.py {args.bench}: {name} is not finite\n")
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+BLOCKS = ("enable", "amp", "core", "trim", "buffer")
+
+# CORNERS
+CORNERS = {  # name: (mos, res, cap, hbt sections, vdd, temp)
+    "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", 1.8, 27),
+    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 1.62, -20),
+    "fast_hot": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 1.98, 85),
+}
+MOS_VALUES = ("ids", "vgs", "vds", "vth", "gm", "gds")
+
+
+def subcircuits():
+    """Instance lines of every cell, by cell name, from the netlists in ip/."""
+    cells = {}
+    for path in sorted((ROOT / "ip").glob("cockcrowref*.spice")):
+        name = None
+        for line in path.read_text().splitlines():
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                cells[name] = []
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name and words[0][0] in "xX":
+                cells[name].append(words)
+    return cells
+
+
+def leaves(cells, cell, path):
+    """(path, device model, instance words) of every kit device under a cell."""
+    for words in cells[cell]:
+        model = [word for word in words[1:] if "=" not in word][-1]
+        here = f"{path}.{words[0].lower()}"
+        if model in cells:
+            yield from leaves(cells, model, here)
+        else:
+            yield here, model, words
+
+
+def deck(corner, devices, pdk_root):
+    mos, res, cap, hbt, vdd, temp = CORNERS[corner]
+    models = f"{pdk_root}/{KIT}/libs.tech/ngspice/models"
+    lines = [f"cockcrowref operating point {corner}",
+             f".lib {models}/cornerMOShv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
+             f".lib {models}/cornerCAP.lib {cap}", f".lib {models}/cornerHBT.lib {hbt}",
+             f".temp {temp}", f".param vdd={vdd}"]
+    lines += [f".include {ROOT}/ip/cockcrowref_{block}.spice" for block in BLOCKS]
+    lines += [f".include {ROOT}/ip/cockcrowref.spice", f".include {ROOT}/benches/fixture.sp",
+              "VSUP sup 0 {vdd}", "XSUP sup vdd bench_supply", "VRAIL rail 0 {vdd}", "XEN sup en bench_pin",
+              "XCODE t0 t1 t2 t3 t4 t5 bench_code code=32 high={vdd}",
+              "XDUT vdd 0 en t0 t1 t2 t3 t4 t5 vref cockcrowref", "XLOAD vref rail bench_load",
+              ".nodeset v(xdut.ao)=0.9 v(xdut.mirg)={vdd-0.95} v(xdut.vc)=0.6 v(vref)=0.6",
+              ".control", "set num_threads=1", "op", "print v(vref) i(vsup)"]
+    for path, model, _ in devices:
+        if model.startswith("sg13_hv"):
+            vectors = " ".join(f"@n.{path}.n{model}[{value}]" for value in MOS_VALUES)
+            lines.append(f"echo device {path}")
+            lines.append(f"print {vectors}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def table(log, devices):
+    values = dict(re.findall(r"^(\S+) = (\S+)$", log, re.M))
+    if "v(vref)" not in values:
+        raise RuntimeError("no operating point in the log")
+    vref = float(values["v(vref)"])
+    if not 0.3 < vref < 0.9:
+        raise RuntimeError(f"VREF is {vref:.3f} V, so the operating point is not the working one")
+    rows = [f"VREF {vref * 1e3:.1f} mV, supply current {-float(values['i(vsup)']) * 1e6:.2f} uA", "",
+            f"{'device':34} {'id uA':>8} {'vgs V':>7} {'vds V':>7} {'vth V':>7} {'gm/id':>6} {'gds/id':>7}"]
+    for path, model, _ in devices:
+        if not model.startswith("sg13_hv"):
+            continue
+        get = {value: float(values[f"@n.{path}.n{model}[{value}]".lower()]) for value in MOS_VALUES}
+        current = abs(get["ids"])
+        rows.append(f"{path.removeprefix('xdut.'):34} {current * 1e6:8.3f} {get['vgs']:7.3f} {get['vds']:7.3f}"
+                    f" {get['vth']:7.3f} {get['gm'] / current:6.1f} {get['gds'] / current:7.3f}")
+    return "\n".join(rows) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="operating point of every MOS in cockcrowref")
+    parser.add_argument("--corner", choices=list(CORNERS), default="tt")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "oppoint")
+    arguments = parser.parse_args(argv)
+
+    pdk_root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    folder = arguments.out / arguments.corner
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    devices = list(leaves(subcircuits(), "cockcrowref", "xdut"))
+    (folder / "deck.sp").write_text(deck(arguments.corner, devices, pdk_root))
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root)))
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    try:
+        if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
+            raise RuntimeError("ngspice failed, see ngspice.log")
+        text = table(log, devices)
+    except (RuntimeError, KeyError, ValueError) as error:
+        print(f"oppoint: {error}", file=sys.stderr)
+        return 1
+    (arguments.out / f"{arguments.corner}.txt").write_text(text)
+    sys.stdout.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Writes the table of results into README.md from the last `signoff run`."""
+import argparse
+import json
+import re
+import subprocess
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BEGIN = "<!-- results: written by tools/readme_table.py -->"
+END = "<!-- end of results -->"
+
+
+def source(status):
+    """Where a figure comes from, from signoff's status words."""
+    for word in ("extracted", "schematic", "model"):
+        if word in status:
+            return word
+    return "not measured"
+
+
+def section(table_path, report_path, commit):
+    lines = table_path.read_text().splitlines()
+    if len(lines) < 3 or not lines[0].startswith("| Row |"):
+        raise ValueError(f"{table_path} is not signoff's table of rows")
+    report = json.loads(report_path.read_text())
+    verdict = report.get("verdict")
+    if not verdict:
+        raise ValueError(f"{report_path} holds no verdict")
+    stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+
+    rows = ["| Row | Limit | Worst | Unit | Where | Range | Source | Status |", "|---|---|---|---|---|---|---|---|"]
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != 8:
+            raise ValueError(f"unexpected row in {table_path}: {line}")
+        row, limit, worst, unit, where, least, greatest, status = cells
+        spread = f"{least} to {greatest}" if least and greatest else ""
+        rows.append(f"| {row} | {limit} | {worst} | {unit} | {where} | {spread} | {source(status)} | {status} |")
+    head = (f"Figures from `signoff run signoff/cockcrowref.toml` on {stamp}, commit {commit}, "
+            f"verdict {verdict}. Every transistor figure is from the schematic netlists, since no block is drawn yet.")
+    return "\n".join([BEGIN, "", head, "", *rows, "", END])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "cockcrowref")
+    arguments = parser.parse_args(argv)
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        text = section(arguments.run / "spec" / "table.md", arguments.run / "report.json", commit)
+        readme = ROOT / "README.md"
+        old = readme.read_text()
+        pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
+        if not pattern.search(old):
+            raise ValueError("README.md has no results section")
+        readme.write_text(pattern.sub(lambda _: text, old))
+    except (OSError, ValueError, subprocess.CalledProcessError, json.JSONDecodeError) as error:
+        print(f"readme_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
