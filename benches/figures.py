@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from tools.measure import mean_between, phase_margin, read_wrdata, settle_time  # noqa: E402
+from tools.measure import mean_between, phase_margin, read_wrdata, report, settle_time  # noqa: E402
 
 BAND = (0.3, 0.9)   # a live reference ends here, a dead one at 0 V
 TOLERANCE = 1e-3
@@ -106,26 +105,16 @@ def main(argv=None):
     parser.add_argument("--window", type=float, nargs=2, default=(15e-6, 25e-6), help="power-down averaging window, s")
     args = parser.parse_args(argv)
 
-    try:
+    def compute():
         if args.bench == "startup":
-            figures = startup(args.folder, args.events)
-        elif args.bench == "powerup":
-            figures = powerup(args.folder, args.level)
-        elif args.bench == "loop":
-            figures = loop(args.folder)
-        else:
-            figures = powerdown(args.folder, *args.window)
-    except (ValueError, ArithmeticError) as error:
-        sys.stderr.write(f"figures.py {args.bench}: refused: {str(error).replace('=', ' ')}\n")
-        return 1
-    for name, value in figures:
-        if not math.isfinite(value):
-            sys.stderr.write(f"figures.py {args.bench}: {name} is not finite\n")
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+            return startup(args.folder, args.events)
+        if args.bench == "powerup":
+            return powerup(args.folder, args.level)
+        if args.bench == "loop":
+            return loop(args.folder)
+        return powerdown(args.folder, *args.window)
 
+    return report(f"figures.py {args.bench}", compute, digits=6)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -219,5 +219,7 @@ changed sample cannot pass unnoticed. Without mismatch it lands at 600.2 to 600.
 Noise
 -----
 
-The noise bench first checks that rppd makes thermal noise: two 100 kohm resistors in series read
-exactly 4kT(R/2) at their midpoint (ratio 1.00). VREF then shows 0.78 uV/rtHz at 10 kHz at typical.
+The noise bench first checks that rppd makes thermal noise. One 100 kohm rppd resistor, probed by a
+current source with no DC value, gives an output noise equal to sqrt(4kTR), with R read back from
+the same analysis as the ratio of output to input noise (figure rppd_4ktr_ratio = 1.00 at every
+corner). VREF then shows 0.78 uV/rtHz at 10 kHz at typical (``make corners``).

@@ -66,5 +66,5 @@ Two cases were found in simulation that the review did not name:
 - On a slow supply ramp the A and B copies run in weak inversion, and their mismatch can cancel the
   built-in offset at a current near 0.1 uA. Sample 10 at slow_cold rests there for 5 us (power-up
   bench, full run, 7.41 us). It is open in the pending list.
-- The copy mismatch that spoils the coefficient also spreads the untrimmed output to 580.3 to
-  620.8 mV (full run), against the plan's plus or minus 30 mV.
+- The copy mismatch that spoils the coefficient also spreads the untrimmed output to 580.6 to
+  620.8 mV (trim bench at mid-code, full run), against the plan's plus or minus 30 mV.

@@ -24,6 +24,6 @@ XCO OUT VSS cap_cmim w=11.5u l=11.5u  $ 0.2 pF, with the pair's drain sets the c
 XMR D TAILG VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ empties D between bursts
 
 * ESTIMATED WIRE LOADS
-XWTAIL TAIL VSS cparasitic c=10f
-XWD D VSS cparasitic c=5f
+XWTAIL TAIL VSS cparasitic c=10f  $ estimated route
+XWD D VSS cparasitic c=5f  $ estimated route
 .ends cockcrowref_amp

@@ -13,7 +13,7 @@ XMN1 D D VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ s
 XMN2 OUT D VSS VSS sg13_hv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matches XMN1
 
 * ESTIMATED WIRE LOADS
-XWTAIL TAIL VSS cparasitic c=5f
-XWD D VSS cparasitic c=5f
-XWOUT OUT VSS cparasitic c=20f
+XWTAIL TAIL VSS cparasitic c=5f  $ estimated route
+XWD D VSS cparasitic c=5f  $ estimated route
+XWOUT OUT VSS cparasitic c=20f  $ estimated route
 .ends cockcrowref_buffer

@@ -2,44 +2,44 @@
 
 * Q1 ARRAY, 4 UNITS
 * separate units so each draws its own saturation current
-XQ1_1 A A VSS VSS npn13G2 Nx=1
-XQ1_2 A A VSS VSS npn13G2 Nx=1
-XQ1_3 A A VSS VSS npn13G2 Nx=1
-XQ1_4 A A VSS VSS npn13G2 Nx=1
+XQ1_1 A A VSS VSS npn13G2 Nx=1  $ Q1 unit, 0.13 uA
+XQ1_2 A A VSS VSS npn13G2 Nx=1  $ Q1 unit, 0.13 uA
+XQ1_3 A A VSS VSS npn13G2 Nx=1  $ Q1 unit, 0.13 uA
+XQ1_4 A A VSS VSS npn13G2 Nx=1  $ Q1 unit, 0.13 uA
 
 * Q2 ARRAY, 32 UNITS
-XQ2_1 B B EQ2 VSS npn13G2 Nx=1
-XQ2_2 B B EQ2 VSS npn13G2 Nx=1
-XQ2_3 B B EQ2 VSS npn13G2 Nx=1
-XQ2_4 B B EQ2 VSS npn13G2 Nx=1
-XQ2_5 B B EQ2 VSS npn13G2 Nx=1
-XQ2_6 B B EQ2 VSS npn13G2 Nx=1
-XQ2_7 B B EQ2 VSS npn13G2 Nx=1
-XQ2_8 B B EQ2 VSS npn13G2 Nx=1
-XQ2_9 B B EQ2 VSS npn13G2 Nx=1
-XQ2_10 B B EQ2 VSS npn13G2 Nx=1
-XQ2_11 B B EQ2 VSS npn13G2 Nx=1
-XQ2_12 B B EQ2 VSS npn13G2 Nx=1
-XQ2_13 B B EQ2 VSS npn13G2 Nx=1
-XQ2_14 B B EQ2 VSS npn13G2 Nx=1
-XQ2_15 B B EQ2 VSS npn13G2 Nx=1
-XQ2_16 B B EQ2 VSS npn13G2 Nx=1
-XQ2_17 B B EQ2 VSS npn13G2 Nx=1
-XQ2_18 B B EQ2 VSS npn13G2 Nx=1
-XQ2_19 B B EQ2 VSS npn13G2 Nx=1
-XQ2_20 B B EQ2 VSS npn13G2 Nx=1
-XQ2_21 B B EQ2 VSS npn13G2 Nx=1
-XQ2_22 B B EQ2 VSS npn13G2 Nx=1
-XQ2_23 B B EQ2 VSS npn13G2 Nx=1
-XQ2_24 B B EQ2 VSS npn13G2 Nx=1
-XQ2_25 B B EQ2 VSS npn13G2 Nx=1
-XQ2_26 B B EQ2 VSS npn13G2 Nx=1
-XQ2_27 B B EQ2 VSS npn13G2 Nx=1
-XQ2_28 B B EQ2 VSS npn13G2 Nx=1
-XQ2_29 B B EQ2 VSS npn13G2 Nx=1
-XQ2_30 B B EQ2 VSS npn13G2 Nx=1
-XQ2_31 B B EQ2 VSS npn13G2 Nx=1
-XQ2_32 B B EQ2 VSS npn13G2 Nx=1
+XQ2_1 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_2 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_3 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_4 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_5 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_6 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_7 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_8 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_9 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_10 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_11 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_12 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_13 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_14 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_15 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_16 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_17 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_18 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_19 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_20 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_21 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_22 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_23 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_24 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_25 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_26 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_27 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_28 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_29 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_30 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_31 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
+XQ2_32 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 16 nA, 8 times Q1's area in all
 
 * CTAT DIVIDERS
 * tap at 0.62 of the diode voltage keeps the amplifier pair in headroom at slow_cold
@@ -78,12 +78,12 @@ XMRA A ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRB B ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ empties B, 20 ns
 
 * ESTIMATED WIRE LOADS
-XWA A VSS cparasitic c=15f
-XWB B VSS cparasitic c=15f
-XWTA TA VSS cparasitic c=5f
-XWTB TB VSS cparasitic c=5f
-XWAO AO VSS cparasitic c=5f
-XWMIRG MIRG VSS cparasitic c=20f
-XWVC VC VSS cparasitic c=10f
-XWE EQ2 VSS cparasitic c=10f
+XWA A VSS cparasitic c=15f  $ estimated route
+XWB B VSS cparasitic c=15f  $ estimated route
+XWTA TA VSS cparasitic c=5f  $ estimated route
+XWTB TB VSS cparasitic c=5f  $ estimated route
+XWAO AO VSS cparasitic c=5f  $ estimated route
+XWMIRG MIRG VSS cparasitic c=20f  $ estimated route
+XWVC VC VSS cparasitic c=10f  $ estimated route
+XWE EQ2 VSS cparasitic c=10f  $ estimated route
 .ends cockcrowref_core

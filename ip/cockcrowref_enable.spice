@@ -10,5 +10,5 @@ XMAO AO ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XMV VREF ENB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ discharges 5 pF in about 0.1 us
 
 * ESTIMATED WIRE LOADS
-XWENB ENB VSS cparasitic c=10f
+XWENB ENB VSS cparasitic c=10f  $ estimated route
 .ends cockcrowref_enable

@@ -230,6 +230,21 @@ def phase_margin(freqs, loop_gain_complex):
 
 # COMMAND LINE
 
+def report(program, compute, digits=9):
+    """Prints the figures only once every one of them is computed and finite; returns the exit code."""
+    try:
+        figures = compute()
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise ValueError(f"{name} is not finite")
+    except (ValueError, ArithmeticError) as error:
+        sys.stderr.write(f"{program}: refused: {str(error).replace('=', ' ')}\n")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.{digits}g}")
+    return 0
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         # keep usage errors free of anything that reads as a figure
@@ -281,16 +296,7 @@ def main(argv=None):
     pm.set_defaults(run=run_pm)
 
     args = parser.parse_args(argv)
-
-    # figures are printed only after every one of them has been computed
-    try:
-        figures = args.run(args)
-    except (ValueError, ArithmeticError) as error:
-        sys.stderr.write(f"measure.py {args.command}: refused: {str(error).replace('=', ' ')}\n")
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.9g}")
-    return 0
+    return report(f"measure.py {args.command}", lambda: args.run(args))
 
 
 if __name__ == "__main__":

@@ -1,22 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = "ihp-sg13g2"
-BLOCKS = ("enable", "amp", "core", "trim", "buffer")
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools.kit import CORNERS, ROOT, model_lines, run_deck  # noqa: E402
 
-# CORNERS
-CORNERS = {  # name: (mos, res, cap, hbt sections, vdd, temp)
-    "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", 1.8, 27),
-    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 1.62, -20),
-    "fast_hot": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 1.98, 85),
-}
 MOS_VALUES = ("ids", "vgs", "vds", "vth", "gm", "gds")
 
 
@@ -50,15 +40,9 @@ def leaves(cells, cell, path):
             yield here, model, words
 
 
-def deck(corner, devices, pdk_root):
-    mos, res, cap, hbt, vdd, temp = CORNERS[corner]
-    models = f"{pdk_root}/{KIT}/libs.tech/ngspice/models"
-    lines = [f"cockcrowref operating point {corner}",
-             f".lib {models}/cornerMOShv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
-             f".lib {models}/cornerCAP.lib {cap}", f".lib {models}/cornerHBT.lib {hbt}",
-             f".temp {temp}", f".param vdd={vdd}"]
-    lines += [f".include {ROOT}/ip/cockcrowref_{block}.spice" for block in BLOCKS]
-    lines += [f".include {ROOT}/ip/cockcrowref.spice", f".include {ROOT}/benches/fixture.sp",
+def deck(corner, devices):
+    vdd, temp = CORNERS[corner][4:]
+    lines = [f"cockcrowref operating point {corner}", *model_lines(corner), f".temp {temp}", f".param vdd={vdd}",
               "VSUP sup 0 {vdd}", "XSUP sup vdd bench_supply", "VRAIL rail 0 {vdd}", "XEN sup en bench_pin",
               "XCODE t0 t1 t2 t3 t4 t5 bench_code code=32 high={vdd}",
               "XDUT vdd 0 en t0 t1 t2 t3 t4 t5 vref cockcrowref", "XLOAD vref rail bench_load",
@@ -98,19 +82,9 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "oppoint")
     arguments = parser.parse_args(argv)
 
-    pdk_root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
-    folder = arguments.out / arguments.corner
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(pdk_root / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     devices = list(leaves(subcircuits(), "cockcrowref", "xdut"))
-    (folder / "deck.sp").write_text(deck(arguments.corner, devices, pdk_root))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root)))
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
     try:
-        if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
-            raise RuntimeError("ngspice failed, see ngspice.log")
+        log = run_deck(arguments.out / arguments.corner, deck(arguments.corner, devices))
         text = table(log, devices)
     except (RuntimeError, KeyError, ValueError) as error:
         print(f"oppoint: {error}", file=sys.stderr)

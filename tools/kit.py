@@ -1,0 +1,45 @@
+"""Corners of the kit and a plain ngspice run, for the sizing tools that run outside signoff."""
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
+BLOCKS = ("enable", "amp", "core", "trim", "buffer")
+
+# CORNERS
+CORNERS = {  # name: (mos, res, cap, hbt sections, vdd, temp)
+    "tt": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", 1.8, 27),
+    "slow_cold": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 1.62, -20),
+    "fast_hot": ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs", 1.98, 85),
+}
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+
+
+def model_lines(corner):
+    """Model libraries of a corner and the netlists of every block."""
+    mos, res, cap, hbt, _, _ = CORNERS[corner]
+    models = f"{pdk_root()}/{KIT}/libs.tech/ngspice/models"
+    lines = [f".lib {models}/cornerMOShv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
+             f".lib {models}/cornerCAP.lib {cap}", f".lib {models}/cornerHBT.lib {hbt}"]
+    lines += [f".include {ROOT}/ip/cockcrowref_{block}.spice" for block in BLOCKS]
+    return lines + [f".include {ROOT}/ip/cockcrowref.spice", f".include {ROOT}/benches/fixture.sp"]
+
+
+def run_deck(folder, text):
+    """Runs one deck in its own folder and returns ngspice's log; raises when ngspice reports an error."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root())))
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
+        raise RuntimeError(f"ngspice failed, see {folder / 'ngspice.log'}")
+    return log
