@@ -16,6 +16,20 @@ degeneration drop above ground at every supply. Every MOS is sg13_hv.
 All figures below are from the schematic netlists in ``ip/``. Each names the command that made it.
 No block is drawn yet.
 
+Departures from the architecture
+--------------------------------
+
+Simulation moved the design away from cockcrowref architecture in these places, each for the reason
+given in its section below:
+
+- the buffer's feedback input is a port of its own (FB), and the core has an ENB port for two reset
+  switches on A and B
+- there is no capacitor across R1a, and C2A is a third of a flat divider
+- C_AO and C_D are 0.2 pF each, not the 1 pF and more of the slew analysis
+- the pair is 1.4 um long with its bulk at VDD, still in weak inversion (gm/ID 26) but with more
+  channel area than the inversion-coefficient rule asks, and its load carries 10 kohm of degeneration
+- R0 and R3 were set by temperature sweeps of the whole circuit (107.8 and 461.5 kohm)
+
 Sizing method
 -------------
 
@@ -23,7 +37,8 @@ We sized from gm/ID tables of the hv devices at the three corners, built by ``ma
 (``tools/gmid.py``, tables in ``build/gmid``). The npn13G2 VBE(T) was taken from the kit's model
 in a scratch run of one unit: it falls 1.49 mV/K at 0.42 uA from -20 to 85 C, so the zero-slope
 ratio R1/R0 is near 6 once delta is counted in VP. The operating point of every device at typical
-comes from ``make oppoint`` (``tools/oppoint.py``, schematic, tt, 1.8 V, 27 C, code 32). It gives VREF 599.2 mV and 16.26 uA.
+comes from ``make oppoint`` (``tools/oppoint.py``, schematic, tt, 1.8 V, 27 C, code 32). It gives
+VREF 599.2 mV and 16.26 uA.
 
 Core, driver and master
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -31,8 +46,8 @@ Core, driver and master
 =========================== ============================== ============ =========================
 Device                      Size                           Bias (tt)    Reason
 =========================== ============================== ============ =========================
-Q1, 4 units                 npn13G2, Nx=1 each             0.52 uA      one draw per unit
-Q2, 32 units                npn13G2, Nx=1 each             0.52 uA      ratio 8, one draw per unit
+Q1, 4 units                 npn13G2, Nx=1 each             0.56 uA      one draw per unit
+Q2, 32 units                npn13G2, Nx=1 each             0.54 uA      ratio 8, one draw per unit
 Master, 3 units             4/4 um each                    1.31 uA each VSG 0.956 V, gm/ID 6.1
 Copies A, B, VC             4/4 um each, identical         1.31 uA each VSD 1.18 to 1.20 V
 Driver XMD                  40/1 um, 4 fingers             3.93 uA      VGS 0.659 V, gm/ID 23
@@ -40,7 +55,7 @@ Degeneration RDEG           50 kohm                        0.19 V       loop gai
 R1a, R2a / R1b, R2b         308 / 502 kohm                              tap at 0.62
 R0 fixed part               107.8 kohm                                  plus 31 units at code 32
 R3                          461.5 kohm                                  600 mV at code 32
-C2A (B to TB)               0.45 pF MIM                                 phase lead, see below
+C2A (B to TB)               0.45 pF MIM                                 partial divider lead
 Reset switches A, B         1/0.45 um                      off          empty A and B when off
 =========================== ============================== ============ =========================
 
@@ -123,7 +138,8 @@ follows from gm and the output conductances in ``make oppoint``.
 The startup bench at typical settles in 1.98 us in all, 2.45 us at slow_cold and 1.67 us at fast_hot
 (``make corners``, no mismatch).
 
-We first sized C_AO at 1 pF and C_D at 1.2 pF as the plan's slew analysis suggests. Most of AO's
+We first sized C_AO at 1 pF and C_D at 1.2 pF, as the slew analysis of cockcrowref architecture
+(section Start-up by asymmetry) suggests. Most of AO's
 capacitance turned out to be the drains of the pair and the driver's gate, so the MIM capacitors
 mostly slowed the slew. In scratch sweeps on the first cut (decks not kept), start-up fell from
 2.8 us to 1.35 us at typical and from 3.97 to 1.80 us at slow_cold when both were cut to 0.2 pF,
@@ -174,11 +190,15 @@ capacitor at typical, where both gave 37.0 dB and the same phase to a few degree
 
 Node B carries 32 units of substrate capacitance behind 146 kohm, a pole near 1.2 MHz. Because B
 is the negative path and A the positive one, a lag at B alone puts a right-half-plane zero near
-twice that frequency. We therefore give the A side no capacitor, so the positive path fades first,
-and over-compensate the B divider with C2A for a lead. The plan's flat dividers (C1A and C2A both
-matched to the pair's input capacitance) gave 47.8 degrees in a scratch sweep on the first cut, and
-without C1A the margin rose by 4 to 7 degrees. A capacitor from TA to ground helped the margin a
-little more but stalled start-up (see the failure notes).
+twice that frequency. We therefore let the positive path roll off first. The taps carry the pair's
+gate capacitance, 0.73 pF at TA and 0.87 pF at TB (the model's cgg at typical), and the A side has
+no capacitor at all, so TA lags above about 1 MHz. On the B side, C2A of 0.45 pF is under a third of
+the 1.6 pF that would make the divider flat. It puts a zero near 1.15 MHz against the divider's pole
+near 0.6 MHz and takes back part of that lag. In scratch sweeps on the first cut (decks not kept),
+the margin was best with C2A near 0.45 to 0.6 pF: 36 degrees at 0.05 pF, where the B path lags,
+and 41 to 48 degrees at 0.7 to 2 pF, where the crossover rises into the poles at B and MIRG. A
+capacitor C1A across R1a as well lost 4 to 7 degrees against none. A capacitor
+from TA to ground helped the margin a little more but stalled start-up (see the failure notes).
 
 ============== ============== ============== ============== ==============
 Corner         Core margin    Core unity     Buffer margin  Buffer unity

@@ -1,8 +1,8 @@
 cockcrowref design review
 =========================
 
-The plan was reviewed before design by reviewers who saw only the specification and the plan, and
-a second reading of the plan followed. The table keeps each failing case, what was done, and the
+The architecture (cockcrowref architecture) was reviewed before design by reviewers who saw only
+the specification and the architecture, and a second reading of it followed. The table keeps each failing case, what was done, and the
 run that shows it now. Figures are from the schematic netlists. "Full run" is
 ``signoff run signoff/cockcrowref.toml`` with 20 mismatch samples at each corner (the README names
 its date and commit), and "corners" is ``make corners``, every bench at each corner without
@@ -26,7 +26,7 @@ mismatch.
      - startup bench at slow_cold: 2.45 us (corners), 2.53 us worst of 20 samples (full run)
    * - Poles near the crossover leave 2 to 47 degrees at 1 MHz, and the loop rings at fast_hot
      - blocking
-     - master of 3 units, unit copies, separate buffer tail, no capacitor on the A side, C2A as a lead on the B side
+     - master of 3 units, unit copies, separate buffer tail, no capacitor on the A side, C2A at a third of a flat divider on the B side
      - loop bench: 52.6 to 53.9 degrees, worst at slow_cold (corners and full run)
    * - PSRR is lost through unequal copies
      - blocking
@@ -67,4 +67,5 @@ Two cases were found in simulation that the review did not name:
   built-in offset at a current near 0.1 uA. Sample 10 at slow_cold rests there for 5 us (power-up
   bench, full run, 7.41 us). It is open in the pending list.
 - The copy mismatch that spoils the coefficient also spreads the untrimmed output to 580.6 to
-  620.8 mV (trim bench at mid-code, full run), against the plan's plus or minus 30 mV.
+  620.8 mV (trim bench at mid-code, full run), against the plus or minus 30 mV budgeted in cockcrowref
+  architecture (section Budgets).

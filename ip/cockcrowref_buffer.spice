@@ -1,7 +1,7 @@
 .subckt cockcrowref_buffer VDD VSS IN OUT FB BIASG
 
 * TAIL
-XMT TAIL BIASG VDD VDD sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ 4.2 times a unit copy, 5.7 uA slews 5 pF at 1.1 V/us
+XMT TAIL BIASG VDD VDD sg13_hv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.7u pd=16.7u  $ 4.2 times a unit copy, 5.5 uA slews 5 pF at 1.1 V/us
 
 * PAIR
 * bulk tied to source keeps VSG low enough at slow_cold

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 AMPLIFIER = "ip/cockcrowref_amp.spice"
 
 HEAD = "* OUT side 22/18 wider, so zero differential input raises OUT by n VT ln(22/18)"
-M1 = "XM1 D INP TAIL VDD sg13_hv_pmos w=360u l=1.4u ng=18 as=74.4p ad=68.4p ps=407u pd=367u  $ IC near 0.1 at 2.2 uA, L for output resistance"
+M1 = "XM1 D INP TAIL VDD sg13_hv_pmos w=360u l=1.4u ng=18 as=74.4p ad=68.4p ps=407u pd=367u  $ weak inversion, gm/ID 26; L for output resistance"
 M2 = "XM2 OUT INN TAIL VDD sg13_hv_pmos w=440u l=1.4u ng=22 as=89.6p ad=83.6p ps=489u pd=448u  $ 22 fingers against 18, about 8 mV"
 WIDE = "sg13_hv_pmos w=440u l=1.4u ng=22 as=89.6p ad=83.6p ps=489u pd=448u"
 NARROW = "sg13_hv_pmos w=360u l=1.4u ng=18 as=74.4p ad=68.4p ps=407u pd=367u"

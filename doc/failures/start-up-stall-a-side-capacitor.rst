@@ -11,5 +11,5 @@ one eighth of the npn array's substrate capacitance, so TA runs ahead of TB and 
 capacitor on the A side makes A lag, the taps then pull AO down, and only the 8 mV built-in offset
 is left to move it.
 
-Fix: the A side has no capacitor at all. The divider capacitor C1A of the plan was removed too, which
-also gained 4 to 7 degrees of phase margin. The phase lead now comes from C2A on the B side.
+Fix: the A side has no capacitor at all. The divider capacitor C1A across R1a was removed too, which
+also gained 4 to 7 degrees of phase margin. On the B side, C2A takes back part of the divider's lag.

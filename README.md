@@ -38,6 +38,29 @@ The table is written by `make readme` from the last sign-off run. A row stays op
 on every corner and mismatch sample; the open rows and parts not yet built are in `signoff/pending`.
 
 <!-- results: written by tools/readme_table.py -->
+
+Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-19, commit 37e6db0, verdict OPEN. Every transistor figure is from the schematic netlists, since no block is drawn yet.
+
+| Row | Limit | Worst | Unit | Where | Range | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Start-up after enable, to within 1 mV of the final value | at most 3 | 2.5296 | us | slow_cold sample 10 | 1.641 to 2.5296 | schematic | met on the schematic |
+| Start-up after enable, stretch goal | at most 1.5 | 2.5296 | us | slow_cold sample 10 | 1.641 to 2.5296 | schematic | missed on the schematic (stretch) |
+| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value | at most 3 | 7.4063 | us | slow_cold sample 10 | 0.95923 to 7.4063 | schematic | missed on the schematic |
+| Start-up after the supply ramp, stretch goal | at most 1.5 | 7.4063 | us | slow_cold sample 10 | 0.95923 to 7.4063 | schematic | missed on the schematic (stretch) |
+| Output at mid-code after enable, typical corner without mismatch | at least 560, at most 640 | 599.24 | mV | tt | 599.24 to 599.24 | schematic | met on the schematic |
+| Output at mid-code after enable, every corner with mismatch | at least 560, at most 640 | 619.97 | mV | slow_cold sample 6 | 580.31 to 619.97 | schematic | met on the schematic |
+| Output after trim, 27 C, 1.8 V | at least 598.2, at most 601.8 | 601.25 | mV | slow_cold sample 6 | 599.22 to 601.25 | schematic | met on the schematic |
+| Coefficient after trim, box method over -20 to 85 C | at most 80 | 153.05 | ppm/C | fast_hot sample 5 | 4.65 to 153.05 | schematic | missed on the schematic |
+| Coefficient after trim, stretch goal | at most 40 | 153.05 | ppm/C | fast_hot sample 5 | 4.65 to 153.05 | schematic | missed on the schematic (stretch) |
+| Output at mid-code before trim, 27 C, 1.8 V (spread reported) | no limit | 605.2 | mV | tt sample 1 | 580.6 to 620.76 | schematic | measured on the schematic (stretch) |
+| PSRR at 1 kHz | at least 40 | 36.858 | dB | slow_cold sample 13 | 36.858 to 51.774 | schematic | missed on the schematic |
+| Enabled supply current, typical | at most 20 | 16.259 | uA | tt | 16.259 to 16.259 | schematic | met on the schematic |
+| Power-down current at 85 C | at most 100 | 0.6027 | nA | fast_hot temp=85 sample 6 | 0.51249 to 0.6027 | schematic | met on the schematic |
+| Output noise density at 10 kHz from .noise, typical | at most 1.5 | 0.78399 | uV/rtHz | tt | 0.78399 to 0.78399 | schematic | met on the schematic |
+| Phase margin of the core loop | at least 45 | 52.61 | deg | slow_cold | 52.61 to 53.948 | schematic | met on the schematic |
+| Phase margin of the output buffer with its 5 pF load | at least 45 | 68.87 | deg | slow_cold | 68.87 to 69.703 | schematic | met on the schematic |
+| Model start-up time against the transistors, typical | at most 15 |  | % |  |  | not measured | not measured |
+
 <!-- end of results -->
 
 ## Running it
