@@ -45,14 +45,14 @@ def startup(folder, events):
     if not tail_on:
         raise ValueError("ENB does not fall within the first enabled window")
 
-    settles = []
+    settles, finals = [], []
     for start, stop in zip(rising, stops):
         times, values = window(t, vref, start, stop)
         settles.append(settle_time(times, values, start, TOLERANCE, band=BAND))
+        finals.append(values[-1])
 
-    first_times, first_values = window(t, vref, rising[0], stops[0])
     current = mean_between(t, supply, stops[0] - 1e-6, stops[0])
-    figures = [("settle_us", max(settles) * 1e6), ("vref_mv", first_values[-1] * 1e3), ("ivdd_ua", current * 1e6)]
+    figures = [("settle_us", max(settles) * 1e6), ("vref_mv", finals[0] * 1e3), ("ivdd_ua", current * 1e6)]
     figures += [(f"settle_{index}_us", value * 1e6) for index, value in enumerate(settles, 1)]
     figures.append(("tail_on_ns", (tail_on[0] - rising[0]) * 1e9))
     return figures
