@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Production trim of one cockcrowref sample, as on a tester: a mid-code reading, the computed code,
-a verification reading, then a temperature sweep at the corner's supply."""
 import os
 import subprocess
 import sys

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# every bench at every corner without mismatch, one signoff sim each, summary in build/corners/summary.txt
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/corners

@@ -1,4 +1,3 @@
-"""Corners of the kit and a plain ngspice run, for the sizing tools that run outside signoff."""
 import os
 import re
 import shutil

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the two input-pair patches from the amplifier netlist: the planted fault with the width
-ratio flipped, and the symmetric pair of the start-up experiment."""
 import difflib
 import sys
 from pathlib import Path

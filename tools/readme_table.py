@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the table of results into README.md from the last `signoff run`."""
 import argparse
 import json
 import re
@@ -45,7 +44,7 @@ def section(table_path, report_path, commit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="table of results in README.md from the last signoff run")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "cockcrowref")
     arguments = parser.parse_args(argv)
     try:

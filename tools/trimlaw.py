@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Fits the trim law VREF(code) = A + B g + (R3/R1) VT ln g to a code sweep of the nominal
-circuit at one corner, to give the design values of the production trim."""
 import argparse
 import math
 import re
@@ -47,7 +45,7 @@ def fit(readings, design):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="fit of the trim law VREF(code) = A + B g + (R3/R1) VT ln g to a code sweep")
     parser.add_argument("--corner", choices=list(CORNERS), default="tt")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "trimlaw")
     arguments = parser.parse_args(argv)
