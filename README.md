@@ -39,7 +39,7 @@ on every corner and mismatch sample; the open rows and parts not yet built are i
 
 <!-- results: written by tools/readme_table.py -->
 
-Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-19, commit 37e6db0, verdict OPEN. Every transistor figure is from the schematic netlists, since no block is drawn yet.
+Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-19, commit 7d90519, verdict OPEN. Every transistor figure is from the schematic netlists, since no block is drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
