@@ -1,7 +1,7 @@
 .subckt cockcrowref_trim TOP VSS T0 T1 T2 T3 T4 T5
 
 * SEGMENT 5, 32 UNITS
-XR5_0 TOP S5_1 VSS rppd w=1u l=2.44u  $ unit, 700 ohm, 0.55% of R0
+XR5_0 TOP S5_1 VSS rppd w=1u l=2.44u  $ unit, 700 ohm, 0.54% of R0
 XR5_1 S5_1 S5_2 VSS rppd w=1u l=2.44u  $ trim unit
 XR5_2 S5_2 S5_3 VSS rppd w=1u l=2.44u  $ trim unit
 XR5_3 S5_3 S5_4 VSS rppd w=1u l=2.44u  $ trim unit

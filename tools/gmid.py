@@ -1,23 +1,19 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools import kit  # noqa: E402
+from tools.kit import KIT, ROOT, run_deck  # noqa: E402
+
 DEFAULT_OUT = ROOT / "build" / "gmid"
-KIT = "ihp-sg13g2"
 
 # CORNERS
-CORNERS = {  # name: (MOS lib section, vdd, temp)
-    "tt": ("mos_tt", 1.8, 27),
-    "slow_cold": ("mos_ss", 1.62, -20),
-    "fast_hot": ("mos_ff", 1.98, 85),
-}
+CORNERS = {name: (values[0], values[4], values[5]) for name, values in kit.CORNERS.items()}  # MOS section, vdd, temp
 
 # SWEEP SETUP
 LENGTHS = {  # um
@@ -204,23 +200,9 @@ def run(corner, device, out, pdk_root):
     target = out / f"{corner}_{device}.csv"
     target.unlink(missing_ok=True)
     folder = out / "run" / f"{corner}_{device}"
-    folder.mkdir(parents=True, exist_ok=True)
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(deck(corner, device, pdk_root))
     sweep = folder / "sweep.txt"
     sweep.unlink(missing_ok=True)
-
-    environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root))
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-
-    # ngspice exits 0 after an error inside .control, so the log is checked as well
-    errors = [line for line in log.splitlines() if line.strip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"ngspice failed (exit {result.returncode}): {'; '.join(errors)[:300]}")
+    run_deck(folder, deck(corner, device, pdk_root))
     if not sweep.exists():
         raise RuntimeError("ngspice wrote no sweep data")
     rows = parse_sweep(sweep.read_text(), corner, device)
@@ -229,7 +211,7 @@ def run(corner, device, out, pdk_root):
 
 
 def build(corners, out, jobs):
-    pdk_root = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
+    pdk_root = kit.pdk_root()
     if shutil.which("ngspice") is None:
         print("gmid: ngspice not found on PATH", file=sys.stderr)
         return 1
