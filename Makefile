@@ -2,13 +2,13 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test unit signoff pending gmid oppoint trimlaw corners readme experiment clean
+.PHONY: all test unit signoff pending gmid oppoint trimlaw pdnodes corners crossed readme experiment clean
 
 # main job: sizing tables, operating points, sign-off, README table
-all: gmid oppoint trimlaw corners signoff readme
+all: gmid oppoint trimlaw pdnodes corners signoff readme
 
-# README test command: unit tests, sign-off on every configuration, open items
-test: unit signoff pending
+# README test command: unit tests, sign-off on every configuration, Magic's DRC, open items
+test: unit signoff magic-drc pending
 
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
@@ -32,9 +32,19 @@ oppoint:
 trimlaw:
 	$(PYTHON) tools/trimlaw.py --corner tt
 
+# every inner node in power-down, and the device that must hold it
+pdnodes:
+	$(PYTHON) tools/pdnodes.py --corner tt
+	$(PYTHON) tools/pdnodes.py --corner slow_cold
+	$(PYTHON) tools/pdnodes.py --corner fast_hot
+
 # every bench at every corner without mismatch
-corners:
+corners: layout
 	tools/corners.sh
+
+# the benches once at crossings of the specification's ranges, outside CI
+crossed: layout
+	tools/crossed.sh
 
 readme:
 	$(PYTHON) tools/readme_table.py
@@ -47,8 +57,33 @@ experiment:
 	cd build/experiment/symmetric && signoff sim signoff/cockcrowref.toml startup --corner tt | tee ../symmetric_startup.log
 	cd build/experiment/symmetric && signoff sim signoff/cockcrowref.toml powerup --corner tt | tee ../symmetric_powerup.log
 
+# error budget by sensitivity at each corner, checked against the trim bench's samples at tt
+# the budget reads the schematics, so the bench runs on them too; signoff sim exits non-zero while a row
+# is missed, so budget.py checks each sample's figures itself
+.PHONY: budget
+budget: build
+	mkdir -p build/budget
+	-signoff sim signoff/cockcrowref.toml trim --corner tt --schematic -j 2 --out build/budget/trimbench_tt > build/budget/trimbench_tt.log
+	$(PYTHON) tools/budget.py --corner tt --bench build/budget/trimbench_tt
+	$(PYTHON) tools/budget.py --corner slow_cold
+	$(PYTHON) tools/budget.py --corner fast_hot
+	$(PYTHON) tools/budget.py --doc
+
 clean:
 	rm -rf build
 
 build:
 	mkdir -p build
+
+# drawn core, amplifier and trim: the kit's PCells one at a time, then the gdstk script
+PYTHON_EXE ?= /opt/eda/bin/python3
+.PHONY: layout
+layout: build
+	$(PYTHON_EXE) layout/pcells.py
+	build/venv/bin/python layout/draw.py
+signoff: layout
+
+# Magic's full DRC on each drawn block; errors pass only inside the kit's own npn13G2 and cmim cells
+.PHONY: magic-drc
+magic-drc: layout
+	build/venv/bin/python layout/magic_drc.py

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from tools.measure import mean_between, phase_margin, read_wrdata, report, settle_time  # noqa: E402
+from tools.measure import interpolate, mean_between, phase_margin, read_wrdata, report, settle_time  # noqa: E402
 
 BAND = (0.3, 0.9)   # a live reference ends here, a dead one at 0 V
 TOLERANCE = 1e-3
@@ -45,14 +45,16 @@ def startup(folder, events):
     if not tail_on:
         raise ValueError("ENB does not fall within the first enabled window")
 
-    settles, finals = [], []
+    settles, finals, overshoots = [], [], []
     for start, stop in zip(rising, stops):
         times, values = window(t, vref, start, stop)
         settles.append(settle_time(times, values, start, TOLERANCE, band=BAND))
         finals.append(values[-1])
+        overshoots.append(max(values) - values[-1])
 
     current = mean_between(t, supply, stops[0] - 1e-6, stops[0])
-    figures = [("settle_us", max(settles) * 1e6), ("vref_mv", finals[0] * 1e3), ("ivdd_ua", current * 1e6)]
+    figures = [("settle_us", max(settles) * 1e6), ("vref_mv", finals[0] * 1e3), ("ivdd_ua", current * 1e6),
+               ("overshoot_mv", max(overshoots) * 1e3)]
     figures += [(f"settle_{index}_us", value * 1e6) for index, value in enumerate(settles, 1)]
     figures.append(("tail_on_ns", (tail_on[0] - rising[0]) * 1e9))
     return figures
@@ -61,19 +63,45 @@ def startup(folder, events):
 # START-UP AFTER SUPPLY RAMP
 
 def powerup(folder, level):
-    rows = read_wrdata(os.path.join(folder, "powerup.dat"), 2)
+    rows = read_wrdata(os.path.join(folder, "powerup.dat"), 3)
     t = [row[0] for row in rows]
     vref = [row[1] for row in rows]
     vdd = [row[2] for row in rows]
+    en = [row[3] for row in rows]
 
     rising, _ = edges(t, vdd, level)
     if not rising:
         raise ValueError(f"the supply never reaches {level} V")
+    top = max(vdd)
+    ramp_end = next(time for time, value in zip(t, vdd) if value >= 0.99 * top)
+
+    # EN follows the supply up, then a power-down and a second enable check the state that the ramp left
+    _, falling = edges(t, en, 0.5 * max(en))
+    if len(falling) != 1:
+        raise ValueError(f"{len(falling)} falling EN edges in the record, 1 expected")
+    again, _ = edges(t, en, 0.5 * max(en))
+    again = [edge for edge in again if edge > falling[0]]
+    if len(again) != 1:
+        raise ValueError(f"{len(again)} EN edges after the power-down, 1 expected")
 
     # settling is found from the start of the ramp, where VREF is surely off, and counted from the
     # crossing, so an output already settled at the crossing reads 0
-    settled = t[0] + settle_time(t, vref, t[0], TOLERANCE, band=BAND)
-    return [("settle_us", max(0.0, settled - rising[0]) * 1e6), ("vref_mv", vref[-1] * 1e3)]
+    times, values = window(t, vref, t[0], falling[0])
+    settled = times[0] + settle_time(times, values, times[0], TOLERANCE, band=BAND)
+    final = values[-1]
+    overshoot = max(values) - final
+    lag = final - interpolate(times, values, ramp_end)
+
+    times, values = window(t, vref, again[0], t[-1])
+    settle_time(times, values, again[0], TOLERANCE, band=BAND)
+    difference = values[-1] - final
+    if abs(difference) > TOLERANCE:
+        raise ValueError(f"the output settles at {final * 1e3:.2f} mV after the ramp and at {values[-1] * 1e3:.2f} mV "
+                         f"after a second enable, so one of them is not the working state")
+
+    return [("settle_us", max(0.0, settled - rising[0]) * 1e6), ("vref_mv", final * 1e3),
+            ("overshoot_mv", overshoot * 1e3), ("ramp_lag_mv", lag * 1e3),
+            ("reenable_mv", abs(difference) * 1e3)]
 
 
 # LOOP GAIN
@@ -102,7 +130,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--events", type=int, default=3, help="enable edges in a start-up record")
     parser.add_argument("--level", type=float, default=1.62, help="supply level that starts the power-up clock, V")
-    parser.add_argument("--window", type=float, nargs=2, default=(15e-6, 25e-6), help="power-down averaging window, s")
+    parser.add_argument("--window", type=float, nargs=2, default=(8e-6, 12e-6), help="power-down averaging window, s")
     args = parser.parse_args(argv)
 
     def compute():

@@ -16,7 +16,9 @@ XLOAD vref rail bench_load
 IR 0 rnode dc 0 ac 1
 XR rnode 0 0 rppd w=0.5u l=194u
 
+* KLU gives wrong .noise results, so this deck goes back to the Sparse solver
 .control
+option sparse
 op
 let reference = v(vref)
 if reference < 0.3

@@ -1,11 +1,12 @@
-* cockcrowref start-up after a 10 us supply ramp with EN tied high
+* cockcrowref start-up after a 10 us supply ramp with EN following the supply, then a power-down and a second enable
 .include $ROOT/benches/fixture.sp
 .include $ROOT/ip/cockcrowref.spice
 
 VSUP sup 0 PWL(0 0 0.5u 0 10.5u {vdd})
 XSUP sup vdd bench_supply
 VRAIL rail 0 {vdd}
-XEN sup en bench_pin
+VEN ens 0 PWL(0 0 0.5u 0 10.5u {vdd} 15.5u {vdd} 15.501u 0 17.5u 0 17.501u {vdd})
+XEN ens en bench_pin
 XT5 sup t5 bench_pin
 XT0 0 t0 bench_pin
 XT1 0 t1 bench_pin
@@ -17,8 +18,8 @@ XLOAD vref rail bench_load
 
 .control
 option method=gear reltol=1e-4
-save v(vref) v(sup)
-tran 10n 22.5u
-wrdata powerup.dat v(vref) v(sup)
+save v(vref) v(sup) v(en)
+tran 10n 23u
+wrdata powerup.dat v(vref) v(sup) v(en)
 .endc
 .end

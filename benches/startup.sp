@@ -5,7 +5,7 @@
 VSUP sup 0 {vdd}
 XSUP sup vdd bench_supply
 VRAIL rail 0 {vdd}
-VEN ens 0 PWL(0 0 1u 0 1.001u {vdd} 11u {vdd} 11.001u 0 12u 0 12.001u {vdd} 22u {vdd} 22.001u 0 32u 0 32.001u {vdd})
+VEN ens 0 PWL(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0 7u 0 7.001u {vdd} 12u {vdd} 12.001u 0 22u 0 22.001u {vdd})
 XEN ens en bench_pin
 XCODE t0 t1 t2 t3 t4 t5 bench_code code=32 high={vdd}
 XDUT vdd 0 en t0 t1 t2 t3 t4 t5 vref cockcrowref
@@ -14,7 +14,7 @@ XLOAD vref rail bench_load
 .control
 option method=gear reltol=1e-4
 save v(vref) i(vsup) v(en) v(xdut.enb)
-tran 10n 42u
+tran 10n 27u
 wrdata startup.dat v(vref) i(vsup) v(en) v(xdut.enb)
 .endc
 .end

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
+import math
 import os
+import re
 import subprocess
 import sys
 
@@ -14,6 +16,7 @@ TEMPERATURES = (-20.0, -5.0, 10.0, 27.0, 45.0, 65.0, 85.0)
 ENABLE = 1e-6
 BAND = (0.3, 0.9)
 SAME_SAMPLE = 50e-6   # V, the two mid-code readings of one sample agree far closer than this
+SAME_STATE = 100e-6   # V, an operating point and the settled transient of the same state agree this well
 
 DECK = """* cockcrowref trim readings
 .include {header}
@@ -30,11 +33,13 @@ XEN ens en bench_pin
 XCODE t0 t1 t2 t3 t4 t5 bench_code code={{code}} high={{supply}}
 XDUT vdd 0 en t0 t1 t2 t3 t4 t5 vref cockcrowref
 XLOAD vref rail bench_load
+.nodeset v(xdut.ao)=0.9 v(xdut.mirg)={{supply-1.15}} v(xdut.vc)=0.6 v(vref)=0.6
 
 .control
 option method=gear reltol=1e-4
 save v(vref)
 {readings}
+{points}
 .endc
 .end
 """
@@ -44,24 +49,46 @@ READING = """alterparam supply={supply}
 alterparam code={code}
 reset
 option temp={temp}
-tran 10n 8u
+tran 10n 6u
 wrdata {name}.dat v(vref)
 """
 
+# the temperature sweep is read from operating points; the first, at the last reading's code, supply and
+# temperature, is checked against that reading's settled transient. EN is held high for them, since a
+# PWL source gives its value at time zero
+POINTS = """alter @ven[pwl] = [ 0 {trim_supply} 1e-6 {trim_supply} ]
+option temp={trim_temp}
+op
+print v(vref)
+alterparam supply={supply}
+reset
+alter @ven[pwl] = [ 0 {supply} 1e-6 {supply} ]
+{sweep}"""
+POINT = """option temp={temp}
+op
+print v(vref)
+"""
 
-def simulate(folder, name, readings):
-    """Runs one ngspice deck holding several readings of the same sample; returns VREF of each."""
+
+def simulate(folder, name, readings, supply=None, temperatures=()):
+    """Runs one ngspice deck holding several readings of the same sample; returns VREF of each reading,
+    then VREF from an operating point in the last reading's conditions and from one at each temperature
+    at the given supply."""
     environment = os.environ
     text = DECK.format(header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"], root=ROOT,
                        supply=readings[0]["supply"], code=readings[0]["code"],
-                       readings="\n".join(READING.format(**reading) for reading in readings))
+                       readings="\n".join(READING.format(**reading) for reading in readings),
+                       points=POINTS.format(trim_supply=readings[-1]["supply"], trim_temp=readings[-1]["temp"],
+                                            supply=supply, sweep="".join(POINT.format(temp=temp) for temp in temperatures))
+                       if temperatures else "")
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        handle.write(log)
+    if result.returncode != 0 or "Error" in log:
         raise RuntimeError(f"ngspice failed on {name}.sp, see {name}.log")
 
     volts = []
@@ -71,7 +98,21 @@ def simulate(folder, name, readings):
         v = [row[1] for row in rows]
         settle_time(t, v, ENABLE, band=BAND)
         volts.append(v[-1])
-    return volts
+    return volts, operating_points(log, len(temperatures) + 1 if temperatures else 0, name)
+
+
+def operating_points(log, count, name):
+    """VREF of each operating point, in the order of the deck; each must lie in the band."""
+    found = re.findall(r"^v\(vref\)\s*=\s*(\S+)", log, re.M)
+    if len(found) != count:
+        raise RuntimeError(f"{len(found)} operating points in {name}.log, {count} expected")
+    points = []
+    for text in found:
+        value = float(text)
+        if not math.isfinite(value) or not BAND[0] <= value <= BAND[1]:
+            raise RuntimeError(f"an operating point of {name}.sp has VREF at {text} V, outside the working band")
+        points.append(value)
+    return points
 
 
 def reading(name, code, temp, supply):
@@ -84,18 +125,22 @@ def main():
     design = make_design()
 
     # MID-CODE READING
-    (v_mid,) = simulate(folder, "mid", [reading("mid", CODE_MID, TRIM_TEMP, TRIM_SUPPLY)])
+    (v_mid,), _ = simulate(folder, "mid", [reading("mid", CODE_MID, TRIM_TEMP, TRIM_SUPPLY)])
     code = compute_code(design, v_mid)
 
     # VERIFICATION AND SWEEP
-    # the mid-code reading is repeated first, to show that this deck holds the same sample
+    # the mid-code reading is repeated first, to show that this deck holds the same sample, and an operating
+    # point beside the verification reading shows that the operating points are the settled state
     readings = [reading("mid_again", CODE_MID, TRIM_TEMP, TRIM_SUPPLY), reading("verify", code, TRIM_TEMP, TRIM_SUPPLY)]
-    readings += [reading(f"sweep_{index}", code, temp, supply) for index, temp in enumerate(TEMPERATURES)]
-    volts = simulate(folder, "trimmed", readings)
+    volts, points = simulate(folder, "trimmed", readings, supply, TEMPERATURES)
     if abs(volts[0] - v_mid) > SAME_SAMPLE:
         raise RuntimeError(f"mid-code readings differ, {v_mid:.6f} V and {volts[0]:.6f} V, so the sample changed")
+    if abs(points[0] - volts[1]) > SAME_STATE:
+        raise RuntimeError(f"the operating point at 27 C gives {points[0]:.6f} V against {volts[1]:.6f} V settled after "
+                           f"enable, so the sweep is not in the working state")
+    sweep = points[1:]
 
-    tc = box_tc_ppm(TEMPERATURES, volts[2:])
+    tc = box_tc_ppm(TEMPERATURES, sweep)
     print(f"vref_mid_mv = {v_mid * 1e3:.4f}")
     print(f"code = {code}")
     print(f"vref_mv = {volts[1] * 1e3:.4f}")

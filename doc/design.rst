@@ -2,19 +2,20 @@ cockcrowref design notes
 ========================
 
 cockcrowref is a Banba current-mode bandgap on IHP SG13G2 that gives a trimmed 600 mV into 5 pF.
-A master PMOS mirror drives one unit current I into the diode nodes A and B and into the output
-resistor R3. The error amplifier holds the taps TA and TB of the two CTAT dividers equal, so A and B
-sit at the same voltage and each branch carries ::
+A mirror drives one unit current I into the diode nodes A and B and into the output resistor R3.
+The error amplifier holds the taps TA and TB of the two CTAT dividers equal, so A and B sit at the
+same voltage and each branch carries ::
 
     I = VBE1 / R1 + VP / R0,    VP = VT ln 8 + delta / k
 
-where k = 0.62 is the tap ratio and delta the amplifier's built-in offset. The core output is
+where k = 25/40 is the tap ratio and delta the amplifier's built-in offset. The core output is
 VC = R3 I, and a unity-gain PMOS buffer copies it to VREF. The amplifier output AO drives a
-degenerated NMOS driver whose drain feeds the diode-connected master, so AO sits one VGS plus the
-degeneration drop above ground at every supply. Every MOS is sg13_hv.
+degenerated NMOS driver whose drain feeds a small diode-connected master, so AO sits one VGS plus
+the degeneration drop above ground at every supply. Every MOS is sg13_hv.
 
-All figures below are from the schematic netlists in ``ip/``. Each names the command that made it.
-No block is drawn yet.
+Figures below name the run that made them. "Schematic" means the netlists in ``ip/``, and
+"extracted" means the drawn core, amplifier and trim from their layouts with the buffer and enable
+as schematics, which is what ``signoff run signoff/cockcrowref.toml`` judges.
 
 Departures from the architecture
 --------------------------------
@@ -22,25 +23,29 @@ Departures from the architecture
 Simulation moved the design away from cockcrowref architecture in these places, each for the reason
 given in its section below:
 
-- the buffer's feedback input is a port of its own (FB), and the core has an ENB port for two reset
-  switches on A and B
-- there is no capacitor across R1a, and C2A is a third of a flat divider
-- C_AO and C_D are 0.2 pF each, not the 1 pF and more of the slew analysis
-- the pair is 1.4 um long with its bulk at VDD, still in weak inversion (gm/ID 26) but with more
-  channel area than the inversion-coefficient rule asks, and its load carries 10 kohm of degeneration
-- R0 and R3 were set by temperature sweeps of the whole circuit (107.8 and 461.5 kohm)
+- The A, B and VC copies are degenerated with 287 kohm of rppd each, every copy in its own well on
+  its source, and the master is one small undegenerated device, not three matched units.
+- The built-in offset is about 24 mV (26 fingers against 14), not 8 mV, and R0 grew to match.
+- The input pair is 0.7 um long, and twelve balance fingers on INP carry no current but match
+  INN's gate-to-well capacitance.
+- The amplifier's tail is an ENB switch in series with 150 kohm, not a long triode device, and its
+  load is a weak-inversion 32/8 um pair.
+- A 74 fF Miller capacitor from OUT to INN compensates the core loop together with C2A, and C_AO is
+  0.1 pF. There is no capacitor at D.
+- Every matched resistor of the core is 1 um wide and a whole number of 79.6 um units, with
+  R3/R1 = 23/40.
+- The buffer's feedback input is a port of its own (FB), and the buffer, the core and the amplifier
+  have ENB switches that hold every inner node in power-down.
 
 Sizing method
 -------------
 
-We sized from gm/ID tables of the hv devices at the three corners, built by ``make gmid``
-(``tools/gmid.py``, tables in ``build/gmid``). The npn13G2 VBE(T) was taken from the kit's model
-in a scratch run of one unit: it falls 1.49 mV/K at 0.42 uA from -20 to 85 C, so the zero-slope
-ratio R1/R0 is near 6 once delta is counted in VP. The operating point of every device at typical
-comes from ``make oppoint`` (``tools/oppoint.py``, schematic, tt, 1.8 V, 27 C, code 32). It gives
-VREF 599.2 mV and 16.26 uA.
+We sized from gm/ID tables of the hv devices at the three corners (``make gmid``, tables in
+``build/gmid``), then moved sizes by simulation of the whole loop. The operating points below are
+from ``make oppoint`` (``tools/oppoint.py``, schematic, tt, 1.8 V, 27 C, code 32), which gives
+VREF 600.1 mV and 16.13 uA.
 
-Core, driver and master
+Core, driver and mirror
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 =========================== ============================== ============ =========================
@@ -48,18 +53,23 @@ Device                      Size                           Bias (tt)    Reason
 =========================== ============================== ============ =========================
 Q1, 4 units                 npn13G2, Nx=1 each             0.56 uA      one draw per unit
 Q2, 32 units                npn13G2, Nx=1 each             0.54 uA      ratio 8, one draw per unit
-Master, 3 units             4/4 um each                    1.31 uA each VSG 0.956 V, gm/ID 6.1
-Copies A, B, VC             4/4 um each, identical         1.31 uA each VSD 1.18 to 1.20 V
-Driver XMD                  40/1 um, 4 fingers             3.93 uA      VGS 0.659 V, gm/ID 23
-Degeneration RDEG           50 kohm                        0.19 V       loop gain G near 0.3
-R1a, R2a / R1b, R2b         308 / 502 kohm                              tap at 0.62
-R0 fixed part               107.8 kohm                                  plus 31 units at code 32
-R3                          461.5 kohm                                  600 mV at code 32
+Copies A, B, VC             12/4 um, bulk on source        1.28 uA      VSG 0.81 V, gm/ID 9.8
+Copy degeneration           287 kohm each (14 units)       0.36 V       matching from the resistor
+Master XMM                  2/2 um                         4.06 uA      VSG 1.18 V, fast MIRG
+Driver XMD                  40/1 um, 4 fingers             4.06 uA      weak inversion
+Degeneration RDEG           35 kohm                        0.14 V       driver saturated at slow_cold
+R1A, R2A / R1B, R2B         15 / 25 units (309 / 515 k)                 tap at 25/40
+R0 fixed part               8 units (164 kohm)                          plus 31 units at code 32
+R3                          23 units (472 kohm)                         R3/R1 = 23/40
 C2A (B to TB)               0.45 pF MIM                                 partial divider lead
 Reset switches A, B         1/0.45 um                      off          empty A and B when off
 =========================== ============================== ============ =========================
 
-The copies into A, B and VC are the same unit, so a supply step moves the three currents alike.
+Only the copies have to match each other. An error of the master moves all three copies alike and
+the loop removes it, so the master is a small strong device whose gm keeps the MIRG pole above
+5 MHz. Degeneration makes a copy's current error about sigma(Vth) / (I R + 1 / (gm/ID)), a quarter
+of the undegenerated 4/4 um copies' 0.7 %, at the cost of 0.36 V of headroom: at slow_cold MIRG sits
+at 0.37 V and the driver keeps 0.2 V across it.
 
 Amplifier
 ~~~~~~~~~
@@ -67,18 +77,22 @@ Amplifier
 =========================== ============================== ============ =========================
 Device                      Size                           Bias (tt)    Reason
 =========================== ============================== ============ =========================
-Tail XMT, gate ENB          1/6 um                         2.88 uA      triode, VSD 0.60 V
-Pair XM1 (INP, to D)        360/1.4 um, 18 fingers         1.44 uA      VSG 0.816 V, gm/ID 26
-Pair XM2 (INN, to OUT)      440/1.4 um, 22 fingers         1.44 uA      built-in offset
-Load XMN1, XMN2             4/8 um                         1.44 uA      gm/ID 7.2, low gm
-Load degeneration           10 kohm each                   14 mV
-C_D, C_AO                   0.2 pF MIM each
-D reset XMR                 1/0.45 um                      off          empties D when off
+Tail switch XMT, gate ENB   2/0.5 um                       on           under 10 kohm
+Tail resistor XRT           150 kohm                       4.07 uA      current half as
+                                                                        supply-dependent
+Pair XM1 (INP, to D)        280/0.7 um, 14 fingers         2.04 uA      gm/ID 26, weak inversion
+Pair XM2 (INN, to OUT)      520/0.7 um, 26 fingers         2.04 uA      built-in offset
+Balance XM1C (INP)          240/0.7 um, 12 fingers         none         INP's well capacitance
+Load XMN1, XMN2             32/8 um                        2.04 uA      gm/ID 13.6, D moves little
+Load degeneration           10 kohm each                   20 mV
+C_AO, Miller XCM            0.1 pF, 74 fF MIM                           core loop compensation
+Resets XMR (D), XMRT (TAIL) 1/0.45 um                      off          hold D and TAIL
 =========================== ============================== ============ =========================
 
-The pair's bulk is tied to VDD. The body effect raises its VSG to 0.82 V, which puts the tail node
-at 1.20 V and leaves AO (0.85 V) and D (0.83 V) room below it. With the bulk tied to the source,
-the tail node fell to the point where the pair left saturation (see the failure notes).
+The pair's bulk stays at VDD. Its body effect lifts the tail node to 1.18 V, which leaves D
+(0.65 V) and AO (0.78 V) room below it at every corner. A bulk on the tail node removes the supply
+ramp's coupling into the taps but costs that headroom and couples the tail's rise at enable into the
+taps (failure note, pair bulk at source).
 
 Buffer, trim and enable
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -86,94 +100,136 @@ Buffer, trim and enable
 =========================== ============================== ============ =========================
 Device                      Size                           Bias (tt)    Reason
 =========================== ============================== ============ =========================
-Buffer tail, gate MIRG      8/2 um                         5.50 uA      slews 5 pF at 1.1 V/us
-Buffer pair                 80/1 um, 4 fingers             2.75 uA      bulk at source, VSG 0.62 V
-Buffer load                 4/4 um                         2.75 uA
-Trim unit                   rppd 1/2.44 um                              700.6 ohm, 0.54 % of R0
+Buffer tail, gate MIRG      4/2 um with 35 kohm            4.18 uA      saturated at slow_cold
+Buffer pair                 160/1 um, 8 fingers            2.09 uA      bulk at source, 0.36 mV
+Buffer load                 8/8 um                         2.09 uA      64 um2 for matching
+Buffer resets               1/0.45 um, TAIL and D          off
+Trim unit                   rppd 1/3.58 um                              990 ohm, 0.5 % of R0
 Trim switches               64/0.45 um, 8 fingers                       36 ohm on
 Enable inverter             2/0.4 um P, 1/0.45 um N
 Pull-downs AO, VREF         1/0.45 um, 2/0.45 um
 MIRG pull-up                2/0.4 um
 =========================== ============================== ============ =========================
 
-The buffer's feedback input is its own port (FB), joined to VREF at the top level. It lets the loop
-bench open the buffer's loop without changing a device, and it lets the radio sense VREF at the
-far end of the route.
+Current budget at typical (schematic): copies 3.83 uA, driver and master 4.06 uA, amplifier tail
+4.07 uA, buffer tail 4.18 uA, 16.13 uA in all against 20 uA.
 
-Current budget at typical: copies 3.94 uA, driver and master 3.93 uA, amplifier tail 2.88 uA,
-buffer tail 5.50 uA, 16.26 uA in all against 20 uA.
+Matching and the trimmed coefficient
+------------------------------------
+
+The one-point trim moves only the PTAT resistor, so it corrects a PTAT error exactly and turns any
+other error into slope. A non-PTAT error of 1 mV before trim leaves about 5.6 to 6.7 ppm/C after it.
+The error budget by sensitivity (``doc/error_budget.rst``, ``make budget``) shifts one matched
+device at a time and scales by the kit's mismatch sigma. In the first cut the copies dominated: a
+1 mV threshold shift of the B copy moved the untrimmed output by 5.3 mV, of the VC copy by 3.7 mV.
+The present design attacks each group:
+
+- Copies: degeneration and 48 um2 of gate, which cut their part of the trimmed coefficient about
+  four times.
+- Amplifier: a built-in offset of 24 mV raises VP from 66 to 92 mV, so the gain from an offset at the
+  taps to VREF falls from 7.3 to 5.2, and the weak-inversion load's offset reaches the taps through
+  a small gm.
+- Dividers and R3: a ratio error of R1A to R1B is an offset proportional to VBE, which is CTAT and
+  the worst kind for the trim, so the dividers are 1 um wide (four times the area of 0.5 um).
+- Buffer: a 160/1 um pair and an 8/8 um load halve its offset.
+
+The trim bench reads the coefficient at the corner's supply, while the trim itself is read at
+1.8 V. At slow_cold and fast_hot the output's supply sensitivity therefore adds slope if it changes
+with temperature. With the triode tail it went from +3.1 mV/V at -20 C to -0.5 mV/V at 85 C; with
+the resistor tail the spread is about 2 mV/V (scratch sweeps of the schematic at slow_cold, decks not
+kept).
 
 Start-up by asymmetry
 ---------------------
 
-At zero current both taps sit at k I R, so a symmetric pair would see nothing. XM2 is 22 fingers
-against 18, and in weak inversion this gives ::
+At zero current both taps sit at k I R, so a symmetric pair would see nothing. XM2 is 26 fingers
+against 14, and in weak inversion this gives ::
 
-    delta = n VT ln(22/18) = 1.48 x 25.9 mV x 0.201 = 7.7 mV
+    delta = n VT ln(26/14) = 1.43 x 25.9 mV x 0.619 = 23 mV
 
-at typical (n from the pair's gm/ID of 26 in ``make oppoint``), polarised to raise AO at zero
-differential input.
+at typical, polarised to raise AO at zero differential input (the amplifier's block bench reads
+19.7 to 27.4 mV from slow_cold to fast_hot on the extracted layout). This is four times the first
+cut's 7.7 mV. The margin matters most on a slow supply ramp, where there is no common-mode step at
+the pair's drains: there the A and B copies run in weak inversion and the pair's gate-to-well
+capacitance feeds the ramp into the taps (see below).
 
 The start-up follows the analysis of the asymmetric LC VCO in the dissertation Low-Power Blocks
 for UWB Transceivers (chapter 2, section 2.4). There, the sum and difference of the two node
 equations show the common-mode step of the tail current, scaled by the imbalance, driving the
 differential mode. Here the two drains obey, before the NMOS load conducts, ::
 
-    C_AO dV_AO/dt = r/(1+r) I_T,    C_D dV_D/dt = 1/(1+r) I_T,    r = 22/18
+    C_AO dV_AO/dt = r/(1+r) I_T,    C_D dV_D/dt = 1/(1+r) I_T,    r = 26/14
 
-so AO leads D whenever r C_D > C_AO. Once the load conducts, the mirror takes i1 from AO and only
-(r-1)/(r+1) I_T = 0.1 I_T is left to charge it, 0.29 uA at typical. The differential mode is the
-loop itself: while both diodes are off the loop has net positive gain, because node A carries one
-eighth of the array's substrate capacitance and leads node B. This is the negative-damping region
-of the van der Pol picture. When the diodes conduct, Z_B exceeds Z_A and the loop turns negative,
-which limits the growth, and the dominant pole at AO damps it to the operating point.
+so AO leads D whenever r C_D > C_AO, which the load's 1 pF of gate makes certain. Once the load
+conducts, (r-1)/(r+1) I_T = 0.3 I_T is left to charge AO. While both diodes are off, node A carries
+one eighth of the npn array's substrate capacitance and leads node B, so the loop has net positive
+gain, the negative-damping region of the van der Pol picture. When the diodes conduct, Z_B exceeds
+Z_A and the loop turns negative, which limits the growth.
 
-The slew relation, with the pair in weak inversion, ::
-
-    t_slew / tau = dV_AO (1 + C_D/C_AO) G / (2 n VT) = 0.85 x 2 x 0.27 / (2 x 1.48 x 25.9 mV) = 6.0
-
-with G the loop gain beyond the amplifier and tau = 1/(2 pi 1.33 MHz) = 0.12 us, gives 0.72 us for
-AO's travel. G = 0.27 is the loop bench's 45.4 dB at 1 kHz over the amplifier's 56.6 dB, which
-follows from gm and the output conductances in ``make oppoint``.
-The startup bench at typical settles in 1.98 us in all, 2.45 us at slow_cold and 1.67 us at fast_hot
-(``make corners``, no mismatch).
-
-We first sized C_AO at 1 pF and C_D at 1.2 pF, as the slew analysis of cockcrowref architecture
-(section Start-up by asymmetry) suggests. Most of AO's
-capacitance turned out to be the drains of the pair and the driver's gate, so the MIM capacitors
-mostly slowed the slew. In scratch sweeps on the first cut (decks not kept), start-up fell from
-2.8 us to 1.35 us at typical and from 3.97 to 1.80 us at slow_cold when both were cut to 0.2 pF,
-and the phase margin stayed above 52 degrees.
+At slow_cold on the extracted layout AO reaches the driver's threshold 0.3 us after enable. The
+core then charges A and B at the copies' largest current, which their degeneration limits to about
+1.4 times the final one, while AO rests at the top of its range, and VREF settles 2.8 us after
+enable. The first cut's 2.45 us was shorter because its copies could deliver far more current.
 
 Enable tail gate
 ~~~~~~~~~~~~~~~~
 
-ENB drives the tail gate and five small reset gates, about 45 fF with wiring. The tail conducts once
-ENB falls by Vth, so ::
+ENB drives the 2/0.5 um tail switch and six small reset gates. The switch conducts once ENB falls by
+Vth, within 0.5 ns of EN at half swing (startup bench, tail_on_ns), far under the 10 ns budget.
 
-    t_setup = -R C ln(1 - Vth/VDD) = -5 kohm x 45 fF x ln(1 - 0.70/1.80) = 0.11 ns
+Overshoot
+~~~~~~~~~
 
-with R the inverter's pull-down. The startup bench measures 0.33 ns at typical and 0.48 ns at
-slow_cold from EN at half swing to ENB at VDD - 0.7 V (figure tail_on_ns). Both are far under
-10 ns, so the enable path needs no further sizing.
+VREF peaks 160 to 250 mV above its final value after enable, and 50 to 85 mV above it on the supply
+ramp. The overshoot comes from AO running past its operating point while A and B charge. A
+capacitor on VC cut it but slowed start-up past 3 us at slow_cold (failure note). The startup and
+powerup benches print it (overshoot_mv), and the stretch rows overshoot_enable and overshoot_supply
+hold it to the 30 mV goal, which is not met.
 
-What the asymmetry buys
-~~~~~~~~~~~~~~~~~~~~~~~
+Supply ramp
+~~~~~~~~~~~
 
-``make experiment`` applies ``tests/cases/symmetric_pair.patch`` (20 fingers on both sides) to a copy
-and runs the startup and powerup benches at tt with the 20 mismatch samples. Every sample still
-started: in 1.79 to 1.80 us after enable and 2.09 to 2.12 us after the supply ramp, against 1.92 to
-2.04 us for the product. VREF fell to 526 to 560 mV because delta no longer adds to VP.
+With the pair's bulk at VDD, each gate sees the well through about 0.55 pF, and a ramp of the
+supply feeds C dVDD/dt into the taps. In the first cut the INN side had 22 fingers against 18, so TB
+took more of it than TA and was held above TA during the ramp; with 26 against 14 and no balance, the
+core stayed off until 2 us after the ramp ended even at typical without mismatch. The balance
+fingers remove that difference. The common part remains: it lifts both taps by about 30 mV, which
+takes k times the displacement current from the copies' share, and VREF runs 16 to 22 mV below its
+final value while the supply ramps (powerup bench, ramp_lag_mv). At 1.98 V the supply crosses
+1.62 V 1.8 us before the ramp ends, so start-up after the ramp is that time plus the recovery,
+about 2.6 us at fast_hot. Removing the coupling with a source-tied bulk failed (failure note).
 
-At typical the width ratio is therefore not what starts the core. The common-mode step at enable
-and the five-transistor amplifier's own systematic offset carry AO over the driver's threshold, and
-node A's lead does the rest. What the ratio buys is margin against a random offset of the other
-sign. The full run shows where that margin is too thin: at slow_cold, sample 10 of the power-up
-bench rests near 0.1 uA for 5 us. On the slow ramp the A and B copies work in weak inversion, where
-their mismatch is several percent of a current that the resistors turn into tens of millivolts, and
-k times that difference reaches delta. For a margin we need delta > k eps V_A where V_A is the
-diode node just before Q2 conducts (about 0.45 V). With the copies' 3 sigma eps of about 9 percent
-this asks for about 25 mV. The row is open in the pending list.
+The powerup bench powers the macro down after the ramp has settled and enables it again, and fails
+when the two final values differ by more than 1 mV (figure reenable_mv). A false resting state at
+0.35 V passes the band check but not this one (tests/test_figures.py).
+
+Power-down
+----------
+
+Every inner node is held by a device when EN is low. ``make pdnodes`` (``tools/pdnodes.py``) reads
+each node 26 us into power-down after a 5 us burst, from a transient of the schematic at the three
+corners, and fails when a node lies more than 50 mV from both rails. Every node lies within 0.1 mV
+of its rail at tt, slow_cold and fast_hot.
+
+=================================== ======= ===============================================
+Node                                Rail    Held by
+=================================== ======= ===============================================
+ENB                                 VDD     enable inverter
+MIRG                                VDD     XMU (enable), through the master
+SA, SB, SC (copy sources)           VDD     the copies' degeneration resistors
+ST (buffer tail source)             VDD     XRST
+AO                                  VSS     XMAO (enable)
+A, B                                VSS     XMRA, XMRB (core)
+TA, TB                              VSS     R1B, R2B
+EQ2, E2 and every trim node         VSS     R0, the trim segments and switches
+VC                                  VSS     R3
+SD (driver source)                  VSS     RDEG
+amplifier TAIL, D                   VSS     XMRT, XMR
+amplifier TS (tail switch drain)    VSS     XRT to TAIL
+amplifier S1, S2                    VSS     load degeneration
+buffer TAIL, D                      VSS     XMRT, XMRD (buffer)
+VREF                                VSS     XMV (enable)
+=================================== ======= ===============================================
 
 Loop stability
 --------------
@@ -185,61 +241,63 @@ operating point stands). The return ratio is ::
     T = 1 / (A + D + 2 (A D - B C)) - 1
 
 with A, B the probe voltage and current for the voltage injection and C, D those for the current
-injection. We checked it in a scratch deck against a loop broken by a 1 GH inductor and a 1 F
-capacitor at typical, where both gave 37.0 dB and the same phase to a few degrees.
+injection.
 
-Node B carries 32 units of substrate capacitance behind 146 kohm, a pole near 1.2 MHz. Because B
-is the negative path and A the positive one, a lag at B alone puts a right-half-plane zero near
-twice that frequency. We therefore let the positive path roll off first. The taps carry the pair's
-gate capacitance, 0.73 pF at TA and 0.87 pF at TB (the model's cgg at typical), and the A side has
-no capacitor at all, so TA lags above about 1 MHz. On the B side, C2A of 0.45 pF is under a third of
-the 1.6 pF that would make the divider flat. It puts a zero near 1.15 MHz against the divider's pole
-near 0.6 MHz and takes back part of that lag. In scratch sweeps on the first cut (decks not kept),
-the margin was best with C2A near 0.45 to 0.6 pF: 36 degrees at 0.05 pF, where the B path lags,
-and 41 to 48 degrees at 0.7 to 2 pF, where the crossover rises into the poles at B and MIRG. A
-capacitor C1A across R1a as well lost 4 to 7 degrees against none. A capacitor
-from TA to ground helped the margin a little more but stalled start-up (see the failure notes).
-
-============== ============== ============== ============== ==============
-Corner         Core margin    Core unity     Buffer margin  Buffer unity
-============== ============== ============== ============== ==============
-tt             53.0 deg       1.33 MHz       69.2 deg       1.44 MHz
-slow_cold      52.6 deg       1.07 MHz       68.9 deg       1.39 MHz
-fast_hot       53.9 deg       1.43 MHz       69.7 deg       1.48 MHz
-============== ============== ============== ============== ==============
-
-(``make corners``, loop bench, no mismatch.)
+Node B carries 32 units of substrate capacitance behind the Q2 branch, a pole near 1 MHz, and B is
+the negative path while A is the positive one, so a lag at B alone puts a right-half-plane zero
+near twice that frequency. C2A (0.45 pF from B to TB) takes back part of that lag. In the
+schematic the pair's own gate-to-drain overlap from OUT to INN, with the pair 520 um wide, acted as
+a Miller capacitor. The extracted devices carry less overlap (the kit's pre_layout switch), and the
+loop's margin fell from 58 to 31 degrees at typical. We found this by moving one block at a time to
+its layout and then one device parameter at a time. A drawn 74 fF capacitor from OUT to INN now
+does that job, and C_AO fell to 0.1 pF to keep start-up at slow_cold under 3 us. The tap ratio
+stays near 0.62, since a higher one lost margin (failure note).
 
 Supply rejection
 ----------------
 
-The tail current follows VDD, so D moves with it. With the first load (4/4 um and 100 kohm
-degeneration) D moved 0.5 V per volt of supply while AO stayed put, and the pair's and load's output
-conductance turned that into 2.1 mV/V at the taps and 36 dB at VREF. A 10 kohm degeneration, a
-4/8 um load and a 1.4 um pair cut the tap sensitivity to 0.67 mV/V and gave 45.3 dB at typical,
-45.7 dB at slow_cold and 45.0 dB at fast_hot (psrr bench). The same sensitivity sets the power-up
-time at fast_hot, 2.92 us, because VREF follows the last 1.8 us of the ramp above 1.62 V by about
-2 mV. In a scratch sweep, splitting the tail into a small ENB device and a copy on MIRG reached
-51 dB but slowed start-up to 2.3 to 2.9 us, so it was not taken.
+Three changes raised PSRR at 1 kHz from 45 dB without mismatch in the first cut to 58 to 65 dB
+(schematic, scratch runs): the 26/14 pair at 0.7 um keeps the pair deep in weak inversion; the
+weak-inversion load moves D by only about 0.15 V per volt of supply where an 8/16 um load moved it
+0.29 V; and the resistor tail's current follows VDD about half as much as the triode device's.
+The copies' degeneration raises their output resistance as well. The psrr bench still prints the
+amplifier's input-referred supply sensitivity (amp_input_uv_per_v).
 
 Trim
 ----
 
-The trim law was fitted to a code sweep at typical by ``make trimlaw`` (``tools/trimlaw.py``):
-A = 0.3618 V and B = 0.2373 V, with R3/R1 = 0.5698, R0 = 107.84 kohm + (63 - code) x 700.6 ohm
-and a largest residue of 0.18 mV from code 0 (561.8 mV) to code 63 (649.5 mV). These are the
-design values in ``model/trim.py``. One code moves VREF by 1.1 to 1.9 mV.
+The trim law was fitted to a code sweep at typical by ``make trimlaw`` (``tools/trimlaw.py``,
+schematic): A = 0.3837 V and B = 0.2163 V, with R3/R1 = 0.575, R0 = 163.67 kohm +
+(63 - code) x 989.8 ohm and a largest residue of 0.13 mV. These are the design values in
+``model/trim.py``.
 
 The trim bench reads VREF at code 32 after enable, computes the code with the production procedure,
-reads it again at that code at 27 C and 1.8 V, and sweeps -20 to 85 C at the corner's supply. It
-repeats the mid-code reading in the second deck and fails if the two differ by more than 50 uV, so a
-changed sample cannot pass unnoticed. Without mismatch it lands at 600.2 to 600.6 mV with 5.1 to
-8.0 ppm/C (``make corners``).
+reads it again at that code at 27 C and 1.8 V, and then reads VREF over -20 to 85 C at the
+corner's supply from operating points. The operating points save four fifths of the bench's
+transient time, and each deck checks them twice: the mid-code reading is repeated in the second deck
+(within 50 uV, so the sample did not change), and an operating point beside the verification
+reading must agree with it within 0.1 mV, so the operating points are the settled working state.
 
 Noise
 -----
 
 The noise bench first checks that rppd makes thermal noise. One 100 kohm rppd resistor, probed by a
-current source with no DC value, gives an output noise equal to sqrt(4kTR), with R read back from
-the same analysis as the ratio of output to input noise (figure rppd_4ktr_ratio = 1.00 at every
-corner). VREF then shows 0.78 uV/rtHz at 10 kHz at typical (``make corners``).
+current source with no DC value, gives an output noise equal to sqrt(4kTR) (rppd_4ktr_ratio = 1.00).
+The noise deck switches ngspice back to its Sparse solver, because KLU gives wrong .noise results,
+while the other benches use KLU (the extracted core's thousands of coupling capacitors made the
+Sparse solver fill in and run over a hundred times slower).
+
+Layout and extraction
+---------------------
+
+The core, amplifier and trim are drawn by ``make layout`` and described in ``doc/layout.rst``. Each
+has its own configuration of kind analog (zero DRC errors in KLayout's deck, an LVS match in netgen,
+and one row on the block alone), and ``make magic-drc`` runs Magic's DRC as well. The models
+configuration simulates their extracted netlists (``parasitics = "c"``).
+
+Crossed corners
+---------------
+
+``make crossed`` runs the startup, powerup, loop, psrr, powerdown and trim benches once, without
+mismatch, at eight crossings of the specification's ranges (``benches/crossed.toml``). It is not part
+of CI.

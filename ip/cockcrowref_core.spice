@@ -42,34 +42,37 @@ XQ2_31 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 17 nA, 8 times Q1's area in all
 XQ2_32 B B EQ2 VSS npn13G2 Nx=1  $ Q2 unit, 17 nA, 8 times Q1's area in all
 
 * CTAT DIVIDERS
+* every matched resistor of the core is a whole number of 79.6 um units, 1 um wide
 * tap at 0.62 of the diode voltage keeps the amplifier pair in headroom at slow_cold
 * TA has no capacitor, so the positive path fades first above the crossover
-XR1A A TA VSS rppd w=0.5u l=599.1u  $ 308k, upper part of R1
-XR1B TA VSS VSS rppd w=0.5u l=976.7u  $ 502k, lower part of R1
-XR2A B TB VSS rppd w=0.5u l=599.1u  $ matches R1A
-XR2B TB VSS VSS rppd w=0.5u l=976.7u  $ matches R1B
+XR1A A TA VSS rppd w=1u l=1194.0u  $ 15 units of 79.6 um, 309k; 1 um wide, since a ratio error here is CTAT
+XR1B TA VSS VSS rppd w=1u l=1990.0u  $ 25 units, 515k; tap at 25/40 of A
+XR2A B TB VSS rppd w=1u l=1194.0u  $ matches R1A
+XR2B TB VSS VSS rppd w=1u l=1990.0u  $ matches R1B
 XC2A B TB cap_cmim w=17.3u l=17.3u  $ 0.45 pF, a third of flat, best margin in a sweep
 
 * PTAT RESISTOR, FIXED PART
-XR0 EQ2 E2 VSS rppd w=0.5u l=209.6u  $ 107.8k, with 31 trim units at mid-code zero slope at typical
+XR0 EQ2 E2 VSS rppd w=1u l=636.8u  $ 8 units, 164k, with 31 trim units near zero slope at mid-code
 
 * OUTPUT RESISTOR
-XR3 VC VSS VSS rppd w=0.5u l=898u  $ 461k sets 600 mV at mid-code, typical
+XR3 VC VSS VSS rppd w=1u l=1830.8u  $ 23 units, 472k; R3/R1 = 23/40 puts 600 mV at the zero-slope point
 
 * DRIVER
-XMD MIRG AO SD VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  $ weak inversion, gm times RDEG near 5
-XRDEG SD VSS VSS rppd w=0.5u l=97u  $ 50k sets the driver gain, loop gain beyond the amplifier near 0.3
+XMD MIRG AO SD VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  $ weak inversion, gm times RDEG near 3
+XRDEG SD VSS VSS rppd w=0.5u l=67.9u  $ 35k keeps the driver in saturation at slow_cold with MIRG near 0.36 V
 
-* MASTER, 3 UNITS
-XMM1 MIRG MIRG VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit, Vov 0.27 V at 1.31 uA
-XMM2 MIRG MIRG VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit
-XMM3 MIRG MIRG VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit
+* MASTER
+* its error is common to every copy and the loop removes it, so it is small and undegenerated for a fast MIRG
+XMM MIRG MIRG VDD VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u  $ about 3 uA at the copies' VSG plus degeneration
 
-* UNIT COPIES
-* identical so a supply step moves all three currents alike
-XMA A MIRG VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit
-XMB B MIRG VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit
-XMC VC MIRG VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ unit
+* COPIES
+* identical, each in its own well on its source, degenerated so that matching comes from the resistors
+XMA A MIRG SA SA sg13_hv_pmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ 48 um2, gate load on MIRG kept under 0.5 pF
+XRSA VDD SA VSS rppd w=1u l=1114.4u  $ 14 units, 287k, 0.36 V, cuts the copy error about 4 times against none
+XMB B MIRG SB SB sg13_hv_pmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ as XMA; the B copy moves VREF most
+XRSB VDD SB VSS rppd w=1u l=1114.4u  $ matches XRSA
+XMC VC MIRG SC SC sg13_hv_pmos w=12u l=4u as=4.08p ad=4.08p ps=24.68u pd=24.68u  $ as XMA
+XRSC VDD SC VSS rppd w=1u l=1114.4u  $ matches XRSA
 
 * POWER-DOWN
 * B holds its charge for about 1 us through R2 alone, and a burst that starts on a charged B
@@ -77,13 +80,4 @@ XMC VC MIRG VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u  
 XMRA A ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ empties A, 20 ns
 XMRB B ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ empties B, 20 ns
 
-* ESTIMATED WIRE LOADS
-XWA A VSS cparasitic c=15f  $ estimated route
-XWB B VSS cparasitic c=15f  $ estimated route
-XWTA TA VSS cparasitic c=5f  $ estimated route
-XWTB TB VSS cparasitic c=5f  $ estimated route
-XWAO AO VSS cparasitic c=5f  $ estimated route
-XWMIRG MIRG VSS cparasitic c=20f  $ estimated route
-XWVC VC VSS cparasitic c=10f  $ estimated route
-XWE EQ2 VSS cparasitic c=10f  $ estimated route
 .ends cockcrowref_core

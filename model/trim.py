@@ -21,11 +21,11 @@ NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 
 @dataclass(frozen=True)
 class TrimDesign:
-    r_fixed: float = 107.84e3          # ohm, R0 part outside the trim segments
-    r_unit: float = 700.6              # ohm, LSB segment
-    r3_over_r1: float = 0.5698
-    a_nom: float = 0.3618              # V, CTAT part at mid-code, fitted to a code sweep at tt
-    b_nom: float = 0.2373              # V, PTAT part at mid-code
+    r_fixed: float = 163.67e3          # ohm, R0 part outside the trim segments
+    r_unit: float = 989.8              # ohm, LSB segment
+    r3_over_r1: float = 0.5750
+    a_nom: float = 0.3837              # V, CTAT part at mid-code, fitted to a code sweep at tt
+    b_nom: float = 0.2163              # V, PTAT part at mid-code
     sigma_a: float = 0.003
     sigma_b: float = 0.010
     target: float = 0.600

@@ -87,11 +87,23 @@ def settle_expected(tau, final):
 
 # POWER-UP RECORDS
 
-def powerup_record(top=SWING, alive=8e-6, tau=0.5e-6):
-    t = grid(22.5e-6, 50e-9)
+def powerup_record(top=SWING, alive=8e-6, tau=0.5e-6, final=0.6, again=0.6, bump=0.0, lag=0.0):
+    # VREF starts at alive, tracks lag below its final value while the supply ramps, then power-down
+    # from 22.5 to 24.5 us and a second start that settles at again
+    t = grid(34.5e-6, 50e-9)
     vdd = [min(max((time - 0.5e-6) / 10e-6, 0.0), 1.0) * top for time in t]
-    vref = [0.0 if time < alive else 0.6 * (1 - math.exp(-(time - alive) / tau)) for time in t]
-    return pair_lines(t, vref, vdd)
+    en = [0.0 if 22.5e-6 <= time < 24.5e-6 else value for time, value in zip(t, vdd)]
+    vref = []
+    for time, supply in zip(t, vdd):
+        if time < alive or 22.5e-6 <= time < 24.5e-6:
+            vref.append(0.0)
+        elif time < 22.5e-6:
+            shortfall = lag if supply < 0.99 * top else 0.0
+            value = (final - shortfall) * (1 - math.exp(-(time - alive) / tau))
+            vref.append(value + bump * math.exp(-((time - alive - 5e-6) / 0.2e-6) ** 2))
+        else:
+            vref.append(again * (1 - math.exp(-(time - 24.5e-6) / tau)))
+    return pair_lines(t, vref, vdd, en)
 
 
 def ramp_crossing(level):
@@ -126,16 +138,16 @@ ONE_POLE_UNITY = 1e3 * math.sqrt(1000.0 ** 2 - 1)
 
 # POWER-DOWN RECORDS
 
-def powerdown_record(end=25e-6, scale=1.0):
+def powerdown_record(end=12e-6, scale=1.0):
     t = grid(end, 50e-9)
     current = []
     for time in t:
-        if 1e-6 <= time < 6e-6:
+        if 1e-6 <= time < 4e-6:
             current.append(-30e-6)
-        elif time < 15e-6:
+        elif time < 8e-6:
             current.append(-200e-9)
         else:
-            current.append(-(40e-9 + 2e-3 * (time - 15e-6)))
+            current.append(-(40e-9 + 2e-3 * (time - 8e-6)))
     return pair_lines(t, [value * scale for value in current])
 
 
@@ -168,6 +180,22 @@ class StartupTest(FolderCase):
         self.assertAlmostEqual(found["vref_mv"], 600.0, delta=0.1)
         self.assertAlmostEqual(found["ivdd_ua"], 25.0, delta=0.05)
         self.assertAlmostEqual(found["tail_on_ns"], DELAY_STEPS * STEP * 1e9, delta=0.5)
+        self.assertAlmostEqual(found["overshoot_mv"], 0.0, delta=0.01)
+
+    # the largest peak above its own window's final value, whichever window holds it
+    def test_overshoot(self):
+        for window in range(3):
+            with self.subTest(window=window):
+                lines = startup_record((0.3e-6, 0.5e-6, 0.8e-6))
+                start = (1, 12, 32)[window] * 10 + 20
+                for k in range(start, start + 3):
+                    fields = lines[k].split()
+                    fields[1] = f"{float(fields[1]) + 0.04:.12e}"
+                    lines[k] = " ".join(fields)
+                write(self.folder, "startup.dat", lines)
+                final = (0.600, 0.605, 0.605)[window]
+                peak = max(float(line.split()[1]) for line in lines[start:start + 3])
+                self.assertAlmostEqual(self.figures("startup")["overshoot_mv"], (peak - final) * 1e3, delta=0.01)
 
     def test_slowest_event_first(self):
         self.check((0.8e-6, 0.3e-6, 0.5e-6))
@@ -224,6 +252,8 @@ class PowerupTest(FolderCase):
         expected = self.expected(1.619)
         self.assertAlmostEqual(found["settle_us"], expected, delta=0.01 * expected)
         self.assertAlmostEqual(found["vref_mv"], 600.0, delta=0.1)
+        self.assertAlmostEqual(found["overshoot_mv"], 0.0, delta=0.01)
+        self.assertAlmostEqual(found["reenable_mv"], 0.0, delta=0.01)
 
     def test_level_moves_the_clock(self):
         write(self.folder, "powerup.dat", powerup_record())
@@ -232,10 +262,40 @@ class PowerupTest(FolderCase):
                 expected = self.expected(level)
                 self.assertAlmostEqual(self.figures("powerup", *args)["settle_us"], expected, delta=0.01 * expected)
 
+    def test_overshoot(self):
+        write(self.folder, "powerup.dat", powerup_record(bump=0.05))
+        found = self.figures("powerup", "--level", "1.619")
+        self.assertAlmostEqual(found["overshoot_mv"], 50.0, delta=1.5)
+
+    # the lag is taken where the supply first comes within 1 % of its top, 10.4 us into the record
+    def test_ramp_lag(self):
+        alive = 3e-6
+        write(self.folder, "powerup.dat", powerup_record(alive=alive, lag=0.03))
+        found = self.figures("powerup", "--level", "1.619")
+        expected = 30.0 + 570.0 * math.exp(-(10.4e-6 - alive) / 0.5e-6)
+        self.assertAlmostEqual(found["ramp_lag_mv"], expected, delta=0.3)
+        self.assertGreater(found["settle_us"], 0.5)
+
+    def test_second_enable_within_1_mv(self):
+        for again in (0.6005, 0.5995):
+            with self.subTest(again=again):
+                write(self.folder, "powerup.dat", powerup_record(again=again))
+                self.assertAlmostEqual(self.figures("powerup", "--level", "1.619")["reenable_mv"], 0.5, delta=0.02)
+
+    # a false state at 0.35 V lies inside the band, and only the second enable shows it
+    def test_second_enable_differs(self):
+        for final, again in ((0.35, 0.6), (0.6, 0.35), (0.6, 0.6015), (0.6015, 0.6)):
+            with self.subTest(final=final, again=again):
+                write(self.folder, "powerup.dat", powerup_record(final=final, again=again))
+                self.assertRefused("powerup", "--level", "1.619")
+
     def test_refusals(self):
         write(self.folder, "powerup.dat", powerup_record(top=1.5))
         self.assertRefused("powerup", "--level", "1.619")
         write(self.folder, "powerup.dat", powerup_record(alive=30e-6))
+        self.assertRefused("powerup", "--level", "1.619")
+        without_en = [line.rsplit(" ", 2)[0] for line in powerup_record()]
+        write(self.folder, "powerup.dat", without_en)
         self.assertRefused("powerup", "--level", "1.619")
         (Path(self.folder) / "powerup.dat").unlink()
         self.assertRefused("powerup", "--level", "1.619")
@@ -277,13 +337,13 @@ class LoopTest(FolderCase):
 class PowerdownTest(FolderCase):
     def test_default_window(self):
         write(self.folder, "powerdown.dat", powerdown_record())
-        self.assertAlmostEqual(self.figures("powerdown")["ivdd_na"], 50.0, delta=0.05)
+        self.assertAlmostEqual(self.figures("powerdown")["ivdd_na"], 44.0, delta=0.05)
 
     def test_refusals(self):
         write(self.folder, "powerdown.dat", powerdown_record())
-        self.assertRefused("powerdown", "--window", "20e-6", "30e-6")
-        self.assertRefused("powerdown", "--window", "20e-6", "10e-6")
-        write(self.folder, "powerdown.dat", powerdown_record(end=20e-6))
+        self.assertRefused("powerdown", "--window", "10e-6", "14e-6")
+        self.assertRefused("powerdown", "--window", "10e-6", "9e-6")
+        write(self.folder, "powerdown.dat", powerdown_record(end=11e-6))
         self.assertRefused("powerdown")
         write(self.folder, "powerdown.dat", powerdown_record(scale=1e308))
         self.assertRefused("powerdown")
@@ -297,7 +357,7 @@ class ScriptTest(FolderCase):
         code, out, err = run_script("powerup", "--level", "1.619", "--folder", self.folder)
         self.assertEqual(code, 0, err)
         found = parse(out)
-        self.assertEqual(set(found), {"settle_us", "vref_mv"})
+        self.assertEqual(set(found), {"settle_us", "vref_mv", "overshoot_mv", "ramp_lag_mv", "reenable_mv"})
         self.assertAlmostEqual(found["vref_mv"], 600.0, delta=0.1)
 
 

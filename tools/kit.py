@@ -30,6 +30,14 @@ def model_lines(corner):
     return lines + [f".include {ROOT}/ip/cockcrowref.spice", f".include {ROOT}/benches/fixture.sp"]
 
 
+def library_lines(corner, mismatch=False):
+    """The four model libraries of a corner, with the kit's mismatch sections when asked."""
+    suffix = "_mismatch" if mismatch else ""
+    models = f"{pdk_root()}/{KIT}/libs.tech/ngspice/models"
+    files = ("cornerMOShv", "cornerRES", "cornerCAP", "cornerHBT")
+    return [f".lib {models}/{name}.lib {section}{suffix}" for name, section in zip(files, CORNERS[corner][:4])]
+
+
 def run_deck(folder, text):
     """Runs one deck in its own folder and returns ngspice's log; raises when ngspice reports an error."""
     folder.mkdir(parents=True, exist_ok=True)

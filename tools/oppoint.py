@@ -71,8 +71,10 @@ def table(log, devices):
             continue
         get = {value: float(values[f"@n.{path}.n{model}[{value}]".lower()]) for value in MOS_VALUES}
         current = abs(get["ids"])
+        # a device with source and drain on one net carries no current, so it has no ratios
+        ratios = f" {get['gm'] / current:6.1f} {get['gds'] / current:7.3f}" if current > 0 else f" {'-':>6} {'-':>7}"
         rows.append(f"{path.removeprefix('xdut.'):34} {current * 1e6:8.3f} {get['vgs']:7.3f} {get['vds']:7.3f}"
-                    f" {get['vth']:7.3f} {get['gm'] / current:6.1f} {get['gds'] / current:7.3f}")
+                    f" {get['vth']:7.3f}{ratios}")
     return "\n".join(rows) + "\n"
 
 

@@ -6,22 +6,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 AMPLIFIER = "ip/cockcrowref_amp.spice"
 
-HEAD = "* OUT side 22/18 wider, so zero differential input raises OUT by n VT ln(22/18)"
-M1 = "XM1 D INP TAIL VDD sg13_hv_pmos w=360u l=1.4u ng=18 as=74.4p ad=68.4p ps=407u pd=367u  $ weak inversion, gm/ID 26; L for output resistance"
-M2 = "XM2 OUT INN TAIL VDD sg13_hv_pmos w=440u l=1.4u ng=22 as=89.6p ad=83.6p ps=489u pd=448u  $ 22 fingers against 18, about 8 mV"
-WIDE = "sg13_hv_pmos w=440u l=1.4u ng=22 as=89.6p ad=83.6p ps=489u pd=448u"
-NARROW = "sg13_hv_pmos w=360u l=1.4u ng=18 as=74.4p ad=68.4p ps=407u pd=367u"
-EVEN = "sg13_hv_pmos w=400u l=1.4u ng=20 as=82p ad=76p ps=448u pd=408u"
+HEAD = "* OUT side 26/14 wider, so zero differential input raises OUT by n VT ln(26/14), about 24 mV"
+M1 = "XM1 D INP TAIL VDD sg13_hv_pmos w=280u l=0.7u ng=14 as=59.52p ad=53.2p ps=325.6u pd=285.6u  $ weak inversion, short for less gate-to-well capacitance"
+M2 = "XM2 OUT INN TAIL VDD sg13_hv_pmos w=520u l=0.7u ng=26 as=104.2p ad=98.8p ps=569.8u pd=530.4u  $ 26 fingers against 14"
+BALANCE = "XM1C TAIL INP TAIL VDD sg13_hv_pmos w=240u l=0.7u ng=12 as=52.08p ad=45.6p ps=284.9u pd=244.8u  $ 12 fingers, 14 + 12 = 26"
+EVEN = "sg13_hv_pmos w=400u l=0.7u ng=20 as=82p ad=76p ps=448u pd=408u"
 
 PATCHES = {
-    "tests/faults/flipped_pair_ratio.patch": (
-        "Deliberate test bug: the input pair's width ratio is flipped, so the built-in offset\n"
-        "pulls OUT down at zero differential input and holds the core in its zero-current state.\n"
+    "tests/faults/swapped_pair_drains.patch": (
+        "Deliberate test bug: the drains of the input pair are swapped, so the wide half drives the load's\n"
+        "diode node and the built-in offset pulls OUT down at zero differential input, which holds the core\n"
+        "in its zero-current state.\n"
         "Applied by signoff to a copy of the project; nothing in the product selects it.\n"
         "Written by tools/pair_patches.py.\n",
-        {HEAD: "* D side 22/18 wider, so zero differential input lowers OUT by n VT ln(22/18)",
-         M1: f"XM1 D INP TAIL VDD {WIDE}  $ 22 fingers, on the diode side",
-         M2: f"XM2 OUT INN TAIL VDD {NARROW}  $ 18 fingers"}),
+        {M1: M1.replace("XM1 D INP", "XM1 OUT INP"),
+         M2: M2.replace("XM2 OUT INN", "XM2 D INN")}),
     "tests/cases/symmetric_pair.patch": (
         "Deliberate change for the start-up experiment, never applied to the product: both halves of\n"
         "the input pair get 20 fingers, so the pair has no built-in offset and only mismatch decides\n"
@@ -29,7 +28,8 @@ PATCHES = {
         "Written by tools/pair_patches.py.\n",
         {HEAD: "* both halves 20 fingers, no built-in offset",
          M1: f"XM1 D INP TAIL VDD {EVEN}  $ 20 fingers",
-         M2: f"XM2 OUT INN TAIL VDD {EVEN}  $ 20 fingers, as XM1"}),
+         M2: f"XM2 OUT INN TAIL VDD {EVEN}  $ 20 fingers, as XM1",
+         BALANCE + "\n": ""}),
 }
 
 

@@ -1,0 +1,138 @@
+import re
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["cockcrowref_trim", "cockcrowref_amp", "cockcrowref_core"]
+PCELL = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "rppd": "rppd", "cap_cmim": "cmim"}
+
+# Every matched resistor of the core is drawn from this one segment, so their ratios hold.
+UNIT_LENGTH = 79.6
+UNIT_WIDTH = 1.0
+MATCHED = ["XR1A", "XR1B", "XR2A", "XR2B", "XR0", "XR3", "XRSA", "XRSB", "XRSC"]
+LONGEST_SEGMENT = 80.0
+GRID = 0.005
+
+# The amplifier's tail resistor is folded to the height of the load row, beside XRL1 and XRL2.
+SHORTER_SEGMENT = {}
+
+
+def number(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_subckt(block):
+    """Ports and instances of a block's schematic, in file order."""
+    lines = []
+    for raw in (ROOT / "ip" / f"{block}.spice").read_text().splitlines():
+        raw = raw.split("$")[0].rstrip()
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw.strip())
+    ports, instances = None, {}
+    for line in lines:
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt":
+            ports = tokens[2:]
+        elif tokens[0][0] in "Xx":
+            names = [t for t in tokens[1:] if "=" not in t]
+            params = dict(t.split("=", 1) for t in tokens[1:] if "=" in t)
+            model = names[-1]
+            if model == "cparasitic":
+                continue
+            if model not in PCELL and model != "npn13G2":
+                raise ValueError(f"{block}: {tokens[0]} has model {model}, which the layout does not draw")
+            instances[tokens[0]] = {"model": model, "nets": names[:-1], "params": params}
+    if ports is None:
+        raise ValueError(f"{block}: no .subckt line")
+    return ports, instances
+
+
+def um(params, key):
+    return round(number(params[key]) * 1e6, 4)
+
+
+def segments(name, device):
+    """Series segments (count, length in um) for a resistor."""
+    length, width = um(device["params"], "l"), um(device["params"], "w")
+    if name in MATCHED:
+        if width != UNIT_WIDTH:
+            raise ValueError(f"{name} is {width} um wide, the matched segment {UNIT_WIDTH} um")
+        count = max(1, round(length / UNIT_LENGTH))
+        error = count * UNIT_LENGTH / length - 1
+        if abs(error) > 0.005:
+            raise ValueError(f"{name}: {length} um is {count} segments of {UNIT_LENGTH} um, {error:+.2%} off")
+        return count, UNIT_LENGTH
+    count, longest = 1, SHORTER_SEGMENT.get(name, LONGEST_SEGMENT)
+    while length / count > longest:
+        count += 1
+    return count, round(round(length / count / GRID) * GRID, 4)
+
+
+def cell(model, values):
+    """Cell name and PCell call for a model with the given sizes (um, and fingers as ng)."""
+    text = "_".join(f"{key}{value:g}" for key, value in values.items()).replace(".", "p")
+    params = {key: str(value) if key == "ng" else f"{value:g}u" for key, value in values.items()}
+    return f"{PCELL[model]}_{text}", (PCELL[model], params)
+
+
+def mos_values(params, width):
+    return {"w": width, "l": um(params, "l"), "ng": int(params.get("ng", "1"))}
+
+
+def device_cell(name, device):
+    """Name and PCell parameters of the cell that draws one instance (a resistor: one segment)."""
+    model, params = device["model"], device["params"]
+    if model == "npn13G2":
+        return "npn13G2", None
+    if model == "rppd":
+        return cell(model, {"w": um(params, "w"), "l": segments(name, device)[1]})
+    if model == "cap_cmim":
+        return cell(model, {"w": um(params, "w"), "l": um(params, "l")})
+    return cell(model, mos_values(params, um(params, "w")))
+
+
+PAIR = ("XM1", "XM2", "XM1C")
+
+
+def pair_cells(instances, names=PAIR):
+    """The input pair and its balance fingers drawn as one shared-diffusion device, and one finger
+    of it for the dummies."""
+    params = [instances[name]["params"] for name in names]
+    fingers = [int(p.get("ng", "1")) for p in params]
+    widths = {round(um(p, "w") / n, 4) for p, n in zip(params, fingers)}
+    lengths = {um(p, "l") for p in params}
+    if len(widths) > 1 or len(lengths) > 1:
+        raise ValueError(f"{', '.join(names)} differ in finger width or length, so they cannot interleave")
+    width, length = widths.pop(), lengths.pop()
+    whole = {"w": round(width * sum(fingers), 4), "l": length, "ng": sum(fingers)}
+    return [cell("sg13_hv_pmos", whole), cell("sg13_hv_pmos", {"w": width, "l": length, "ng": 1})]
+
+
+def half_cell(device):
+    """One of the two halves, side by side in parallel, that a matched MOS is drawn as."""
+    params = device["params"]
+    return cell(device["model"], mos_values(params, round(um(params, "w") / 2, 4)))
+
+
+HALVED = {"cockcrowref_amp": ["XMN1", "XMN2"], "cockcrowref_core": ["XMA", "XMB", "XMC"]}
+
+
+def all_cells():
+    cells = {}
+    for block in BLOCKS:
+        instances = read_subckt(block)[1]
+        pair = block == "cockcrowref_amp"
+        drawn_apart = HALVED.get(block, []) + (list(PAIR) if pair else [])
+        for name, device in instances.items():
+            if name not in drawn_apart:
+                key, pcell = device_cell(name, device)
+                cells[key] = pcell
+        if pair:
+            cells.update(pair_cells(instances))
+        cells.update(half_cell(instances[name]) for name in HALVED.get(block, []))
+    return cells

@@ -4,20 +4,22 @@ cockcrowref is a trimmed 600 mV reference hard macro on IHP SG13G2 for an impuls
 transceiver. The radio sleeps between packets, so the reference is enabled for every burst and must
 be within 1 mV of its final value 3 us after EN rises. It runs from 1.62 to 1.98 V over -20 to 85 C
 and drives 5 pF of bias-mirror gates. The core is a Banba current-mode bandgap with a 1:8 npn13G2
-pair. It has no start-up injector: the error amplifier's input pair is built 22:18 in width, so the
+pair. It has no start-up injector: the error amplifier's input pair is built 26:14 in width, so the
 zero-current state is not an equilibrium. A 6-bit trim of the PTAT resistor at 27 C sets the output.
+The core, the amplifier and the trim are drawn, and every transistor row is judged on their
+extracted layouts.
 
 ```
-  EN --1k--> enable --ENB------------------------------> amplifier tail gate
-               |  power-down: MIRG to VDD; AO, D, A, B and VREF to VSS
+  EN --1k--> enable --ENB--> amplifier tail switch + 150k       power-down: MIRG to VDD;
+               |                                                AO, A, B, D, TAIL and VREF to VSS
                v
    TA --> (+)
-          amplifier --AO--> NMOS driver, 50k degeneration --> PMOS master (3 units) --MIRG
-   TB --> (-)                                                                       |
-        +-----------------------+--------------------------+----------------+------+
-        | I                     | I                        | I              | 4.2 I
-        A                       B                          VC               buffer tail
-   Q1 (4 units) || R1a-TA-R1b   Q2 (32 units) || R2a-TB-R2b R3 --> buffer --> VREF -- 5 pF
+          amplifier --AO--> NMOS driver, 35k degeneration --> PMOS master (2/2 um) --MIRG
+   TB --> (-)  (26:14 pair, 74 fF from AO to TB)                                        |
+        +----------------------------+----------------------------+----------------+--+
+        | I, copy + 287k             | I, copy + 287k             | I, copy + 287k | buffer tail
+        A                            B                            VC               + 35k
+   Q1 (4 units) || R1a-TA-R1b   Q2 (32 units) || R2a-TB-R2b        R3 --> buffer --> VREF -- 5 pF
                                  | emitters
                                  R0 fixed
                                  |
