@@ -83,6 +83,11 @@ layout: build
 	build/venv/bin/python layout/draw.py
 signoff: layout
 
+# the layout pictures in doc/, from the built GDS
+.PHONY: layout-figures
+layout-figures: layout
+	klayout -zz -r layout/figure.py
+
 # Magic's full DRC on each drawn block; errors pass only inside the kit's own npn13G2 and cmim cells
 .PHONY: magic-drc
 magic-drc: layout

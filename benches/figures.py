@@ -45,18 +45,30 @@ def startup(folder, events):
     if not tail_on:
         raise ValueError("ENB does not fall within the first enabled window")
 
-    settles, finals, overshoots = [], [], []
-    for start, stop in zip(rising, stops):
-        times, values = window(t, vref, start, stop)
+    records = [window(t, vref, start, stop) for start, stop in zip(rising, stops)]
+    finals = [values[-1] for _, values in records]
+    current = mean_between(t, supply, stops[0] - 1e-6, stops[0])
+    tail = ("tail_on_ns", (tail_on[0] - rising[0]) * 1e9)
+
+    # an output that ends outside the band is in no working state: its final value is the figure that
+    # fails the output rows, and a settle time or an overshoot against that value means nothing, so they
+    # are left out and every row that needs them gets no value
+    dead = [index for index, final in enumerate(finals) if not BAND[0] <= final <= BAND[1]]
+    if dead:
+        sys.stderr.write(f"figures.py startup: enable {dead[0] + 1} ends at {finals[dead[0]]:g} V, outside the band "
+                         f"{BAND[0]:g} to {BAND[1]:g} V; no settle time or overshoot is given\n")
+        figures = [("vref_mv", finals[dead[0]] * 1e3), ("ivdd_ua", current * 1e6)]
+        return figures + [(f"vref_{index}_mv", final * 1e3) for index, final in enumerate(finals, 1)] + [tail]
+
+    settles, overshoots = [], []
+    for start, (times, values) in zip(rising, records):
         settles.append(settle_time(times, values, start, TOLERANCE, band=BAND))
-        finals.append(values[-1])
         overshoots.append(max(values) - values[-1])
 
-    current = mean_between(t, supply, stops[0] - 1e-6, stops[0])
     figures = [("settle_us", max(settles) * 1e6), ("vref_mv", finals[0] * 1e3), ("ivdd_ua", current * 1e6),
                ("overshoot_mv", max(overshoots) * 1e3)]
     figures += [(f"settle_{index}_us", value * 1e6) for index, value in enumerate(settles, 1)]
-    figures.append(("tail_on_ns", (tail_on[0] - rising[0]) * 1e9))
+    figures.append(tail)
     return figures
 
 

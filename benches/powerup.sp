@@ -16,8 +16,10 @@ XT4 0 t4 bench_pin
 XDUT vdd 0 en t0 t1 t2 t3 t4 t5 vref cockcrowref
 XLOAD vref rail bench_load
 
+* 10 ns steps at reltol 1e-3: at slow_cold (extracted core, nominal) the settle time moved by 0.4 ns against reltol 1e-4
+* and the run took a fifth less time; 20 ns steps moved it 12 ns late, 50 ns steps 90 ns late
 .control
-option method=gear reltol=1e-4
+option method=gear reltol=1e-3
 save v(vref) v(sup) v(en)
 tran 10n 23u
 wrdata powerup.dat v(vref) v(sup) v(en)

@@ -15,7 +15,6 @@ TRIM_SUPPLY = 1.8
 TEMPERATURES = (-20.0, -5.0, 10.0, 27.0, 45.0, 65.0, 85.0)
 ENABLE = 1e-6
 BAND = (0.3, 0.9)
-SAME_SAMPLE = 50e-6   # V, the two mid-code readings of one sample agree far closer than this
 SAME_STATE = 100e-6   # V, an operating point and the settled transient of the same state agree this well
 
 DECK = """* cockcrowref trim readings
@@ -44,22 +43,31 @@ save v(vref)
 .end
 """
 
-# reset returns the temperature to the deck's, so the temperature is set after it
+# reset returns the temperature to the deck's, so the temperature is set after it. Steps of up to 50 ns: only
+# the settled value at 6 us is read, and settle_time checks that the last 10 % of the record is flat
 READING = """alterparam supply={supply}
 alterparam code={code}
 reset
 option temp={temp}
-tran 10n 6u
+tran 10n 6u 0 50n
 wrdata {name}.dat v(vref)
 """
 
-# the temperature sweep is read from operating points; the first, at the last reading's code, supply and
-# temperature, is checked against that reading's settled transient. EN is held high for them, since a
-# PWL source gives its value at time zero
+# the temperature sweep is read from operating points. Two come first, in the last reading's supply and
+# temperature: one at that reading's code, checked against its settled transient, and one at mid-code, checked
+# against the first deck's mid-code reading, which shows that this deck holds the same sample. EN is held high
+# for them, since a PWL source gives its value at time zero
 POINTS = """alter @ven[pwl] = [ 0 {trim_supply} 1e-6 {trim_supply} ]
 option temp={trim_temp}
 op
 print v(vref)
+alterparam code={code_mid}
+reset
+alter @ven[pwl] = [ 0 {trim_supply} 1e-6 {trim_supply} ]
+option temp={trim_temp}
+op
+print v(vref)
+alterparam code={code}
 alterparam supply={supply}
 reset
 alter @ven[pwl] = [ 0 {supply} 1e-6 {supply} ]
@@ -72,14 +80,15 @@ print v(vref)
 
 def simulate(folder, name, readings, supply=None, temperatures=()):
     """Runs one ngspice deck holding several readings of the same sample; returns VREF of each reading,
-    then VREF from an operating point in the last reading's conditions and from one at each temperature
-    at the given supply."""
+    then VREF from operating points in the last reading's conditions (at its code, then at mid-code) and
+    from one at each temperature at the given supply, at the last reading's code."""
     environment = os.environ
     text = DECK.format(header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"], root=ROOT,
                        supply=readings[0]["supply"], code=readings[0]["code"],
                        readings="\n".join(READING.format(**reading) for reading in readings),
                        points=POINTS.format(trim_supply=readings[-1]["supply"], trim_temp=readings[-1]["temp"],
-                                            supply=supply, sweep="".join(POINT.format(temp=temp) for temp in temperatures))
+                                            code_mid=CODE_MID, code=readings[-1]["code"], supply=supply,
+                                            sweep="".join(POINT.format(temp=temp) for temp in temperatures))
                        if temperatures else "")
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
@@ -98,7 +107,7 @@ def simulate(folder, name, readings, supply=None, temperatures=()):
         v = [row[1] for row in rows]
         settle_time(t, v, ENABLE, band=BAND)
         volts.append(v[-1])
-    return volts, operating_points(log, len(temperatures) + 1 if temperatures else 0, name)
+    return volts, operating_points(log, len(temperatures) + 2 if temperatures else 0, name)
 
 
 def operating_points(log, count, name):
@@ -129,21 +138,22 @@ def main():
     code = compute_code(design, v_mid)
 
     # VERIFICATION AND SWEEP
-    # the mid-code reading is repeated first, to show that this deck holds the same sample, and an operating
-    # point beside the verification reading shows that the operating points are the settled state
-    readings = [reading("mid_again", CODE_MID, TRIM_TEMP, TRIM_SUPPLY), reading("verify", code, TRIM_TEMP, TRIM_SUPPLY)]
-    volts, points = simulate(folder, "trimmed", readings, supply, TEMPERATURES)
-    if abs(volts[0] - v_mid) > SAME_SAMPLE:
-        raise RuntimeError(f"mid-code readings differ, {v_mid:.6f} V and {volts[0]:.6f} V, so the sample changed")
-    if abs(points[0] - volts[1]) > SAME_STATE:
-        raise RuntimeError(f"the operating point at 27 C gives {points[0]:.6f} V against {volts[1]:.6f} V settled after "
+    # an operating point beside the verification reading shows that the operating points are the settled state,
+    # and one at mid-code, against the first deck's reading, shows that this deck holds the same sample
+    (v_trimmed,), points = simulate(folder, "trimmed", [reading("verify", code, TRIM_TEMP, TRIM_SUPPLY)], supply,
+                                    TEMPERATURES)
+    if abs(points[0] - v_trimmed) > SAME_STATE:
+        raise RuntimeError(f"the operating point at 27 C gives {points[0]:.6f} V against {v_trimmed:.6f} V settled after "
                            f"enable, so the sweep is not in the working state")
-    sweep = points[1:]
+    if abs(points[1] - v_mid) > SAME_STATE:
+        raise RuntimeError(f"the mid-code operating point gives {points[1]:.6f} V against {v_mid:.6f} V read in the first "
+                           f"deck, so the sample changed or the operating point is not the settled state")
+    sweep = points[2:]
 
     tc = box_tc_ppm(TEMPERATURES, sweep)
     print(f"vref_mid_mv = {v_mid * 1e3:.4f}")
     print(f"code = {code}")
-    print(f"vref_mv = {volts[1] * 1e3:.4f}")
+    print(f"vref_mv = {v_trimmed * 1e3:.4f}")
     print(f"tc_ppm = {tc:.3f}")
     return 0
 

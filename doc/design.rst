@@ -36,6 +36,7 @@ given in its section below:
   R3/R1 = 23/40.
 - The buffer's feedback input is a port of its own (FB), and the buffer, the core and the amplifier
   have ENB switches that hold every inner node in power-down.
+- A 75 fF MIM from VDD to VC makes up part of the copies' shortfall while the supply ramps.
 
 Sizing method
 -------------
@@ -62,6 +63,7 @@ R1A, R2A / R1B, R2B         15 / 25 units (309 / 515 k)                 tap at 2
 R0 fixed part               8 units (164 kohm)                          plus 31 units at code 32
 R3                          23 units (472 kohm)                         R3/R1 = 23/40
 C2A (B to TB)               0.45 pF MIM                                 partial divider lead
+CV (VC to VDD)              75 fF MIM, 7 x 7 um                         VC tracks the ramp
 Reset switches A, B         1/0.45 um                      off          empty A and B when off
 =========================== ============================== ============ =========================
 
@@ -105,7 +107,7 @@ Buffer pair                 160/1 um, 8 fingers            2.09 uA      bulk at 
 Buffer load                 8/8 um                         2.09 uA      64 um2 for matching
 Buffer resets               1/0.45 um, TAIL and D          off
 Trim unit                   rppd 1/3.58 um                              990 ohm, 0.5 % of R0
-Trim switches               64/0.45 um, 8 fingers                       36 ohm on
+Trim switches               64/0.45 um, 2 fingers                       36 ohm on
 Enable inverter             2/0.4 um P, 1/0.45 um N
 Pull-downs AO, VREF         1/0.45 um, 2/0.45 um
 MIRG pull-up                2/0.4 um
@@ -168,8 +170,12 @@ Z_A and the loop turns negative, which limits the growth.
 
 At slow_cold on the extracted layout AO reaches the driver's threshold 0.3 us after enable. The
 core then charges A and B at the copies' largest current, which their degeneration limits to about
-1.4 times the final one, while AO rests at the top of its range, and VREF settles 2.8 us after
-enable. The first cut's 2.45 us was shorter because its copies could deliver far more current.
+1.4 times the final one, while AO rests at the top of its range. VREF overshoots by about 200 mV,
+then rings: at slow_cold without mismatch it passes -11 mV and then about +1 mV, so the settle time
+depends on whether that late peak stays inside the 1 mV band, and small changes move it by a
+quarter microsecond (failure note, start-up at slow_cold after the floorplan). VREF settles 2.78 us
+after enable on the worst of 60 samples, at slow_cold (full run). The first cut's 2.45 us was
+shorter because its copies could deliver far more current.
 
 Enable tail gate
 ~~~~~~~~~~~~~~~~
@@ -180,8 +186,8 @@ Vth, within 0.5 ns of EN at half swing (startup bench, tail_on_ns), far under th
 Overshoot
 ~~~~~~~~~
 
-VREF peaks 160 to 250 mV above its final value after enable, and 50 to 85 mV above it on the supply
-ramp. The overshoot comes from AO running past its operating point while A and B charge. A
+VREF peaks 195 to 271 mV above its final value after enable, and 63 to 87 mV above it on the supply
+ramp (full run). The overshoot comes from AO running past its operating point while A and B charge. A
 capacitor on VC cut it but slowed start-up past 3 us at slow_cold (failure note). The startup and
 powerup benches print it (overshoot_mv), and the stretch rows overshoot_enable and overshoot_supply
 hold it to the 30 mV goal, which is not met.
@@ -194,10 +200,40 @@ supply feeds C dVDD/dt into the taps. In the first cut the INN side had 22 finge
 took more of it than TA and was held above TA during the ramp; with 26 against 14 and no balance, the
 core stayed off until 2 us after the ramp ended even at typical without mismatch. The balance
 fingers remove that difference. The common part remains: it lifts both taps by about 30 mV, which
-takes k times the displacement current from the copies' share, and VREF runs 16 to 22 mV below its
-final value while the supply ramps (powerup bench, ramp_lag_mv). At 1.98 V the supply crosses
-1.62 V 1.8 us before the ramp ends, so start-up after the ramp is that time plus the recovery,
-about 2.6 us at fast_hot. Removing the coupling with a source-tied bulk failed (failure note).
+takes k times the displacement current from the copies' share, and VREF ran 16 to 22 mV below its
+final value while the supply ramped (powerup bench, ramp_lag_mv). At 1.98 V the supply crosses
+1.62 V 1.8 us before the ramp ends, so start-up after the ramp is that time plus the recovery.
+Removing the coupling with a source-tied bulk failed (failure note).
+
+CV, 75 fF from VDD to VC with its top plate on VC, puts part of the missing current back: C dVDD/dt
+is 15 nA on the 10 us ramp to 1.98 V. When the ramp ends, every displacement current stops at once,
+VREF dips, and the loop takes about 1 us to recover, so the start-up after the ramp at 1.98 V is the
+1.8 us from the 1.62 V crossing to the ramp's end plus that recovery. CV's size was chosen by a sweep
+without mismatch on the extracted layout (scratch copies of the working tree, ``signoff sim``
+of the powerup and startup benches at the three corners and of the powerup bench at the four
+1.98 V crossings of ``benches/crossed.toml``). Start-up in us:
+
+======================== ====== ====== ====== ====== ====== ====== ====== ====== ======
+CV (fF)                  0      25     38     55     75     97     123    152    218
+======================== ====== ====== ====== ====== ====== ====== ====== ====== ======
+Ramp, tt                 2.196  1.907  1.923  1.944  1.970  2.002  2.039  2.081  2.178
+Ramp, fast_hot           2.927  2.939  2.932  2.894  2.670  2.696  2.725  2.757  2.832
+Ramp, cold_high          2.774  2.885  2.905  2.932  2.966  3.006  3.052  3.104
+Ramp, fast_slow_passives 3.277  2.977  2.997  3.022  3.055  3.094  3.138  3.188
+Ramp, sf_hot_high        3.102  3.061  2.805  2.826  2.853  2.885  2.920  2.961
+Ramp, fs_hot_high        3.109  3.098  2.798  2.821  2.848  2.880  2.917  2.957
+Enable, slow_cold        2.680  2.738  2.752  2.768  2.776  2.757  2.472  2.558  2.788
+======================== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+The 75 fF column is from a copy with the plates the other way round; the drawn orientation gives
+2.67 us at fast_hot and 2.76 us after enable at slow_cold. The figures jump where the small peak
+that follows the dip, or the ringing after enable, moves across the 1 mV band's edge, so neighbouring
+columns can differ by a quarter microsecond. From 75 to 152 fF the three corners of the
+specification keep at least 0.22 us; below 75 fF fast_hot keeps only 0.06 to 0.11 us after the ramp.
+Of those sizes 75 fF does best at the crossings, with one miss (3.055 us at fast_slow_passives).
+At 38 fF every crossing would just meet 3 us (2.997 us at fast_slow_passives), but fast_hot would
+keep 0.07 us, so 75 fF was taken and the crossing is listed (crossed corners, below). CV also raises PSRR at 1 kHz, from 63.5
+to 66.7 dB at tt without mismatch, by cancelling part of the pair's capacitive path from the supply.
 
 The powerup bench powers the macro down after the ramp has settled and enables it again, and fails
 when the two final values differ by more than 1 mV (figure reenable_mv). A false resting state at
@@ -251,7 +287,10 @@ a Miller capacitor. The extracted devices carry less overlap (the kit's pre_layo
 loop's margin fell from 58 to 31 degrees at typical. We found this by moving one block at a time to
 its layout and then one device parameter at a time. A drawn 74 fF capacitor from OUT to INN now
 does that job, and C_AO fell to 0.1 pF to keep start-up at slow_cold under 3 us. The tap ratio
-stays near 0.62, since a higher one lost margin (failure note).
+stays near 0.62, since a higher one lost margin (failure note). In the drawn core B's channel tracks
+keep 1.4 um from their neighbours: at 0.5 um their coupling into B had cut the margin at fast_hot to
+45.5 degrees (failure note, start-up at slow_cold after the floorplan). The margins are now 52.2 to
+64.2 degrees for the core loop and 71.4 to 72.7 for the buffer (full run, no mismatch).
 
 Supply rejection
 ----------------
@@ -260,8 +299,10 @@ Three changes raised PSRR at 1 kHz from 45 dB without mismatch in the first cut 
 (schematic, scratch runs): the 26/14 pair at 0.7 um keeps the pair deep in weak inversion; the
 weak-inversion load moves D by only about 0.15 V per volt of supply where an 8/16 um load moved it
 0.29 V; and the resistor tail's current follows VDD about half as much as the triode device's.
-The copies' degeneration raises their output resistance as well. The psrr bench still prints the
-amplifier's input-referred supply sensitivity (amp_input_uv_per_v).
+The copies' degeneration raises their output resistance as well, and CV cancels part of the pair's
+capacitive path at 1 kHz (supply ramp, above). On the extracted layout PSRR at 1 kHz is 53.8 to
+72.4 dB over the 60 samples of the full run, worst at slow_cold. The psrr bench still prints the amplifier's input-referred supply
+sensitivity (amp_input_uv_per_v).
 
 Trim
 ----
@@ -274,9 +315,11 @@ schematic): A = 0.3837 V and B = 0.2163 V, with R3/R1 = 0.575, R0 = 163.67 kohm 
 The trim bench reads VREF at code 32 after enable, computes the code with the production procedure,
 reads it again at that code at 27 C and 1.8 V, and then reads VREF over -20 to 85 C at the
 corner's supply from operating points. The operating points save four fifths of the bench's
-transient time, and each deck checks them twice: the mid-code reading is repeated in the second deck
-(within 50 uV, so the sample did not change), and an operating point beside the verification
-reading must agree with it within 0.1 mV, so the operating points are the settled working state.
+transient time, and the second deck checks them twice: an operating point at the verification
+code must agree with the verification reading's settled transient within 0.1 mV, so the operating
+points are the settled working state, and an operating point at mid-code must agree with the first
+deck's mid-code reading within 0.1 mV, so the second deck holds the same sample. A repeated mid-code
+transient did the second check before and cost a third of the bench's time.
 
 Noise
 -----
@@ -290,7 +333,7 @@ Sparse solver fill in and run over a hundred times slower).
 Layout and extraction
 ---------------------
 
-The core, amplifier and trim are drawn by ``make layout`` and described in ``doc/layout.rst``. Each
+The core, amplifier and trim are drawn by ``make layout`` and described in the layout notes. Each
 has its own configuration of kind analog (zero DRC errors in KLayout's deck, an LVS match in netgen,
 and one row on the block alone), and ``make magic-drc`` runs Magic's DRC as well. The models
 configuration simulates their extracted netlists (``parasitics = "c"``).
@@ -300,4 +343,39 @@ Crossed corners
 
 ``make crossed`` runs the startup, powerup, loop, psrr, powerdown and trim benches once, without
 mismatch, at eight crossings of the specification's ranges (``benches/crossed.toml``). It is not part
-of CI.
+of CI. The figures below are from its run on the extracted core, amplifier and trim of the design
+that the README's table names (``build/crossed/summary.txt``). The powerdown bench runs at the
+crossing's own temperature there, not at 85 C.
+
+=================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
+Crossing            MOS   VDD  Temp   Start-up Start-up Core   Buffer PSRR 1 kHz Trimmed
+                          (V)  (C)    enable   ramp     margin margin (dB)       output, coeff.
+                                      (us)     (us)     (deg)  (deg)             (mV, ppm/C)
+=================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
+cold_high           ss    1.98 -20    2.31     2.974    69.9   71.4   57.3       599.56, 10.9
+hot_low             ff    1.62 85     1.97     0.830    48.5   71.4   61.8       599.75, 6.5
+slow_fast_passives  ss    1.62 -20    2.02     0.984    53.5   71.3   58.0       600.12, 6.8
+fast_slow_passives  ff    1.98 85     2.52     3.061    63.7   72.7   67.8       600.11, 8.3
+sf_cold_low         sf    1.62 -20    2.30     0.955    63.3   70.5   59.3       599.54, 5.7
+sf_hot_high         sf    1.98 85     2.25     2.859    57.7   72.2   65.0       599.54, 11.7
+fs_cold_low         fs    1.62 -20    2.35     0.954    60.2   71.5   65.7       599.47, 5.9
+fs_hot_high         fs    1.98 85     2.23     2.854    54.8   72.5   68.5       599.47, 13.4
+=================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
+
+Resistors, capacitors and npn follow the MOS corner at cold_high (wcs) and hot_low (bcs), are fast
+(bcs) with slow MOS at slow_fast_passives and slow (wcs) with fast MOS at fast_slow_passives, and are
+typical at the sf and fs crossings.
+Every block works at every crossing, and the power-down current stays under 0.6 nA.
+
+One crossing misses a row: start-up after the supply ramp takes 3.061 us at fast_slow_passives,
+against 3 us, and cold_high meets it with 26 ns to spare, which mismatch could take. The four 1.98 V
+crossings are the slowest, because there the ramp ends 1.8 us after the supply crosses 1.62 V. When
+the ramp stops, the displacement currents of the pair's gate-to-well capacitance, MIRG and CV stop
+at once: VREF, about 15 mV low during the ramp, dips a further 20 mV and takes 1.1 to 1.2 us to
+come back within 1 mV. The dip, not the lag during the ramp, sets these figures. The miss is listed here and not mended (failure
+note, start-up after the ramp at the high-supply crossings).
+
+Without CV the misses were three: fast_slow_passives 3.28 us, sf_hot_high 3.10 us and fs_hot_high
+3.11 us, while cold_high met it at 2.77 us (the same bench on the working tree before CV was added).
+CV was kept, because it gives the three corners 0.32 us of margin after the ramp over 60 samples,
+where they had about 70 ns without mismatch.

@@ -15,28 +15,36 @@ resistor off the unit, or finger counts with no symmetric pattern).
 Every block follows the same plan. Devices sit in rows, and each row has a channel of Metal3
 tracks above and below it, one track for each net that the row reaches there. A terminal goes to
 the channel below on Metal2 or to the channel above on Metal4, so drops from the rows on either side
-of a channel never meet. A net with tracks in several channels is joined by a Metal2 spine beside
-the rows. Ports are labelled on their Metal3 track in the top cell. PMOS sit in n-wells inside
-n-tie rings, under one thick-oxide shape for each row, and NMOS groups sit in p-tie rings.
+of a channel never meet. A row can hold several groups side by side, and they share the row's two
+channels. A net with tracks in several channels is joined by a Metal2 spine beside the rows. Ports
+are labelled on their Metal3 track in the top cell. PMOS sit in n-wells inside n-tie rings, under
+one thick-oxide shape for each row, and NMOS groups sit in p-tie rings.
 
 Trim
 ----
 
 .. figure:: layout_trim.png
 
-   ``cockcrowref_trim`` as drawn by ``make layout``, pictured by ``klayout -zz -r layout/figure.py``.
+   ``cockcrowref_trim`` as drawn by ``make layout``, pictured by ``make layout-figures`` (``klayout -zz -r layout/figure.py``).
 
 The 63 trim units form one row in chain order from TOP, segment 5 first, with a dummy unit at each
 end. Each unit is the schematic's rppd of 1 x 3.58 um at a pitch of 2 um, and neighbours are joined
 at alternate ends by Metal3 straps. The six switches sit in a row below, in the order of their
-segments, inside a p-tie ring, with their gates on the channel below them (T0 to T5).
+segments, inside a p-tie ring, with their gates on the channel below them (T0 to T5). Each switch is
+64/0.45 um in two fingers of 32 um. They were drawn with eight fingers first, but extraction makes
+each drawn finger a device, and the 48 switch devices took a large share of every run's time on the
+extracted netlist; two fingers give 12, with the same width and on-resistance.
 
 Amplifier
 ---------
 
 .. figure:: layout_amp.png
 
-   ``cockcrowref_amp`` as drawn by ``make layout``, pictured by ``klayout -zz -r layout/figure.py``.
+   ``cockcrowref_amp`` as drawn by ``make layout``, pictured by ``make layout-figures`` (``klayout -zz -r layout/figure.py``).
+
+The amplifier is 87.9 x 71.9 um in two rows of about 25 um each. The upper row holds the input pair
+and the tail switch in one n-well, with the OUT capacitor XCO beside the well. The lower row holds
+the load, the resets, the resistors and the Miller capacitor XCM.
 
 The input pair and its balance fingers are one shared-diffusion device of 52 fingers of
 20 x 0.7 um: 14 for XM1 (A, gate INP, drain D), 26 for XM2 (B, gate INN, drain OUT) and 12 for XM1C
@@ -49,94 +57,107 @@ Read by gate, the fingers alternate in twos between INP and INN, so the 26 INP f
 with the 26 INN fingers and both gates see the same neighbours and the same well. The pairs of XM1
 are the fourth, eighth and twelfth from each end, which keeps the spread of XM1 about the centre
 close to that of XM2. Each end of the pair has a dummy finger of the same size with every terminal on
-VDD. The tail switch XMT follows in the same well.
+VDD. The tail switch XMT follows in the same well. XCO leads both plates to the channel above, where
+the OUT drains already have their track.
 
-The lower row holds the load, the two resets and the resistors. The load devices are drawn as
-halves of 16/8 um in the order XMN1 XMN2 XMN2 XMN1, so they share one centroid, and sit with XMR and
-XMRT in one p-tie ring. The two 10 kohm load resistors stand side by side between dummies. The tail
-resistor XRT is folded into 15 segments of 0.5 x 19.405 um, no taller than the load resistors, and
-the MIM capacitor XCO brings its top plate out on TopMetal1 and down through TopVia1.
+In the lower row, the load devices are drawn as halves of 16/8 um in the order XMN1 XMN2 XMN2 XMN1,
+so they share one centroid, and sit with XMR and XMRT in one p-tie ring. The two 10 kohm load
+resistors stand side by side between dummies. The tail resistor XRT is folded into 15 segments of
+0.5 x 19.405 um between dummies, no taller than the load resistors, so it sets no height of its own.
+Each MIM capacitor brings its top plate out on TopMetal1 and down through TopVia1.
 
 Core
 ----
 
 .. figure:: layout_core.png
 
-   ``cockcrowref_core`` as drawn by ``make layout``, pictured by ``klayout -zz -r layout/figure.py``.
+   ``cockcrowref_core`` as drawn by ``make layout``, pictured by ``make layout-figures`` (``klayout -zz -r layout/figure.py``).
 
-From the top, the core holds the mirror row, two rows of mirror degeneration, the npn array with
-the driver group beside it, and four rows of the divider and PTAT resistors.
+The core is 191.6 x 227.2 um in three rows. The mirror row is at the top. Below it, the npn row
+holds the npn array, the driver group and the mirror degeneration, from the left. The bottom row
+holds the two dividers and R0 among R3, side by side. Both lower rows take their height from the
+79.6 um resistor units, so the npn array and the driver group stand beside the degeneration in the
+height that it sets.
 
 - Mirror. Each copy (12/4 um) is drawn as two halves of 6/4 um, placed about the master as
   ``XMA XMB XMC XMM XMC XMB XMA``, so the three copies share one centroid. Every half sits in an
   n-well of its own, tied by its ring to the copy's source (SA, SB or SC), and the master XMM has
   its own well on VDD. A dummy half with every terminal on VDD closes each end, in its own well.
   The wells stand 2 um apart, above the 1.8 um that the kit asks between wells on different nets.
-- Degeneration. XRSA, XRSB and XRSC (32 units each) are split into two rows of 16 units of each,
-  in the order ``ABCCBA``, repeated and mirrored, so the row is mirror symmetric.
 - npn array. The 36 units form a 6 x 6 square with Q1's four units at its centre, inside a ring of
   28 dummies with every terminal on VSS. Each unit's base and collector are joined beside it. Q1's
   nodes (A and VSS) run down their column on Metal2, and Q2's (B and EQ2) up on Metal4.
 - Driver group. Beside the array, the driver and the two reset switches sit in a p-tie ring, next
-  to RDEG (three segments of 0.5 x 22.635 um between dummies) and C2A.
-- Resistors. R1A is interleaved with R2A in one row, R1B with R2B in two rows, and R0 among R3 in
-  the last row. Each row ends in a dummy segment on VSS at both ends.
+  to RDEG (one segment of 0.5 x 67.9 um between dummies), C2A and CV.
+- Degeneration. XRSA, XRSB and XRSC (14 units each) form one group of 42 units between dummies,
+  in the order ``ABC`` seven times and then ``CBA`` seven times, so the group is mirror symmetric and
+  the three centroids coincide.
+- Resistors. R1A is interleaved with R2A and R1B with R2B, and R0 is spread among R3. Each group
+  stands between dummy segments on VSS.
 
-Where both counts of a row are even, the order is mirror symmetric. R1A and R2A have 35 units each,
-so they simply alternate, and the centroid of R1A lies half a pitch (0.75 um) to the left of that of
-R2A. R1B and R2B (59 units each) take 30 units each in the first row and 29 in the second, and the
-second row starts with R2B, so the two half-pitch offsets nearly cancel. R0's 19 units are spread
-evenly among R3's 54, symmetric about the centre of the row.
+Channels. The rows are joined by channels of Metal3 tracks, one track for each net in each
+channel, at a pitch of 0.9 um, with Metal2 spines at the right for nets that reach more than one
+channel. The tracks of A and B have an empty pitch on each side, so their neighbours lie 1.4 um
+away: at 0.5 um, B's tracks beside TA, MIRG and the copy sources held the start-up at slow_cold at
+the edge of 3 us (failure note, start-up at slow_cold after the floorplan).
+
+R1A and R2A have 15 units each and R1B and R2B 25. Two equal odd counts have no mirror symmetric
+order, so each pair simply alternates. R1A leads its group and R1B leads its own, so R1's centroid
+lies one pitch (1.5 um) to the left of R2's in both parts of the divider. The two tap ratios then
+see the same offset, and a gradient along the row cancels between TA and TB to first order. R0's 8
+units are spread evenly among R3's 23, symmetric about the centre of the group.
 
 Unit resistor
 ~~~~~~~~~~~~~
 
 Every matched resistor of the core (R1A, R1B, R2A, R2B, R0, R3, XRSA, XRSB, XRSC) is a series chain
-of one rppd segment of 1 x 33.89 um at a pitch of 1.5 um, and LVS merges the chain back into one
+of rppd segments of 1 x 79.6 um at a pitch of 1.5 um, and LVS merges the chain back into one
 resistor. Because every segment carries its own two contact heads, the heads scale every matched
 resistor alike. The script refuses a matched length that is more than 0.5 % away from a whole
-number of segments. Other resistors are cut into the fewest segments of at most 30 um (20 um for
-XRT), each rounded to the 5 nm grid.
+number of segments. Other resistors are cut into the fewest segments of at most 80 um, each rounded
+to the 5 nm grid, except XRT, which is cut at 20 um to fit the height of the amplifier's lower row.
 
 ============== ========== ======== ============ ============ =========== ===========
 Resistor       Schematic  Segments Drawn length Drawn        Schematic   Drawn
                length                           segment      (tt)        (tt)
 ============== ========== ======== ============ ============ =========== ===========
-R1A, R2A       1186.15 um 35       1186.15 um   33.89 um     304.81 kohm 307.19 kohm
-R1B, R2B       1999.51 um 59       1999.51 um   33.89 um     513.78 kohm 517.84 kohm
-R0             643.91 um  19       643.91 um    33.89 um     165.50 kohm 166.76 kohm
-R3             1830.06 um 54       1830.06 um   33.89 um     470.24 kohm 473.95 kohm
-XRSA, B, C     1084.48 um 32       1084.48 um   33.89 um     278.69 kohm 280.86 kohm
-RDEG (0.5 um)  67.9 um    3        67.905 um    22.635 um    34.621 kohm 34.903 kohm
+R1A, R2A       1194.0 um  15       1194.0 um    79.6 um      306.83 kohm 307.81 kohm
+R1B, R2B       1990.0 um  25       1990.0 um    79.6 um      511.34 kohm 513.02 kohm
+R0             636.8 um   8        636.8 um     79.6 um      163.68 kohm 164.17 kohm
+R3             1830.8 um  23       1830.8 um    79.6 um      470.43 kohm 471.97 kohm
+XRSA, B, C     1114.4 um  14       1114.4 um    79.6 um      286.38 kohm 287.29 kohm
+RDEG (0.5 um)  67.9 um    1        67.9 um      67.9 um      34.62 kohm  34.62 kohm
 XRT (0.5 um)   291.1 um   15       291.075 um   19.405 um    147.96 kohm 149.91 kohm
 ============== ========== ======== ============ ============ =========== ===========
 
-The values at tt come from ngspice with the kit's rppd model. Each drawn value is the chain of
-segments that ``signoff extract`` finds between the resistor's two nets in
-``build/extracted/cockcrowref_{core,amp}.spice``, against one device of the schematic's size
-(scratch deck under ``build/``, not kept). The matched resistors are 0.76 to 0.79 % above the
-schematic, RDEG 0.81 % and XRT 1.32 %. The ratios hold: R3/R1 is 54/94 in the drawing and within
-0.003 % of it in the schematic, and the drawn R1/R0 is within 0.03 % of the schematic's. R0 gains 1.26 kohm, about 1.3 trim units,
-which the 27 C trim takes up. XRT's extra 1.3 % lowers the tail current by about as much. The trim
-units, XRL1 and XRL2 are drawn as single devices of the schematic's size.
+The values come from ngspice with the kit's rppd model at tt (res_typ, 27 C). Each drawn value is the
+chain of segments between the resistor's two nets in ``build/extracted/cockcrowref_core.spice`` and
+``build/extracted/cockcrowref_amp.spice``, written by
+``signoff extract signoff/cockcrowref_core.toml cockcrowref_core`` (and the same for the amplifier),
+against one device of the schematic's size. The deck was a scratch file under ``build/`` and is not
+kept. The matched resistors are 0.30 to 0.33 % above the schematic, RDEG is equal, and XRT, with 30
+contact heads, is 1.32 % above, which lowers the tail current by about as much. The ratios hold:
+R3/R1 is 23/40 in the drawing and within 0.003 % of it in the schematic, and the drawn R1/R0 is
+0.026 % above the schematic's. R0 gains 0.49 kohm, about half a trim unit, which the 27 C trim takes
+up. The trim units, XRL1 and XRL2 are drawn as single devices of the schematic's size.
 
 Results
 -------
 
 Each block has its own configuration of kind analog (``signoff/cockcrowref_{trim,amp,core}.toml``)
 with the three corners of the specification, its GDS, capacitance extraction and one row on the
-block alone, simulated on the extracted netlist. The figures below are from
-``signoff run signoff/cockcrowref_X.toml`` on each configuration, with every check passed (extracted
-layout, no mismatch).
+block alone, simulated on the extracted netlist. The figures below are from ``make layout`` and then
+``signoff run signoff/cockcrowref_X.toml -j 2`` on each configuration, with every check passed
+(extracted layout, no mismatch) and the core's planted fault caught by LVS.
 
 ============ ============= ========== =========== =======================================================
 Block        Size (um)     Area (um2) LVS         Row, tt, slow_cold and fast_hot
 ============ ============= ========== =========== =======================================================
-trim         131.1 x 37.1  4868       69 devices, LSB step 3.108, 3.112 and 3.095 % of the mid-code
+trim         131.1 x 61.1  8014       69 devices, LSB step 3.109, 3.111 and 3.097 % of the mid-code
                                       8 ports     resistance, at least 2.9 %
-amplifier    92.4 x 71.0   6555       12 devices, offset from the width ratio 23.15, 19.74 and 27.37 mV,
+amplifier    87.9 x 71.9   6315       13 devices, offset from the width ratio 23.15, 19.74 and 27.37 mV,
                                       6 ports     at least 3 mV
-core         127.6 x 371.8 47440      54 devices, VC where TA equals TB 473.9, 496.7 and 445.5 mV,
+core         191.6 x 227.2 43530      55 devices, VC where TA equals TB 475.6, 498.2 and 447.4 mV,
                                       9 ports     within 420 to 520 mV
 ============ ============= ========== =========== =======================================================
 
@@ -160,7 +181,7 @@ Benches
 - ``benches/block_core.sp`` drives AO through 1 kohm from a swept source, with the amplifier's
   schematic on the taps and the trim's at mid-code on E2. A DC sweep from the top finds the first
   point where TA equals TB. There the built-in offset no longer adds to VP, so VC falls to
-  R3 (VBE1/R1 + VT ln 8/R0), 473.9 mV at tt. The limits are derived in
+  R3 (VBE1/R1 + VT ln 8/R0), 475.6 mV at tt. The limits are derived in
   ``signoff/cockcrowref_core.toml``.
 
 Magic DRC
@@ -178,12 +199,13 @@ another cell or prints no complete report. Its parsing and containment are teste
 Block     Error boxes Where
 ========= =========== ===================================================================
 trim      0
-amplifier 4           MIM.e, around the cmim of XCO
-core      260         LU.d, four on the ring of each of the 64 npn13G2 (36 units and 28
-                      dummies), and MIM.e, four around the cmim of XC2A
+amplifier 8           MIM.e, four around each cmim (XCO and XCM)
+core      264         LU.d and LU.d1, four on the ring of each of the 64 npn13G2 (36 units and
+                      28 dummies), and MIM.e, four around each cmim (XC2A and XCV)
 ========= =========== ===================================================================
 
-Every box lies inside a kit cell, so the check passes on all three blocks. The same rules appear on
+These counts are from ``make magic-drc`` after the sign-off runs above. Every box lies inside a
+kit cell, so the check passes on all three blocks. The same rules appear on
 the bare cells. Magic run the same way on ``build/layout/pcells/npn13G2.gds`` finds four LU.d and
 two CntB.h1, and on each cmim cell four MIM.e (scratch run). CntB.h1 on the npn13G2 contact bars is
 cleared in the array by Metal1 that the script adds over them. A Metal1 square of 0.1 um added to

@@ -33,7 +33,7 @@ XR5_28 S5_28 S5_29 VSS rppd w=1u l=3.58u  $ trim unit
 XR5_29 S5_29 S5_30 VSS rppd w=1u l=3.58u  $ trim unit
 XR5_30 S5_30 S5_31 VSS rppd w=1u l=3.58u  $ trim unit
 XR5_31 S5_31 N4 VSS rppd w=1u l=3.58u  $ trim unit
-XS5 TOP T5 N4 VSS sg13_hv_nmos w=64u l=0.45u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u  $ 36 ohm on, under 0.1 of a unit
+XS5 TOP T5 N4 VSS sg13_hv_nmos w=64u l=0.45u ng=2 as=21.8p ad=12.2p ps=129.4u pd=64.8u  $ 36 ohm on, under 0.1 of a unit; two 32 um fingers: extraction makes each drawn finger a device, and 8 fingers gave 48 in every run
 
 * SEGMENT 4, 16 UNITS
 XR4_0 N4 S4_1 VSS rppd w=1u l=3.58u  $ trim unit
@@ -52,7 +52,7 @@ XR4_12 S4_12 S4_13 VSS rppd w=1u l=3.58u  $ trim unit
 XR4_13 S4_13 S4_14 VSS rppd w=1u l=3.58u  $ trim unit
 XR4_14 S4_14 S4_15 VSS rppd w=1u l=3.58u  $ trim unit
 XR4_15 S4_15 N3 VSS rppd w=1u l=3.58u  $ trim unit
-XS4 N4 T4 N3 VSS sg13_hv_nmos w=64u l=0.45u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u  $ 36 ohm on, under 0.1 of a unit
+XS4 N4 T4 N3 VSS sg13_hv_nmos w=64u l=0.45u ng=2 as=21.8p ad=12.2p ps=129.4u pd=64.8u  $ 36 ohm on, under 0.1 of a unit; two 32 um fingers: extraction makes each drawn finger a device, and 8 fingers gave 48 in every run
 
 * SEGMENT 3, 8 UNITS
 XR3_0 N3 S3_1 VSS rppd w=1u l=3.58u  $ trim unit
@@ -63,22 +63,22 @@ XR3_4 S3_4 S3_5 VSS rppd w=1u l=3.58u  $ trim unit
 XR3_5 S3_5 S3_6 VSS rppd w=1u l=3.58u  $ trim unit
 XR3_6 S3_6 S3_7 VSS rppd w=1u l=3.58u  $ trim unit
 XR3_7 S3_7 N2 VSS rppd w=1u l=3.58u  $ trim unit
-XS3 N3 T3 N2 VSS sg13_hv_nmos w=64u l=0.45u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u  $ 36 ohm on, under 0.1 of a unit
+XS3 N3 T3 N2 VSS sg13_hv_nmos w=64u l=0.45u ng=2 as=21.8p ad=12.2p ps=129.4u pd=64.8u  $ 36 ohm on, under 0.1 of a unit; two 32 um fingers: extraction makes each drawn finger a device, and 8 fingers gave 48 in every run
 
 * SEGMENT 2, 4 UNITS
 XR2_0 N2 S2_1 VSS rppd w=1u l=3.58u  $ trim unit
 XR2_1 S2_1 S2_2 VSS rppd w=1u l=3.58u  $ trim unit
 XR2_2 S2_2 S2_3 VSS rppd w=1u l=3.58u  $ trim unit
 XR2_3 S2_3 N1 VSS rppd w=1u l=3.58u  $ trim unit
-XS2 N2 T2 N1 VSS sg13_hv_nmos w=64u l=0.45u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u  $ 36 ohm on, under 0.1 of a unit
+XS2 N2 T2 N1 VSS sg13_hv_nmos w=64u l=0.45u ng=2 as=21.8p ad=12.2p ps=129.4u pd=64.8u  $ 36 ohm on, under 0.1 of a unit; two 32 um fingers: extraction makes each drawn finger a device, and 8 fingers gave 48 in every run
 
 * SEGMENT 1, 2 UNITS
 XR1_0 N1 S1_1 VSS rppd w=1u l=3.58u  $ trim unit
 XR1_1 S1_1 N0 VSS rppd w=1u l=3.58u  $ trim unit
-XS1 N1 T1 N0 VSS sg13_hv_nmos w=64u l=0.45u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u  $ 36 ohm on, under 0.1 of a unit
+XS1 N1 T1 N0 VSS sg13_hv_nmos w=64u l=0.45u ng=2 as=21.8p ad=12.2p ps=129.4u pd=64.8u  $ 36 ohm on, under 0.1 of a unit; two 32 um fingers: extraction makes each drawn finger a device, and 8 fingers gave 48 in every run
 
 * SEGMENT 0, 1 UNIT
 XR0_0 N0 VSS VSS rppd w=1u l=3.58u  $ trim unit
-XS0 N0 T0 VSS VSS sg13_hv_nmos w=64u l=0.45u ng=8 as=14.6p ad=12.2p ps=83.6u pd=67u  $ 36 ohm on, under 0.1 of a unit
+XS0 N0 T0 VSS VSS sg13_hv_nmos w=64u l=0.45u ng=2 as=21.8p ad=12.2p ps=129.4u pd=64.8u  $ 36 ohm on, under 0.1 of a unit; two 32 um fingers: extraction makes each drawn finger a device, and 8 fingers gave 48 in every run
 
 .ends cockcrowref_trim

@@ -13,7 +13,7 @@ LONGEST_SEGMENT = 80.0
 GRID = 0.005
 
 # The amplifier's tail resistor is folded to the height of the load row, beside XRL1 and XRL2.
-SHORTER_SEGMENT = {}
+SHORTER_SEGMENT = {"XRT": 20.0}
 
 
 def number(text):

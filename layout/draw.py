@@ -69,6 +69,7 @@ class Block:
         self.loaded = {}
         self.rows = []
         self.placed = set()
+        self.spaced = set()   # nets whose channel tracks get an empty pitch on each side
         self.uses = defaultdict(int)
         for device in self.instances.values():
             for net in device["nets"]:
@@ -109,8 +110,9 @@ class Block:
         track_y = {}
         for index, nets in enumerate(tracks):
             for net in nets:
-                y -= TRACK_PITCH
+                y -= TRACK_PITCH * (2 if net in self.spaced else 1)
                 track_y[(index, net)] = y
+                y -= TRACK_PITCH if net in self.spaced else 0.0
             y -= gap
             if index < len(self.rows):
                 row = self.rows[index]
@@ -447,7 +449,7 @@ def amp():
     if any(terminals[2:] != pair[0][2:] for terminals in pair):
         raise SystemExit(f"{', '.join(devices.PAIR)} must share source and bulk to share diffusion")
 
-    # PMOS ROW: dummy, pair, dummy, tail and other PMOS, in a well-tie ring
+    # PMOS ROW: dummy, pair, dummy, tail and other PMOS, in a well-tie ring, then the OUT capacitor
     row = block.row("pmos")
     height = whole.largest(ACTIV)[1][1] - whole.largest(ACTIV)[0][1]
     base, top = 2.6, 2.6 + height
@@ -462,9 +464,10 @@ def amp():
     x = ring(row, 0.6, base - 1.6, x + 1.0, top + 1.5, "VDD", "n", "up")
     row.cover(NWELL, 0.7, [(0.6, base - 1.6, x, top + 1.5)])
     row.cover(TGO, 0.7, [(0.6, base - 1.6, x, top + 1.5)])
+    mim(row, "XCO", x + 2.0, 0.0)
 
     # LOWER ROW: load halves in ABBA, D and TAIL resets in a substrate-tie ring, load degeneration,
-    # other resistors, capacitors
+    # other resistors, other capacitors
     row = block.row("load")
     y = 1.8
     loads = devices.HALVED[block.name]
@@ -485,7 +488,7 @@ def amp():
         pieces = chain(block, [name])
         slots = [None] + [(0, k) for k in range(len(pieces))] + [None]
         x = resistor_row(row, slots, [pieces], 1.0, name, "VSS", start=x) + 2.0
-    for name in [n for n, d in block.instances.items() if d["model"] == "cap_cmim"]:
+    for name in [n for n, d in block.instances.items() if d["model"] == "cap_cmim" and n != "XCO"]:
         x = mim(row, name, x, 0.0) + 2.0
 
     block.assemble()
@@ -502,15 +505,14 @@ def interleave(counts):
     return [j for _, j in sorted(((i + 0.5) * total / n, j) for j, n in enumerate(counts) for i in range(n))]
 
 
-def resistors(block, name, pieces, dummy):
-    """A row of interleaved chains with a dummy at each end, every chain entering at the top."""
-    row = block.row(name)
-    pitch = max(1.0, devices.um(block.instances[dummy]["params"], "w") + 0.5)
+def resistors(row, pieces, dummy, start=0.0):
+    """Interleaved chains with a dummy at each end, every chain entering at the top."""
+    pitch = max(1.0, devices.um(row.block.instances[dummy]["params"], "w") + 0.5)
     slots, seen = [None], [0] * len(pieces)
     for j in interleave([len(piece) for piece in pieces]):
         slots.append((j, seen[j]))
         seen[j] += 1
-    return row, resistor_row(row, slots + [None], pieces, pitch, dummy, "VSS", enter_top=True)
+    return resistor_row(row, slots + [None], pieces, pitch, dummy, "VSS", enter_top=True, start=start)
 
 
 def npn_array(row, block, ground, pitch=(7.1, 7.6)):
@@ -600,6 +602,9 @@ def own_wells(row, order, devices_of, dummy, base, height, space=2.0):
 
 def core():
     block = Block("cockcrowref_core")
+    # A and B apart from their neighbours: at 0.5 um, B's tracks beside TA, MIRG and the copy sources
+    # coupled 45 fF into it, which raised the ringing after enable enough to cost 0.26 us at slow_cold
+    block.spaced = {"A", "B"}
     nets = {name: block.instances[name]["nets"] for name in block.instances}
     pmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_pmos"]
     nmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_nmos"]
@@ -616,18 +621,11 @@ def core():
     height = max(d.largest(ACTIV)[1][1] - d.largest(ACTIV)[0][1] for d in cells.values())
     own_wells(row, copies + masters + copies[::-1], cells, cells[copies[0]], 2.6, height)
 
-    # MIRROR DEGENERATION: interleaved, in two rows
-    degeneration = [chain(block, [n]) for n in ("XRSA", "XRSB", "XRSC")]
-    split = [(len(piece) + 1) // 2 for piece in degeneration]
-    resistors(block, "degeneration_1", [p[:k] for p, k in zip(degeneration, split)], "XRSA")
-    resistors(block, "degeneration_2", [p[k:] for p, k in zip(degeneration, split)], "XRSA")
-
-    # NPN ARRAY
+    # NPN ROW: the array, the driver group beside it, the mirror degeneration last
     row = block.row("npn")
     x = npn_array(row, block, "VSS")
 
-    # DRIVER GROUP: beside the npn array, driver and reset switches in a substrate-tie ring,
-    # the driver's degeneration, capacitors
+    # driver and reset switches in a substrate-tie ring, the driver's degeneration, capacitors
     left, y = x + 3.0, 1.8
     tall = max(block.device(n).largest(ACTIV)[1][1] for n in nmos)
     x = left + 2.0
@@ -640,15 +638,15 @@ def core():
     x = resistor_row(row, slots, [driver], 1.0, "XRDEG", "VSS", start=x) + 2.0
     for name in mims:
         x = mim(row, name, x, 0.0) + 2.0
+    resistors(row, [chain(block, [n]) for n in ("XRSA", "XRSB", "XRSC")], "XRSA", start=x)
 
-    # MATCHED RESISTORS: the dividers, then R0 among R3
-    # The second row of R1B and R2B starts on R2B, so the half-pitch offsets of the two rows cancel.
+    # MATCHED RESISTORS: both dividers and R0 among R3, side by side
+    # R1A and R1B each lead their group, so both tap ratios see the same one-pitch offset of R1 from R2.
     r1a, r1b, r2a, r2b, r0, r3 = (chain(block, [name]) for name in ("XR1A", "XR1B", "XR2A", "XR2B", "XR0", "XR3"))
-    split = (len(r1b) + 1) // 2
-    resistors(block, "dividers_upper", [r1a, r2a], "XR1A")
-    resistors(block, "dividers_lower_1", [r1b[:split], r2b[:split]], "XR1A")
-    resistors(block, "dividers_lower_2", [r2b[split:], r1b[split:]], "XR1A")
-    resistors(block, "ptat", [r0, r3], "XR1A")
+    row = block.row("resistors")
+    x = resistors(row, [r1a, r2a], "XR1A") + 2.0
+    x = resistors(row, [r1b, r2b], "XR1A", start=x) + 2.0
+    resistors(row, [r0, r3], "XR1A", start=x)
 
     block.assemble()
     block.write()

@@ -218,9 +218,6 @@ class StartupTest(FolderCase):
         with_nan[150] = " ".join(fields)
         cases = {
             "two edges": startup_record((0.3e-6, 0.5e-6), rising=(1, 12), falling=(11, 22)),
-            "dead first": startup_record((0.3e-6,) * 3, finals=(0.0, 0.605, 0.605)),
-            "dead second": startup_record((0.3e-6,) * 3, finals=(0.600, 0.0, 0.605)),
-            "dead third": startup_record((0.3e-6,) * 3, finals=(0.600, 0.605, 0.0)),
             "truncated": truncated,
             "nan": with_nan,
             "enb stuck": [line.rsplit(" ", 1)[0] + f" {SWING:.12e}" for line in good],
@@ -235,6 +232,23 @@ class StartupTest(FolderCase):
         with self.subTest("missing"):
             (Path(self.folder) / "startup.dat").unlink()
             self.assertRefused("startup")
+
+    # an enable that ends outside the band gives its final value as vref_mv, and no settle time or overshoot
+    def test_dead_window(self):
+        cases = {"first": (0.0, 0.605, 0.605), "second": (0.600, 0.0, 0.605), "third": (0.600, 0.605, 0.0),
+                 "latched high, first": (0.977, 0.605, 0.605), "two dead, low then high": (0.600, 0.0, 0.977),
+                 "two dead, high then low": (0.600, 0.977, 0.0)}
+        for name, finals in cases.items():
+            with self.subTest(name):
+                write(self.folder, "startup.dat", startup_record((0.3e-6,) * 3, finals=finals))
+                found = self.figures("startup")
+                dead = next(final for final in finals if not 0.3 <= final <= 0.9)
+                self.assertAlmostEqual(found["vref_mv"], dead * 1e3, delta=0.1)
+                for index, final in enumerate(finals, 1):
+                    self.assertAlmostEqual(found[f"vref_{index}_mv"], final * 1e3, delta=0.1)
+                self.assertAlmostEqual(found["ivdd_ua"], 25.0, delta=0.05)
+                for name in ("settle_us", "settle_1_us", "settle_2_us", "settle_3_us", "overshoot_mv"):
+                    self.assertNotIn(name, found)
 
     # an ENB in phase with EN first falls when EN falls, 10 us late
     def test_enb_in_phase_refused(self):

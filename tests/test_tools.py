@@ -1,4 +1,5 @@
 import math
+import shutil
 import sys
 import tempfile
 import unittest
@@ -108,25 +109,55 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 class ReadmeTableTest(unittest.TestCase):
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, self.folder)
         (self.folder / "report.json").write_text('{"verdict": "OPEN"}')
+        self.netlists = self.folder / "netlists"
+        self.netlists.mkdir()
 
-    def test_known_rows(self):
+    def section(self):
+        return readme_table.section(self.folder / "table.md", self.folder / "report.json", "abc1234", self.netlists)
+
+    def test_known_rows_schematic(self):
         (self.folder / "table.md").write_text(TABLE)
-        text = readme_table.section(self.folder / "table.md", self.folder / "report.json", "abc1234")
+        for cell in ("core", "buffer"):
+            (self.netlists / f"cockcrowref_{cell}.schematic.spice").write_text("")
+        text = self.section()
         self.assertIn("commit abc1234, verdict OPEN", text)
-        self.assertIn("| PSRR at 1 kHz | at least 40 | 36.858 | dB | slow_cold sample 13 | 36.858 to 51.774 | schematic |", text)
+        self.assertIn("from the schematic netlists", text)
+        self.assertIn("| PSRR at 1 kHz | at least 40 | 36.858 | dB | slow_cold sample 13 | 36.858 to 51.774 | schematic "
+                      "| missed on the schematic |", text)
+        self.assertIn("| % |  |  | not measured | not measured |", text)
+
+    def test_known_rows_extracted(self):
+        (self.folder / "table.md").write_text(TABLE)
+        (self.netlists / "cockcrowref_core.spice").write_text("")
+        (self.netlists / "cockcrowref_amp.spice").write_text("")
+        (self.netlists / "cockcrowref_buffer.schematic.spice").write_text("")
+        text = self.section()
+        self.assertIn("extracted layouts of amp, core (capacitance only), with buffer as schematic netlists", text)
+        self.assertIn("| 36.858 to 51.774 | extracted amp, core | missed |", text)
         self.assertIn("| % |  |  | not measured | not measured |", text)
 
     def test_garbled_table_refused(self):
         (self.folder / "table.md").write_text(TABLE.replace("| dB |", "| dB"))
+        (self.netlists / "cockcrowref_core.spice").write_text("")
         with self.assertRaises(ValueError):
-            readme_table.section(self.folder / "table.md", self.folder / "report.json", "abc1234")
+            self.section()
 
     def test_missing_verdict_refused(self):
         (self.folder / "table.md").write_text(TABLE)
         (self.folder / "report.json").write_text("{}")
+        (self.netlists / "cockcrowref_core.spice").write_text("")
         with self.assertRaises(ValueError):
-            readme_table.section(self.folder / "table.md", self.folder / "report.json", "abc1234")
+            self.section()
+
+    def test_missing_netlists_refused(self):
+        (self.folder / "table.md").write_text(TABLE)
+        with self.assertRaises(ValueError):
+            self.section()
+        self.netlists.rmdir()
+        with self.assertRaises(ValueError):
+            self.section()
 
 
 if __name__ == "__main__":

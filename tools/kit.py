@@ -1,3 +1,4 @@
+import argparse
 import os
 import re
 import shutil
@@ -50,3 +51,11 @@ def run_deck(folder, text):
     if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
         raise RuntimeError(f"ngspice failed, see {folder / 'ngspice.log'}")
     return log
+
+
+def corner_parser(description, name):
+    """Arguments of a tool that runs one deck at one corner: --corner, and --out under build/NAME."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", choices=list(CORNERS), default="tt")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / name)
+    return parser

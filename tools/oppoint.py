@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tools.kit import CORNERS, ROOT, model_lines, run_deck  # noqa: E402
+from tools.kit import CORNERS, ROOT, corner_parser, model_lines, run_deck  # noqa: E402
 
 MOS_VALUES = ("ids", "vgs", "vds", "vth", "gm", "gds")
 
@@ -79,9 +78,7 @@ def table(log, devices):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="operating point of every MOS in cockcrowref")
-    parser.add_argument("--corner", choices=list(CORNERS), default="tt")
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "oppoint")
+    parser = corner_parser("operating point of every MOS in cockcrowref", "oppoint")
     arguments = parser.parse_args(argv)
 
     devices = list(leaves(subcircuits(), "cockcrowref", "xdut"))

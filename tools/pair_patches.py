@@ -14,9 +14,9 @@ EVEN = "sg13_hv_pmos w=400u l=0.7u ng=20 as=82p ad=76p ps=448u pd=408u"
 
 PATCHES = {
     "tests/faults/swapped_pair_drains.patch": (
-        "Deliberate test bug: the drains of the input pair are swapped, so the wide half drives the load's\n"
-        "diode node and the built-in offset pulls OUT down at zero differential input, which holds the core\n"
-        "in its zero-current state.\n"
+        "Deliberate test bug: the drains of the input pair are swapped, so the amplifier's gain from the\n"
+        "taps to AO changes sign, the loop through the core feeds back positively, and the core does not\n"
+        "come to its working point: VREF ends far outside 560 to 640 mV after enable.\n"
         "Applied by signoff to a copy of the project; nothing in the product selects it.\n"
         "Written by tools/pair_patches.py.\n",
         {M1: M1.replace("XM1 D INP", "XM1 OUT INP"),

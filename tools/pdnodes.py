@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
-import argparse
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from tools.kit import CORNERS, ROOT, model_lines, run_deck  # noqa: E402
+from tools.kit import CORNERS, ROOT, corner_parser, model_lines, run_deck  # noqa: E402
 from tools.oppoint import subcircuits  # noqa: E402
 
 TOP_PORTS = ("VDD", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "VREF")
@@ -83,9 +82,7 @@ def table(rows, corner):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="every inner node of cockcrowref in power-down, after a burst")
-    parser.add_argument("--corner", choices=list(CORNERS), default="tt")
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "pdnodes")
+    parser = corner_parser("every inner node of cockcrowref in power-down, after a burst", "pdnodes")
     arguments = parser.parse_args(argv)
 
     try:

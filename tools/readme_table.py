@@ -20,7 +20,21 @@ def source(status):
     return "not measured"
 
 
-def section(table_path, report_path, commit):
+def netlists(folder):
+    """The run's cells split into those simulated from their extracted layouts and those from schematics."""
+    files = sorted(path.name for path in folder.glob("*.spice")) if folder.is_dir() else []
+    if not files:
+        raise ValueError(f"{folder} holds no netlists of the run")
+    schematic = [name[:-len(".schematic.spice")] for name in files if name.endswith(".schematic.spice")]
+    extracted = [name[:-len(".spice")] for name in files if not name.endswith(".schematic.spice")]
+    return extracted, schematic
+
+
+def short(cells):
+    return ", ".join(cell.replace("cockcrowref_", "") for cell in cells)
+
+
+def section(table_path, report_path, commit, netlist_folder):
     lines = table_path.read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
         raise ValueError(f"{table_path} is not signoff's table of rows")
@@ -29,6 +43,9 @@ def section(table_path, report_path, commit):
     if not verdict:
         raise ValueError(f"{report_path} holds no verdict")
     stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+    extracted, schematic = netlists(netlist_folder)
+    # signoff words a run "on the schematic" while any of its cells is one; the drawn cells are named instead
+    mixed = f"extracted {short(extracted)}" if extracted else ""
 
     rows = ["| Row | Limit | Worst | Unit | Where | Range | Source | Status |", "|---|---|---|---|---|---|---|---|"]
     for line in lines[2:]:
@@ -37,9 +54,17 @@ def section(table_path, report_path, commit):
             raise ValueError(f"unexpected row in {table_path}: {line}")
         row, limit, worst, unit, where, least, greatest, status = cells
         spread = f"{least} to {greatest}" if least and greatest else ""
-        rows.append(f"| {row} | {limit} | {worst} | {unit} | {where} | {spread} | {source(status)} | {status} |")
+        origin = source(status)
+        if mixed and origin == "schematic":
+            origin, status = mixed, status.replace(" on the schematic", "")
+        rows.append(f"| {row} | {limit} | {worst} | {unit} | {where} | {spread} | {origin} | {status} |")
+    if extracted:
+        cells = (f"Every transistor figure is from the extracted layouts of {short(extracted)} (capacitance only), "
+                 f"with {short(schematic) or 'no other cell'} as schematic netlists.")
+    else:
+        cells = "Every transistor figure is from the schematic netlists, since no block is drawn yet."
     head = (f"Figures from `signoff run signoff/cockcrowref.toml` on {stamp}, commit {commit}, "
-            f"verdict {verdict}. Every transistor figure is from the schematic netlists, since no block is drawn yet.")
+            f"verdict {verdict}. {cells}")
     return "\n".join([BEGIN, "", head, "", *rows, "", END])
 
 
@@ -50,7 +75,8 @@ def main(argv=None):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        text = section(arguments.run / "spec" / "table.md", arguments.run / "report.json", commit)
+        text = section(arguments.run / "spec" / "table.md", arguments.run / "report.json", commit,
+                       arguments.run / "netlists")
         readme = ROOT / "README.md"
         old = readme.read_text()
         pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)

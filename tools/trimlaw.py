@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import math
 import re
 import sys
@@ -7,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.trim import make_design, r0, thermal_voltage  # noqa: E402
-from tools.kit import CORNERS, ROOT, model_lines, run_deck  # noqa: E402
+from tools.kit import corner_parser, model_lines, run_deck  # noqa: E402
 
 CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
@@ -45,9 +44,7 @@ def fit(readings, design):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="fit of the trim law VREF(code) = A + B g + (R3/R1) VT ln g to a code sweep")
-    parser.add_argument("--corner", choices=list(CORNERS), default="tt")
-    parser.add_argument("--out", type=Path, default=ROOT / "build" / "trimlaw")
+    parser = corner_parser("fit of the trim law VREF(code) = A + B g + (R3/R1) VT ln g to a code sweep", "trimlaw")
     arguments = parser.parse_args(argv)
 
     try:

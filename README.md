@@ -18,7 +18,8 @@ extracted layouts.
    TB --> (-)  (26:14 pair, 74 fF from AO to TB)                                        |
         +----------------------------+----------------------------+----------------+--+
         | I, copy + 287k             | I, copy + 287k             | I, copy + 287k | buffer tail
-        A                            B                            VC               + 35k
+        A                            B                            VC (75 fF        + 35k
+                                                                      to VDD)
    Q1 (4 units) || R1a-TA-R1b   Q2 (32 units) || R2a-TB-R2b        R3 --> buffer --> VREF -- 5 pF
                                  | emitters
                                  R0 fixed
@@ -79,11 +80,14 @@ bash .ci/run         # set up, then the tests: make test
 in `signoff/`, and prints `signoff/pending`.
 
 The project needs these tools, which it does not install: ngspice (45), the IHP SG13G2 kit under
-`$PDK_ROOT` (default `/opt/pdk`), and `signoff`, the sign-off command that judges every figure
-against the locked limits in `signoff/cockcrowref.limits.toml`. The last line of a `signoff run` is
-its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the pending list. `.ci/run` installs make, patch, git and Python 3 where they are missing. The
-Python code uses the standard library only.
+`$PDK_ROOT` (default `/opt/pdk`), KLayout (0.30, for the layout pictures) and its Python package in
+`$PYTHON_EXE` (default `/opt/eda/bin/python3`, for the kit's PCells), Magic (8.3, for `make magic-drc`), Netgen (for signoff's LVS), and
+`signoff`, the sign-off command that judges every figure against the locked limits in
+`signoff/cockcrowref.limits.toml`. The last line of a `signoff run` is its verdict, and only SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+`.ci/run` installs make, patch, git and Python 3 with venv where they are missing, and gdstk 1.0.2
+from PyPI into `build/venv` for the layout script. Apart from gdstk and `pya`, the Python code uses
+the standard library only.
 
 ## Layout of the repository
 
@@ -91,6 +95,7 @@ Python code uses the standard library only.
 |---|---|
 | `ip/` | one SPICE subcircuit per block: `cockcrowref` (top), `_core`, `_amp`, `_trim`, `_buffer`, `_enable` |
 | `benches/` | ngspice decks, the trim command bench and the figures taken from the decks' records |
+| `layout/` | the gdstk script that draws the core, amplifier and trim, the PCell writer, Magic's DRC and the pictures |
 | `model/` | the production trim procedure |
 | `tools/` | gm/ID tables, operating points, trim-law fit, corner runs, patch and README writers, measurements |
 | `signoff/` | the configuration, the locked limits and the pending list |
