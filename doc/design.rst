@@ -232,8 +232,10 @@ columns can differ by a quarter microsecond. From 75 to 152 fF the three corners
 specification keep at least 0.22 us; below 75 fF fast_hot keeps only 0.06 to 0.11 us after the ramp.
 Of those sizes 75 fF does best at the crossings, with one miss (3.055 us at fast_slow_passives).
 At 38 fF every crossing would just meet 3 us (2.997 us at fast_slow_passives), but fast_hot would
-keep 0.07 us, so 75 fF was taken and the crossing is listed (crossed corners, below). CV also raises PSRR at 1 kHz, from 63.5
-to 66.7 dB at tt without mismatch, by cancelling part of the pair's capacitive path from the supply.
+keep 0.07 us, so 75 fF was taken and the crossing is listed (crossed corners, below). With CV,
+VREF runs 12 to 14 mV below its final value during the ramp at tt and fast_hot (full run). CV also
+raises PSRR at 1 kHz, from 63.5 to 66.7 dB at tt without mismatch, by cancelling part of the pair's
+capacitive path from the supply.
 
 The powerup bench powers the macro down after the ramp has settled and enables it again, and fails
 when the two final values differ by more than 1 mV (figure reenable_mv). A false resting state at
@@ -301,8 +303,8 @@ weak-inversion load moves D by only about 0.15 V per volt of supply where an 8/1
 0.29 V; and the resistor tail's current follows VDD about half as much as the triode device's.
 The copies' degeneration raises their output resistance as well, and CV cancels part of the pair's
 capacitive path at 1 kHz (supply ramp, above). On the extracted layout PSRR at 1 kHz is 53.8 to
-72.4 dB over the 60 samples of the full run, worst at slow_cold. The psrr bench still prints the amplifier's input-referred supply
-sensitivity (amp_input_uv_per_v).
+72.4 dB over the 60 samples of the full run, worst at slow_cold. The psrr bench still prints the
+amplifier's input-referred supply sensitivity (amp_input_uv_per_v).
 
 Trim
 ----
@@ -364,16 +366,15 @@ fs_hot_high         fs    1.98 85     2.23     2.854    54.8   72.5   68.5      
 
 Resistors, capacitors and npn follow the MOS corner at cold_high (wcs) and hot_low (bcs), are fast
 (bcs) with slow MOS at slow_fast_passives and slow (wcs) with fast MOS at fast_slow_passives, and are
-typical at the sf and fs crossings.
-Every block works at every crossing, and the power-down current stays under 0.6 nA.
+typical at the sf and fs crossings. Every block works at every crossing, and the power-down current stays under 0.6 nA.
 
 One crossing misses a row: start-up after the supply ramp takes 3.061 us at fast_slow_passives,
 against 3 us, and cold_high meets it with 26 ns to spare, which mismatch could take. The four 1.98 V
 crossings are the slowest, because there the ramp ends 1.8 us after the supply crosses 1.62 V. When
 the ramp stops, the displacement currents of the pair's gate-to-well capacitance, MIRG and CV stop
 at once: VREF, about 15 mV low during the ramp, dips a further 20 mV and takes 1.1 to 1.2 us to
-come back within 1 mV. The dip, not the lag during the ramp, sets these figures. The miss is listed here and not mended (failure
-note, start-up after the ramp at the high-supply crossings).
+come back within 1 mV. The dip, not the lag during the ramp, sets these figures. The miss is listed
+here and not mended (failure note, start-up after the ramp at the high-supply crossings).
 
 Without CV the misses were three: fast_slow_passives 3.28 us, sf_hot_high 3.10 us and fs_hot_high
 3.11 us, while cold_high met it at 2.77 us (the same bench on the working tree before CV was added).

@@ -134,8 +134,12 @@ class ReadmeTableTest(unittest.TestCase):
         (self.netlists / "cockcrowref_amp.spice").write_text("")
         (self.netlists / "cockcrowref_buffer.schematic.spice").write_text("")
         text = self.section()
-        self.assertIn("extracted layouts of amp, core (capacitance only), with buffer as schematic netlists", text)
-        self.assertIn("| 36.858 to 51.774 | extracted amp, core | missed |", text)
+        self.assertIn("extracted layouts of amp and core (capacitance only), with buffer as schematic netlists", text)
+        self.assertIn("| 36.858 to 51.774 | extracted amp and core | missed |", text)
+        (self.netlists / "cockcrowref_trim.spice").write_text("")
+        (self.netlists / "cockcrowref_enable.schematic.spice").write_text("")
+        text = self.section()
+        self.assertIn("extracted layouts of amp, core and trim (capacitance only), with buffer and enable as", text)
         self.assertIn("| % |  |  | not measured | not measured |", text)
 
     def test_garbled_table_refused(self):

@@ -31,7 +31,8 @@ def netlists(folder):
 
 
 def short(cells):
-    return ", ".join(cell.replace("cockcrowref_", "") for cell in cells)
+    names = [cell.replace("cockcrowref_", "") for cell in cells]
+    return " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
 
 
 def section(table_path, report_path, commit, netlist_folder):

@@ -42,29 +42,36 @@ on every corner and mismatch sample; the open rows and parts not yet built are i
 
 <!-- results: written by tools/readme_table.py -->
 
-Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-19, commit 7d90519, verdict OPEN. Every transistor figure is from the schematic netlists, since no block is drawn yet.
+Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-20, commit 443b5a8, verdict OPEN. Every transistor figure is from the extracted layouts of amp, core and trim (capacitance only), with buffer and enable as schematic netlists.
 
 | Row | Limit | Worst | Unit | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up after enable, to within 1 mV of the final value | at most 3 | 2.5296 | us | slow_cold sample 10 | 1.641 to 2.5296 | schematic | met on the schematic |
-| Start-up after enable, stretch goal | at most 1.5 | 2.5296 | us | slow_cold sample 10 | 1.641 to 2.5296 | schematic | missed on the schematic (stretch) |
-| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value | at most 3 | 7.4063 | us | slow_cold sample 10 | 0.95923 to 7.4063 | schematic | missed on the schematic |
-| Start-up after the supply ramp, stretch goal | at most 1.5 | 7.4063 | us | slow_cold sample 10 | 0.95923 to 7.4063 | schematic | missed on the schematic (stretch) |
-| Output at mid-code after enable, typical corner without mismatch | at least 560, at most 640 | 599.24 | mV | tt | 599.24 to 599.24 | schematic | met on the schematic |
-| Output at mid-code after enable, every corner with mismatch | at least 560, at most 640 | 619.97 | mV | slow_cold sample 6 | 580.31 to 619.97 | schematic | met on the schematic |
-| Output after trim, 27 C, 1.8 V | at least 598.2, at most 601.8 | 601.25 | mV | slow_cold sample 6 | 599.22 to 601.25 | schematic | met on the schematic |
-| Coefficient after trim, box method over -20 to 85 C | at most 80 | 153.05 | ppm/C | fast_hot sample 5 | 4.65 to 153.05 | schematic | missed on the schematic |
-| Coefficient after trim, stretch goal | at most 40 | 153.05 | ppm/C | fast_hot sample 5 | 4.65 to 153.05 | schematic | missed on the schematic (stretch) |
-| Output at mid-code before trim, 27 C, 1.8 V (spread reported) | no limit | 605.2 | mV | tt sample 1 | 580.6 to 620.76 | schematic | measured on the schematic (stretch) |
-| PSRR at 1 kHz | at least 40 | 36.858 | dB | slow_cold sample 13 | 36.858 to 51.774 | schematic | missed on the schematic |
-| Enabled supply current, typical | at most 20 | 16.259 | uA | tt | 16.259 to 16.259 | schematic | met on the schematic |
-| Power-down current at 85 C | at most 100 | 0.6027 | nA | fast_hot temp=85 sample 6 | 0.51249 to 0.6027 | schematic | met on the schematic |
-| Output noise density at 10 kHz from .noise, typical | at most 1.5 | 0.78399 | uV/rtHz | tt | 0.78399 to 0.78399 | schematic | met on the schematic |
-| Phase margin of the core loop | at least 45 | 52.61 | deg | slow_cold | 52.61 to 53.948 | schematic | met on the schematic |
-| Phase margin of the output buffer with its 5 pF load | at least 45 | 68.87 | deg | slow_cold | 68.87 to 69.703 | schematic | met on the schematic |
+| Start-up after enable, to within 1 mV of the final value | at most 3 | 2.7823 | us | slow_cold sample 16 | 1.9015 to 2.7823 | extracted amp, core and trim | met |
+| Start-up after enable, stretch goal | at most 1.5 | 2.7823 | us | slow_cold sample 16 | 1.9015 to 2.7823 | extracted amp, core and trim | missed (stretch) |
+| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value | at most 3 | 2.6824 | us | fast_hot sample 1 | 1.1586 to 2.6824 | extracted amp, core and trim | met |
+| Start-up after the supply ramp, stretch goal | at most 1.5 | 2.6824 | us | fast_hot sample 1 | 1.1586 to 2.6824 | extracted amp, core and trim | missed (stretch) |
+| Output at mid-code after enable, typical corner without mismatch | at least 560, at most 640 | 600.17 | mV | tt | 600.17 to 600.17 | extracted amp, core and trim | met |
+| Output at mid-code after enable, every corner with mismatch | at least 560, at most 640 | 586.18 | mV | fast_hot sample 13 | 586.18 to 609.42 | extracted amp, core and trim | met |
+| Output after trim, 27 C, 1.8 V | at least 598.2, at most 601.8 | 599.26 | mV | fast_hot sample 5 | 599.26 to 600.59 | extracted amp, core and trim | met |
+| Coefficient after trim, box method over -20 to 85 C | at most 80 | 38.053 | ppm/C | fast_hot sample 12 | 5.299 to 38.053 | extracted amp, core and trim | met |
+| Coefficient after trim, stretch goal | at most 40 | 38.053 | ppm/C | fast_hot sample 12 | 5.299 to 38.053 | extracted amp, core and trim | met (stretch) |
+| Output at mid-code before trim, 27 C, 1.8 V (spread reported) | no limit | 597.48 | mV | tt sample 1 | 588.03 to 610.89 | extracted amp, core and trim | measured (stretch) |
+| PSRR at 1 kHz | at least 40 | 53.831 | dB | slow_cold sample 4 | 53.831 to 72.429 | extracted amp, core and trim | met |
+| Enabled supply current, typical | at most 20 | 16.056 | uA | tt | 16.056 to 16.056 | extracted amp, core and trim | met |
+| Power-down current at 85 C | at most 100 | 0.53856 | nA | fast_hot temp=85 sample 14 | 0.32509 to 0.53856 | extracted amp, core and trim | met |
+| Output noise density at 10 kHz from .noise, typical | at most 1.5 | 0.51546 | uV/rtHz | tt | 0.51546 to 0.51546 | extracted amp, core and trim | met |
+| Phase margin of the core loop | at least 45 | 52.192 | deg | fast_hot | 52.192 to 64.17 | extracted amp, core and trim | met |
+| Phase margin of the output buffer with its 5 pF load | at least 45 | 71.359 | deg | tt | 71.359 to 72.679 | extracted amp, core and trim | met |
 | Model start-up time against the transistors, typical | at most 15 |  | % |  |  | not measured | not measured |
+| Peak of VREF above its final value after enable | at most 30 | 271 | mV | tt sample 14 | 194.65 to 271 | extracted amp, core and trim | missed (stretch) |
+| Peak of VREF above its final value on the supply ramp | at most 30 | 86.678 | mV | slow_cold sample 6 | 63.498 to 86.678 | extracted amp, core and trim | missed (stretch) |
 
 <!-- end of results -->
+
+Outside the specification's three corners, `make crossed` runs the benches once without mismatch at
+eight crossings of its ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, MOS against passives,
+sf and fs). Every block works at each, and one figure misses its row: start-up after the supply ramp
+takes 3.061 us at fast MOS with slow passives, hot, at 1.98 V (doc/design.rst, crossed corners).
 
 ## Running it
 
@@ -77,7 +84,16 @@ bash .ci/run         # set up, then the tests: make test
 ```
 
 `make test` is the test command. It runs the unit tests, then `signoff run` on each configuration
-in `signoff/`, and prints `signoff/pending`.
+in `signoff/`, Magic's DRC, and prints `signoff/pending`. On a clean clone of commit 443b5a8 with
+an empty HOME, `bash .ci/run` took 21.9 minutes of wall time on 2 cores (the run held to two of this
+machine's eight by `taskset -c 0,1`; 2467 s of user time), and exited 0 with SIGNOFF OPEN for the
+models configuration and SIGNOFF PASS for the core, amplifier and trim. The models configuration
+alone took 5.8 minutes on all eight cores, in its run on the working tree just before that commit.
+
+Longer runs are make targets outside CI: `make corners` (every bench at each corner without
+mismatch), `make crossed` (the benches at eight crossings of the specification's ranges), `make
+budget` (the error budget by sensitivity) and `make layout-figures` (the layout pictures in
+`doc/`).
 
 The project needs these tools, which it does not install: ngspice (45), the IHP SG13G2 kit under
 `$PDK_ROOT` (default `/opt/pdk`), KLayout (0.30, for the layout pictures) and its Python package in
