@@ -23,11 +23,7 @@ def pdk_root():
 
 def model_lines(corner):
     """Model libraries of a corner and the netlists of every block."""
-    mos, res, cap, hbt, _, _ = CORNERS[corner]
-    models = f"{pdk_root()}/{KIT}/libs.tech/ngspice/models"
-    lines = [f".lib {models}/cornerMOShv.lib {mos}", f".lib {models}/cornerRES.lib {res}",
-             f".lib {models}/cornerCAP.lib {cap}", f".lib {models}/cornerHBT.lib {hbt}"]
-    lines += [f".include {ROOT}/ip/cockcrowref_{block}.spice" for block in BLOCKS]
+    lines = library_lines(corner) + [f".include {ROOT}/ip/cockcrowref_{block}.spice" for block in BLOCKS]
     return lines + [f".include {ROOT}/ip/cockcrowref.spice", f".include {ROOT}/benches/fixture.sp"]
 
 

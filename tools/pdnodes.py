@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from tools.kit import CORNERS, ROOT, corner_parser, model_lines, run_deck  # noqa: E402
+from tools.budget import read_ports  # noqa: E402
 from tools.oppoint import subcircuits  # noqa: E402
 
 TOP_PORTS = ("VDD", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "VREF")
@@ -15,12 +16,7 @@ READ_AT = 26e-6
 
 def ports(cells):
     """Port names of every cell, from the .subckt lines of the netlists in ip/."""
-    names = {}
-    for path in sorted((ROOT / "ip").glob("cockcrowref*.spice")):
-        for line in path.read_text().splitlines():
-            words = line.split("$")[0].split()
-            if words and words[0].lower() == ".subckt":
-                names[words[1]] = [word for word in words[2:] if "=" not in word]
+    names = read_ports(ROOT / "ip")
     missing = sorted(set(cells) - set(names))
     if missing:
         raise ValueError(f"no .subckt line for {', '.join(missing)}")
