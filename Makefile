@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test unit signoff pending gmid oppoint trimlaw pdnodes corners crossed readme experiment clean
+.PHONY: all test unit signoff pending gmid oppoint trimlaw pdnodes corners crossed readme datasheet experiment clean
 
 # main job: sizing tables, operating points, sign-off, README table
 all: gmid oppoint trimlaw pdnodes corners signoff readme
@@ -49,6 +49,10 @@ crossed: layout
 readme:
 	$(PYTHON) tools/readme_table.py
 
+# datasheet curves in doc/datasheet, from the records of the last sign-off run
+datasheet:
+	build/venv/bin/python tools/datasheet.py
+
 # start-up of the symmetric-pair copy, 20 samples at tt
 experiment:
 	rm -rf build/experiment && mkdir -p build/experiment/symmetric
@@ -56,6 +60,11 @@ experiment:
 	cd build/experiment/symmetric && patch -p1 < tests/cases/symmetric_pair.patch
 	cd build/experiment/symmetric && signoff sim signoff/cockcrowref.toml startup --corner tt | tee ../symmetric_startup.log
 	cd build/experiment/symmetric && signoff sim signoff/cockcrowref.toml powerup --corner tt | tee ../symmetric_powerup.log
+
+# trim yield of the model, 1000 draws at each corner, recorded in doc/trim_yield.rst
+.PHONY: yield
+yield: build
+	$(PYTHON) tools/trim_yield.py
 
 # error budget by sensitivity at each corner, checked against the trim bench's samples at tt
 # the budget reads the schematics, so the bench runs on them too; signoff sim exits non-zero while a row

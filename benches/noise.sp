@@ -1,4 +1,4 @@
-* cockcrowref output noise density at 10 kHz, after a one-resistor check that rppd makes 4kTR noise
+* cockcrowref output noise density at 10 kHz and over frequency, after a one-resistor check that rppd makes 4kTR noise
 .include $ROOT/benches/fixture.sp
 .include $ROOT/ip/cockcrowref.spice
 
@@ -31,6 +31,11 @@ else
   noise v(vref) vsup lin 1 10k 10k
   let vn_10k_uv = 1e6*onoise_spectrum
   echo "vn_10k_uv = $&vn_10k_uv"
+
+  * the sweep leaves its integrated noise as the current plot, so the spectrum is read from the plot before it
+  noise v(vref) vsup dec 10 100 10meg
+  setplot previous
+  wrdata noise_curve.dat onoise_spectrum
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-* cockcrowref supply rejection at 1 kHz, and the amplifier's input-referred supply sensitivity
+* cockcrowref supply rejection at 1 kHz and over frequency, and the amplifier's input-referred supply sensitivity
 .include $ROOT/benches/fixture.sp
 .include $ROOT/ip/cockcrowref.spice
 
@@ -21,6 +21,9 @@ else
   let psrr_1k_db = -db(v(vref)/v(vdd))
   let amp_input_uv_per_v = 1e6*abs(v(xdut.tb)-v(xdut.ta))/abs(v(vdd))
   print psrr_1k_db amp_input_uv_per_v
+  ac dec 10 10 10meg
+  let psrr_db = -db(v(vref)/v(vdd))
+  wrdata psrr_curve.dat psrr_db
 end
 .endc
 .end

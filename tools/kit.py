@@ -35,17 +35,19 @@ def library_lines(corner, mismatch=False):
     return [f".lib {models}/{name}.lib {section}{suffix}" for name, section in zip(files, CORNERS[corner][:4])]
 
 
-def run_deck(folder, text):
+def run_deck(folder, text, name="deck"):
     """Runs one deck in its own folder and returns ngspice's log; raises when ngspice reports an error."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(pdk_root() / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root())))
     log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
+    log_name = "ngspice.log" if name == "deck" else f"{name}.log"
+    (folder / log_name).write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error", log, re.M | re.I):
-        raise RuntimeError(f"ngspice failed, see {folder / 'ngspice.log'}")
+        raise RuntimeError(f"ngspice failed, see {folder / log_name}")
     return log
 
 
