@@ -4,8 +4,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all test unit signoff pending gmid oppoint trimlaw pdnodes corners crossed readme datasheet experiment clean
 
-# main job: sizing tables, operating points, sign-off, README table
-all: gmid oppoint trimlaw pdnodes corners signoff readme
+# main job: sizing tables, operating points, sign-off, README table, trim yield and datasheet plots
+all: gmid oppoint trimlaw pdnodes corners signoff readme yield datasheet
 
 # README test command: unit tests, sign-off on every configuration, Magic's DRC, open items
 test: unit signoff magic-drc pending
@@ -49,9 +49,10 @@ crossed: layout
 readme:
 	$(PYTHON) tools/readme_table.py
 
-# datasheet curves in doc/datasheet, from the records of the last sign-off run
+# datasheet curves in doc/datasheet and the tables of the datasheet and the model note, from the last sign-off run
 datasheet:
 	build/venv/bin/python tools/datasheet.py
+	$(PYTHON) tools/characteristics.py
 
 # start-up of the symmetric-pair copy, 20 samples at tt
 experiment:

@@ -125,8 +125,8 @@ def record(results, samples, seed, limits, seconds):
              f"trimmed output against {low * 1e3:.1f} to {high * 1e3:.1f} mV and the box coefficient over "
              f"{TEMPERATURES[0]:g} to {TEMPERATURES[-1]:g} C against {tc_max:g} ppm/C, the rows of the specification's "
              f"table. The model takes its parameters from block simulations of the schematic netlists at each corner "
-             f"(build/yield), and has no supply term, so every reading is at the corner's process and temperature law "
-             f"alone.", "",
+             f"(build/yield). It has no supply term, so the trim reading at 1.8 V and the coefficient at the corner's "
+             f"supply are one and the same curve of the corner's process.", "",
              f"Command ``make yield``, seed {seed} (each corner starts from it), commit {commit()}. The run took "
              f"{seconds:.0f} s.", "",
              "Results", "-------", ""]

@@ -7,7 +7,9 @@ and drives 5 pF of bias-mirror gates. The core is a Banba current-mode bandgap w
 pair. It has no start-up injector: the error amplifier's input pair is built 26:14 in width, so the
 zero-current state is not an equilibrium. A 6-bit trim of the PTAT resistor at 27 C sets the output.
 The core, the amplifier and the trim are drawn, and every transistor row is judged on their
-extracted layouts.
+extracted layouts. A Python model of the output, its noise and its start-up takes its parameters
+from block simulations at each corner and is held to the transistors. The radio's designers should
+start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
   EN --1k--> enable --ENB--> amplifier tail switch + 150k       power-down: MIRG to VDD;
@@ -92,8 +94,11 @@ alone took 5.8 minutes on all eight cores, in its run on the working tree just b
 
 Longer runs are make targets outside CI: `make corners` (every bench at each corner without
 mismatch), `make crossed` (the benches at eight crossings of the specification's ranges), `make
-budget` (the error budget by sensitivity) and `make layout-figures` (the layout pictures in
-`doc/`).
+budget` (the error budget by sensitivity), `make yield` (1000 mismatch draws of the model at each
+corner through the production trim, recorded in `doc/trim_yield.rst`), `make datasheet` (the
+datasheet's plots in `doc/datasheet/`, from the last sign-off run's records) and `make
+layout-figures` (the layout pictures in `doc/`). `make all` runs the yield and the datasheet plots
+after the sign-off run.
 
 The project needs these tools, which it does not install: ngspice (45), the IHP SG13G2 kit under
 `$PDK_ROOT` (default `/opt/pdk`), KLayout (0.30, for the layout pictures) and its Python package in
@@ -102,8 +107,8 @@ The project needs these tools, which it does not install: ngspice (45), the IHP 
 `signoff/cockcrowref.limits.toml`. The last line of a `signoff run` is its verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 `.ci/run` installs make, patch, git and Python 3 with venv where they are missing, and gdstk 1.0.2
-from PyPI into `build/venv` for the layout script. Apart from gdstk and `pya`, the Python code uses
-the standard library only.
+and matplotlib 3.9.2 from PyPI into `build/venv` for the layout script and the datasheet's plots.
+Apart from gdstk, matplotlib and `pya`, the Python code uses the standard library only.
 
 ## Layout of the repository
 
@@ -112,8 +117,8 @@ the standard library only.
 | `ip/` | one SPICE subcircuit per block: `cockcrowref` (top), `_core`, `_amp`, `_trim`, `_buffer`, `_enable` |
 | `benches/` | ngspice decks, the trim command bench and the figures taken from the decks' records |
 | `layout/` | the gdstk script that draws the core, amplifier and trim, the PCell writer, Magic's DRC and the pictures |
-| `model/` | the production trim procedure |
-| `tools/` | gm/ID tables, operating points, trim-law fit, corner runs, patch and README writers, measurements |
+| `model/` | the model (output, noise, start-up, mismatch), its block decks, and the production trim procedure |
+| `tools/` | gm/ID tables, operating points, trim-law fit, corner runs, trim yield, datasheet plots, patch and README writers, measurements |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes, the review table, failure notes and attempts on open rows |
+| `doc/` | datasheet, design notes, the model, the trim yield, the review table, failure notes and attempts on open rows |
