@@ -380,3 +380,14 @@ Without CV the misses were three: fast_slow_passives 3.28 us, sf_hot_high 3.10 u
 3.11 us, while cold_high met it at 2.77 us (the same bench on the working tree before CV was added).
 CV was kept, because it gives the three corners 0.32 us of margin after the ramp over 60 samples,
 where they had about 70 ns without mismatch.
+
+Model
+-----
+
+The Python model (the model note) follows the start-up sequence above as four stages (the tail
+switch, AO's slew at the wide side's share of the tail, VREF's rise at the buffer's slew rate, and
+the loop's settling from its crossover and margin), and the output, its coefficient and its noise
+from the core's equations, each with parameters from block simulations at the corner. On the run
+that the README names it reads the start-up 9.2 % short at tt, and the output at mid-code within
+0.2 mV of the whole reference at the three corners.
+

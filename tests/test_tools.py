@@ -142,6 +142,26 @@ class ReadmeTableTest(unittest.TestCase):
         self.assertIn("extracted layouts of amp, core and trim (capacitance only), with buffer and enable as", text)
         self.assertIn("| % |  |  | not measured | not measured |", text)
 
+    def test_model_rows_named_by_bench(self):
+        (self.folder / "table.md").write_text(TABLE.replace("|  | % |  |  |  | not measured |",
+                                                            "| 9.2 | % | tt | 9.2 | 9.2 | met on the schematic |"))
+        (self.netlists / "cockcrowref_core.spice").write_text("")
+        (self.netlists / "cockcrowref_buffer.schematic.spice").write_text("")
+        text = readme_table.section(self.folder / "table.md", self.folder / "report.json", "abc1234", self.netlists,
+                                    ["psrr", "model"])
+        self.assertIn("| 9.2 to 9.2 | model, blocks of extracted core | met |", text)
+        self.assertIn("| 36.858 to 51.774 | extracted core | missed |", text)
+        with self.assertRaises(ValueError):
+            readme_table.section(self.folder / "table.md", self.folder / "report.json", "abc1234", self.netlists,
+                                 ["model"])
+
+    def test_benches_from_configurations(self):
+        first = '[[spec]]\nname = "a"\nfigure = "psrr.psrr_1k_db"\n'
+        second = '[[spec]]\nname = "b"\nfigure = "model.startup_error_pct"\n'
+        self.assertEqual(readme_table.benches(first, second), ["psrr", "model"])
+        with self.assertRaises(ValueError):
+            readme_table.benches('[[spec]]\nname = "c"\nfigure = "noise"\n')
+
     def test_garbled_table_refused(self):
         (self.folder / "table.md").write_text(TABLE.replace("| dB |", "| dB"))
         (self.netlists / "cockcrowref_core.spice").write_text("")

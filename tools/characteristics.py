@@ -162,7 +162,7 @@ def agreement(run):
         for corner in CORNERS:
             if model not in figures[corner] or transistor not in figures[corner]:
                 raise ValueError(f"model/{corner}/command.log lacks {model} or {transistor}")
-            cells.append(f"{figures[corner][model]:.4g} / {figures[corner][transistor]:.4g}")
+            cells.append(f"{figures[corner][model]:.5g} / {figures[corner][transistor]:.5g}")
         body.append(cells)
     body.append(["Start-up error (%)"] + [f"{figures[corner]['startup_signed_error_pct']:+.1f}" for corner in CORNERS])
     body.append(["Noise at 10 kHz, model (uV/rtHz)"] + [f"{figures[corner]['model_noise_10k_uv']:.3f}"

@@ -4,6 +4,7 @@ import json
 import re
 import subprocess
 import sys
+import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -35,7 +36,19 @@ def short(cells):
     return " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
 
 
-def section(table_path, report_path, commit, netlist_folder):
+def benches(*texts):
+    """The bench of every row of the locked limits and then the configuration, the order of table.md."""
+    names = []
+    for text in texts:
+        for row in tomllib.loads(text).get("spec", []):
+            figure = row.get("figure", "")
+            if "." not in figure:
+                raise ValueError(f"row {row.get('name')} has no figure BENCH.NAME")
+            names.append(figure.split(".", 1)[0])
+    return names
+
+
+def section(table_path, report_path, commit, netlist_folder, row_benches=None):
     lines = table_path.read_text().splitlines()
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
         raise ValueError(f"{table_path} is not signoff's table of rows")
@@ -48,8 +61,10 @@ def section(table_path, report_path, commit, netlist_folder):
     # signoff words a run "on the schematic" while any of its cells is one; the drawn cells are named instead
     mixed = f"extracted {short(extracted)}" if extracted else ""
 
+    if row_benches is not None and len(row_benches) != len(lines) - 2:
+        raise ValueError(f"{len(row_benches)} rows in the configuration against {len(lines) - 2} in {table_path}")
     rows = ["| Row | Limit | Worst | Unit | Where | Range | Source | Status |", "|---|---|---|---|---|---|---|---|"]
-    for line in lines[2:]:
+    for index, line in enumerate(lines[2:]):
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != 8:
             raise ValueError(f"unexpected row in {table_path}: {line}")
@@ -58,6 +73,8 @@ def section(table_path, report_path, commit, netlist_folder):
         origin = source(status)
         if mixed and origin == "schematic":
             origin, status = mixed, status.replace(" on the schematic", "")
+        if row_benches is not None and row_benches[index] == "model" and origin != "not measured":
+            origin = "model" + (f", blocks of {mixed}" if mixed else "")
         rows.append(f"| {row} | {limit} | {worst} | {unit} | {where} | {spread} | {origin} | {status} |")
     if extracted:
         cells = (f"Every transistor figure is from the extracted layouts of {short(extracted)} (capacitance only), "
@@ -76,15 +93,17 @@ def main(argv=None):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
+        row_benches = benches((ROOT / "signoff" / "cockcrowref.limits.toml").read_text(),
+                              (ROOT / "signoff" / "cockcrowref.toml").read_text())
         text = section(arguments.run / "spec" / "table.md", arguments.run / "report.json", commit,
-                       arguments.run / "netlists")
+                       arguments.run / "netlists", row_benches)
         readme = ROOT / "README.md"
         old = readme.read_text()
         pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
         if not pattern.search(old):
             raise ValueError("README.md has no results section")
         readme.write_text(pattern.sub(lambda _: text, old))
-    except (OSError, ValueError, subprocess.CalledProcessError, json.JSONDecodeError) as error:
+    except (OSError, ValueError, subprocess.CalledProcessError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
         print(f"readme_table: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,173 @@
+cockcrowref datasheet
+=====================
+
+cockcrowref is a 600 mV voltage reference hard macro on IHP SG13G2 for an impulse-radio UWB
+transceiver. It is enabled for every burst and settles to within 1 mV of its final value in under
+3 us, from 1.62 to 1.98 V and -20 to 85 C, into the 5 pF of the LNA's and oscillator's bias-mirror
+gates. A 6-bit trim code, set once at test, brings the output to 600 mV within 1.8 mV at 27 C.
+In power-down it draws under 1 nA and holds VREF at VSS.
+
+The core is a current-mode bandgap with a 1:8 npn13G2 pair. It needs no start-up circuit, because
+the error amplifier's input pair is built 26:14 in width, so the zero-current state is not an
+equilibrium. The core, the amplifier and the trim resistor are drawn; the buffer and the enable
+logic are placed from their schematics.
+
+Pins
+----
+
+============ ========= ==========================================================================
+Pin          Direction Function
+============ ========= ==========================================================================
+VDD          supply    1.62 to 1.98 V
+VSS          ground
+EN           input     high enables; low is power-down with VREF pulled to VSS
+TRIM5..TRIM0 input     static trim code, full-swing CMOS levels; 1 shorts that segment, code 32
+                       (100000) is mid-code
+VREF         output    600 mV after trim; drive only capacitive and gate loads
+============ ========= ==========================================================================
+
+Operating conditions
+--------------------
+
+======================================= ==========================================================
+Condition                               Value
+======================================= ==========================================================
+Supply                                  1.62 to 1.98 V, simulated through 10 ohm
+Junction temperature                    -20 to 85 C
+Load on VREF                            5 pF, with up to two NMOS mirror gates; no DC load
+EN and TRIM drive                       simulated through 1 kohm with 1 ns edges
+Supply ramp                             simulated over 10 us to full supply, with EN following it
+======================================= ==========================================================
+
+Characteristics
+---------------
+
+Every row of the specification, with its minimum, typical and maximum over the three corners (tt
+at 1.8 V and 27 C, slow_cold at 1.62 V and -20 C, fast_hot at 1.98 V and 85 C) and the 20
+mismatch samples at each where the row asks for them. "Extracted" figures are from the drawn core,
+amplifier and trim as extracted by Magic (capacitance only), with the buffer and enable as
+schematics. "Model" figures are from the Python model, whose parameters come from block
+simulations of the same netlists. The power-down current is read at 85 C at each corner's process
+and supply.
+
+.. characteristics: written by tools/characteristics.py from the last sign-off run
+
+Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit f9b4f21, verdict PASS.
+
+==================================================================================== ============================= ====== ======== ====== ======= ========= ==================
+Parameter                                                                            Limit                         Min    Typ      Max    Unit    Source    Status
+==================================================================================== ============================= ====== ======== ====== ======= ========= ==================
+Start-up after enable, to within 1 mV of the final value                             at most 3                     1.902  2.171 *  2.782  us      extracted met
+Start-up after enable, stretch goal                                                  at most 1.5                   1.902  2.171 *  2.782  us      extracted missed (stretch)
+Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value at most 3                     1.159  1.977 *  2.682  us      extracted met
+Start-up after the supply ramp, stretch goal                                         at most 1.5                   1.159  1.977 *  2.682  us      extracted missed (stretch)
+Output at mid-code after enable, typical corner without mismatch                     at least 560, at most 640     600.2  600.2    600.2  mV      extracted met
+Output at mid-code after enable, every corner with mismatch                          at least 560, at most 640     586.2  599.9 *  609.4  mV      extracted met
+Output after trim, 27 C, 1.8 V                                                       at least 598.2, at most 601.8 599.3  599.9 *  600.6  mV      extracted met
+Coefficient after trim, box method over -20 to 85 C                                  at most 80                    5.299  13.93 *  38.05  ppm/C   extracted met
+Coefficient after trim, stretch goal                                                 at most 40                    5.299  13.93 *  38.05  ppm/C   extracted met (stretch)
+Output at mid-code before trim, 27 C, 1.8 V (spread reported)                        no limit                      588    599.9 *  610.9  mV      extracted measured (stretch)
+PSRR at 1 kHz                                                                        at least 40                   53.83  65.93 *  72.43  dB      extracted met
+Enabled supply current, typical                                                      at most 20                    16.06  16.06    16.06  uA      extracted met
+Power-down current at 85 C                                                           at most 100                   0.3251 0.3974 * 0.5386 nA      extracted met
+Output noise density at 10 kHz from .noise, typical                                  at most 1.5                   0.5155 0.5155   0.5155 uV/rtHz extracted met
+Phase margin of the core loop                                                        at least 45                   52.19  59.88    64.17  deg     extracted met
+Phase margin of the output buffer with its 5 pF load                                 at least 45                   71.36  71.36    72.68  deg     extracted met
+Model start-up time against the transistors, typical                                 at most 15                    9.224  9.224    9.224  %       model     met
+Peak of VREF above its final value after enable                                      at most 30                    194.6  267.7 *  271    mV      extracted missed (stretch)
+Peak of VREF above its final value on the supply ramp                                at most 30                    63.5   76.98 *  86.68  mV      extracted missed (stretch)
+Start-up after enable from the model's stages, to within 1 mV of the final value     at most 3                     1.859  1.969    2.383  us      model     met
+==================================================================================== ============================= ====== ======== ====== ======= ========= ==================
+
+A starred typical value is the median of the 20 mismatch samples at tt, where the run has no tt point without mismatch.
+
+.. end of characteristics
+
+The stretch rows are goals of the specification that gate nothing. The overshoot rows are the
+design's own goals, printed because a bias-mirror load sees the peak; they are not met (see the
+design notes, overshoot).
+
+Trim at test
+------------
+
+The trim moves the PTAT resistor R0 in 64 binary steps of about 1 kohm. The test floor trims each
+part once, at 27 C and 1.8 V:
+
+1. Apply code 32 and enable. Read VREF at least 5 us after EN rises. The trim bench reads it with
+   no DC load, and the effect of a meter's current was not simulated.
+2. Compute the code: ``python3 model/trim.py code V_MID_MV`` prints it. The procedure splits the
+   reading's error from 600 mV between the CTAT and PTAT parts of the trim law
+   VREF(code) = A + B g + (R3/R1) VT ln g, with g = R0(32)/R0(code), in proportion to their expected
+   spreads (3 and 10 mV at one sigma), and picks the code whose predicted output lies nearest 600 mV.
+3. Apply the code and read VREF again. ``python3 model/trim.py verify V_MV`` accepts a reading
+   within 600 +- 1.8 mV and exits 1 otherwise.
+
+At tt the codes reach from 32.6 mV below to 42.8 mV above mid-code (the model bench's operating points,
+extracted). The design values of the law (A = 0.3837 V,
+B = 0.2163 V, R3/R1 = 0.575, R0 = 163.67 kohm + (63 - code) x 989.8 ohm) are fitted to a code sweep of
+the schematic at tt (design notes, trim). On 1000 mismatch draws of the model at each corner every
+part trimmed inside both the output and the coefficient rows (the trim yield note, from ``make
+yield``).
+
+Curves
+------
+
+The plots are drawn by ``make datasheet`` (``tools/datasheet.py``) from the records of the sign-off
+run that the characteristics table names, and are committed beside this note.
+
+.. figure:: datasheet/vref_temperature.png
+
+   VREF after trim against temperature, every mismatch sample at the three corners (extracted).
+
+.. figure:: datasheet/startup.png
+
+   VREF after enable from a settled power-down at mid-code, before trim: tt without mismatch and
+   the 20 samples at slow_cold and fast_hot (extracted). The right panel shows the settling tails.
+
+.. figure:: datasheet/psrr.png
+
+   Supply rejection against frequency, every mismatch sample at the three corners (extracted).
+
+.. figure:: datasheet/noise.png
+
+   Output noise density against frequency from .noise at tt (extracted).
+
+.. figure:: datasheet/vref_code.png
+
+   VREF against trim code at tt: the whole reference's operating points against the model
+   (extracted, and the model).
+
+Layout
+------
+
+================ ================== ============
+Block            Size (um)          Area (um2)
+================ ================== ============
+Core             191.6 x 227.2      43530
+Amplifier        87.9 x 71.9        6320
+Trim             131.1 x 61.1       8010
+================ ================== ============
+
+The layout notes describe the floorplan. The npn array is common-centroid with Q1's four units at
+its centre, and every matched resistor of the core is drawn from one 1 x 79.6 um unit.
+
+.. figure:: layout_core.png
+
+   Core layout (``make layout-figures``).
+
+.. figure:: layout_amp.png
+
+   Amplifier layout.
+
+.. figure:: layout_trim.png
+
+   Trim resistor layout.
+
+Model
+-----
+
+The Python model (the model note) predicts the start-up time from four stages, the output against
+temperature and code, and the noise, from block simulations at each corner. Against the whole
+reference's transistors it reads the start-up within 15 % at tt, and the output at mid-code within
+0.2 mV at the three corners (the model note, agreement). The model's own start-up figure is held to
+3 us at every corner by a row of the sign-off configuration.

@@ -1,0 +1,178 @@
+cockcrowref model
+=================
+
+The Python model in ``model/`` gives VREF against temperature and trim code, the output noise
+density, and the start-up after enable, each from equations whose parameters come from block
+simulations at the corner in hand. It also holds the production trim procedure (``model/trim.py``),
+which the trim bench uses as well. The model bench (``benches/model.py``, bench ``model`` of the
+sign-off configuration) runs the block simulations through the netlists that signoff hands it, so
+the core, amplifier and trim are the extracted layouts and the buffer and enable the schematics. In
+the same command it runs the whole reference's start-up and operating points and prints the
+model's figures next to the transistors'.
+
+Block simulations
+-----------------
+
+``model/blocks.py`` writes the decks, which run in this order:
+
+======================= =================================================================================
+Deck                    Gives
+======================= =================================================================================
+devices                 VBE of the Q1 array (4 units) at 0.5 and 1 uA and of the Q2 array (32 units) at
+                        0.5 uA, one matched rppd unit, and the trim block at codes 0 and 63, at each of
+                        -20, -5, 10, 27, 45, 65 and 85 C
+core                    AO swept from 1.2 to 0.3 V through 1 kohm, with the amplifier's pair on the taps
+                        and the trim at mid-code, at each temperature: VC, MIRG, TA and TB against AO
+taps                    the amplifier with the core's dividers on its inputs and the core's driver on its
+                        output, swept in its input about node A's level, at each temperature
+amp                     at the corner's temperature: gain, the output's upper limit, the current into AO
+                        held at VSS with the taps at zero (the state at enable), AO's capacitance with
+                        the driver's gate at 1/6, 1/2 and 5/6 of its travel, the tail switch's gate
+                        level at half current, and the input noise at 10 kHz referred to node B
+buffer                  the buffer at the working point with its 5 pF load: tail current, offset, input
+                        noise; the load's capacitance; one degenerated copy as drawn in the core (its
+                        gm and current noise)
+gm                      the amplifier's load and the buffer's pair and load, each diode-connected at half
+                        its tail, for their gm
+enable                  EN through 1 kohm to the amplifier's tail gate, the time to the tail switch's
+                        half-current level
+loop                    the loop bench's two-injection deck: the core loop's crossover and phase margin
+======================= =================================================================================
+
+The working point at each temperature is where the core's tap difference TB - TA equals the input
+that the amplifier needs to hold AO at that level, so the amplifier's offset at the working point
+is read at every temperature. The resistor unit counts (R1A, R1B, R2A, R2B, R0 and R3) are read from
+the core's schematic, which draws every matched resistor as whole 79.6 um units.
+
+Output voltage
+--------------
+
+With Q1's current I1 unknown, the model solves ::
+
+    VA = VBE1(T, I1),   TA = kA VA,   TB = TA + delta(T),   VB = TB / kB
+    I  = (VA / R1 + I1) / (1 + eA)                    master current
+    I2 = I (1 + eB) - VB / R2
+    VB = VBE2(T, I2) + I2 R0(code)
+    VREF = R3 I (1 + eC) + Vbuf
+
+by bisection on I1. Here VBE(T, I) = VBE(T, I0) + n VT ln(I / I0), with n from Q1's two currents,
+kA and kB are the tap ratios, R0(code) is R0's fixed part plus the trim block's resistance at code
+63 and one LSB for every segment left in, and eA, eB, eC are the copies' current errors. The
+resistors follow the rppd unit's drift. The errors that mismatch brings are the arrays' area errors
+(a VBE shift of n VT ln(1 + error), PTAT), each resistor's, each trim segment's, the copies', a
+random amplifier offset taken as constant over temperature, and the buffer's offset. The model has
+no supply term, so it reads every corner at that corner's process alone.
+
+Noise
+-----
+
+The output noise density at 10 kHz is the power sum of these sources, each multiplied by the
+model's own sensitivity of VREF at the working point:
+
+- the amplifier with its dividers, referred to node B (its gain to VREF is that of an offset at the
+  taps divided by kB);
+- shot noise of each array, n VT sqrt(2 q / I), as a VBE shift;
+- R0's thermal noise as a voltage in series with Q2's emitters, R1's and R2's as currents in their
+  branches, R3's directly at VC;
+- each copy's current noise, as a current error of its branch;
+- the buffer's input noise.
+
+Correlation between the dividers' noise at the taps and R1's and R2's branch current is left out,
+and so is the master's and driver's noise, which moves every copy alike.
+
+Start-up after enable
+---------------------
+
+The model counts four stages in series (``model/startup.py``):
+
+=================== ==================================== =============================================
+Stage               Time                                 From
+=================== ==================================== =============================================
+Tail on             t_tail                               enable deck
+Common-mode step    t_slew = C_AO V_AO / I_slew          amp deck (C_AO, I_slew), core and taps decks
+and AO's slew                                            (V_AO at the working point)
+VREF's rise         t_rise = VREF C_L / I_buffer         buffer deck
+Loop settling       t_settle = ln(VREF / (e sqrt(1 -     loop deck (crossover fu, margin PM)
+                    z^2))) / (z wn)
+=================== ==================================== =============================================
+
+At enable the tail current steps into both drains while the NMOS load is still off, and the wide
+side takes r/(1+r) of it into AO. That is the current that the amplifier gives into AO held at VSS,
+so AO slews at it to its working level. The copies then turn on and drive VC well past its final
+value, while the buffer slews its load at its tail current, and the loop is counted from the time
+VREF arrives, with an error of the whole output, to within e = 1 mV. The loop is taken as two poles
+with the measured crossover and margin: the second pole at wu tan(PM), so wn = wu sqrt(tan PM) and
+z = sqrt(tan PM) / 2.
+
+Agreement with the transistors
+------------------------------
+
+The model bench runs the whole reference from a settled power-down with EN through 1 kohm (the
+startup bench's first enable), and operating points at nine codes at the corner's temperature and
+at seven temperatures at mid-code and at the code that the model's trim picks. Figures from the
+sign-off run that the README names (extracted core, amplifier and trim, no mismatch):
+
+.. agreement: written by tools/characteristics.py from the last sign-off run
+
+Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit f9b4f21, verdict PASS.
+
+======================================= ================= ================= ==================
+Figure, model / transistors             tt                slow_cold         fast_hot
+======================================= ================= ================= ==================
+Start-up after enable (us)              1.9685 / 2.1686   2.3831 / 2.7566   1.8588 / 1.9073
+AO first at its working level (us)      0.14392 / 0.16317 0.20521 / 0.29709 0.10076 / 0.094685
+VREF first at its final value (us)      0.88115 / 0.66816 1.0649 / 1.0651   0.77201 / 0.52869
+VREF at mid-code (mV)                   600.04 / 600.17   602.99 / 603.16   596.33 / 596.46
+Box coefficient at mid-code (ppm/C)     6.1228 / 6.3156   31.02 / 30.585    25.157 / 26.244
+Coefficient at the model's code (ppm/C) 6.1228 / 6.3156   8.4807 / 7.4166   12.21 / 13.666
+Start-up error (%)                      -9.2              -13.6             -2.5
+Noise at 10 kHz, model (uV/rtHz)        0.522             0.509             0.539
+Untrimmed spread, model, 3 sigma (mV)   15.8              15.9              15.7
+======================================= ================= ================= ==================
+
+.. end of agreement
+
+The locked row holds the start-up error at tt to 15 %, and the project row model_startup holds the
+model's own start-up to 3 us at every corner. The model reads the start-up short at every corner,
+most at slow_cold. Its stages are a simplification of what the transistors do, and their errors
+partly cancel:
+
+- At slow_cold AO reaches its working level 0.09 us later than the common-mode step predicts.
+- At tt and fast_hot VREF first reaches its final value 0.21 and 0.24 us earlier than the buffer's
+  slew at its final tail current predicts. While AO sits high, MIRG sits low and the buffer's tail carries more
+  than its final current.
+- The loop's settling from the whole output stands in for the overshoot of 195 to 271 mV that the
+  copies' overdrive leaves, and for the ringing that follows it.
+
+Mismatch and the trim yield
+---------------------------
+
+``model/mismatch.py`` gives each error its sigma from the kit's mismatch data:
+
+- each npn array's area, the kit's per-unit sigma over the square root of its units;
+- each resistor, the kit's rppd rule for one unit over the square root of the unit count, and each
+  trim segment the same for its units;
+- each copy, its threshold sigma times its degenerated gm over its current, with the degeneration
+  resistor's own sigma through gm R (gm from the buffer deck's copy);
+- the amplifier, the pair's threshold sigmas, the loads' times their gm over the pair's (from the gm
+  deck, with the pair's gm from its slope factor in weak inversion), and the pair's lengths through
+  n VT dL/L;
+- the buffer, its pair's and its loads' threshold sigmas, the loads weighted in the same way.
+
+Current-factor terms are left out, and so is the lengths' effect through the threshold in the short
+pair, which the error budget by sensitivity finds the largest single term on the schematic. The
+bench prints the model's untrimmed spread (3 sigma), about 16 mV at every corner, where the 20
+samples of the transistors at each corner span 588.0 to 610.9 mV in all.
+
+``make yield`` (``tools/trim_yield.py``) draws 1000 circuits at each corner with a fixed seed from
+block simulations of the schematic netlists, applies the production trim and judges each against
+the output and coefficient rows. Its record is the trim yield note.
+
+Planted fault
+-------------
+
+The fault buffer_tail_resistor draws the buffer's tail degeneration ten times too long, 350 kohm for
+35 kohm. The buffer block's tail current falls to about 1 uA, the model's rise stage grows, and the
+model's start-up after enable passes 3 us at every corner, so the row model_startup fails. The
+transistors agree: under the fault the model bench read 4.28 us for the model against 4.40 us for
+the transistors at tt, and 5.55 against 5.41 us at slow_cold (``signoff sim`` of a patched copy).

@@ -44,7 +44,7 @@ on every corner and mismatch sample; the open rows and parts not yet built are i
 
 <!-- results: written by tools/readme_table.py -->
 
-Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-20, commit 443b5a8, verdict OPEN. Every transistor figure is from the extracted layouts of amp, core and trim (capacitance only), with buffer and enable as schematic netlists.
+Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-20, commit f9b4f21, verdict PASS. Every transistor figure is from the extracted layouts of amp, core and trim (capacitance only), with buffer and enable as schematic netlists.
 
 | Row | Limit | Worst | Unit | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,9 +64,10 @@ Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-20, commit 443b5a
 | Output noise density at 10 kHz from .noise, typical | at most 1.5 | 0.51546 | uV/rtHz | tt | 0.51546 to 0.51546 | extracted amp, core and trim | met |
 | Phase margin of the core loop | at least 45 | 52.192 | deg | fast_hot | 52.192 to 64.17 | extracted amp, core and trim | met |
 | Phase margin of the output buffer with its 5 pF load | at least 45 | 71.359 | deg | tt | 71.359 to 72.679 | extracted amp, core and trim | met |
-| Model start-up time against the transistors, typical | at most 15 |  | % |  |  | not measured | not measured |
+| Model start-up time against the transistors, typical | at most 15 | 9.2238 | % | tt | 9.2238 to 9.2238 | model, blocks of extracted amp, core and trim | met |
 | Peak of VREF above its final value after enable | at most 30 | 271 | mV | tt sample 14 | 194.65 to 271 | extracted amp, core and trim | missed (stretch) |
 | Peak of VREF above its final value on the supply ramp | at most 30 | 86.678 | mV | slow_cold sample 6 | 63.498 to 86.678 | extracted amp, core and trim | missed (stretch) |
+| Start-up after enable from the model's stages, to within 1 mV of the final value | at most 3 | 2.3831 | us | slow_cold | 1.8588 to 2.3831 | model, blocks of extracted amp, core and trim | met |
 
 <!-- end of results -->
 
