@@ -146,7 +146,8 @@ def main():
     with open(Path(folder) / "model_codes.dat", "w") as handle:
         handle.write("code transistor_mv model_mv\n")
         for code in CODES:
-            handle.write(f"{code} {values[f'code_{code}'] * 1e3:.4f} {reference.vref(p, corner_temp, code) * 1e3:.4f}\n")
+            model_mv = reference.vref(p, corner_temp, code) * 1e3
+            handle.write(f"{code} {values[f'code_{code}'] * 1e3:.4f} {model_mv:.4f}\n")
 
     figures = [
         ("startup_error_pct", error_pct(model_time, measured["settle"])),

@@ -44,6 +44,14 @@ def echo(name, expression):
     return f"let {name} = {expression}\necho \"{name} = $&{name}\"\n"
 
 
+def deck(header, netlist, template, **values):
+    """A deck from its template: the title line, then the corner's models and netlists and the bench fixture,
+    then the template's circuit and control lines."""
+    title, body = template.format(**values).split("\n", 1)
+    includes = f".include {header}\n.include {netlist}\n.include {ROOT}/benches/fixture.sp\n"
+    return f"{title}\n{includes}{body}.endc\n.end\n"
+
+
 def tag(temp):
     return f"m{-int(temp)}" if temp < 0 else f"p{int(temp)}"
 
@@ -51,9 +59,6 @@ def tag(temp):
 # DEVICES OVER TEMPERATURE
 
 DEVICES = """* cockcrowref model: npn arrays, rppd unit and trim block over temperature
-.include {header}
-.include {netlist}
-.include {root}/benches/fixture.sp
 
 * npn arrays, diode-connected, one instance per unit as in the core
 IQ1 0 q1 dc {current}
@@ -77,9 +82,7 @@ XTRIM63 top63 0 b0 b1 b2 b3 b4 b5 cockcrowref_trim
 
 .control
 set num_threads=1
-{points}.endc
-.end
-"""
+{points}"""
 
 DEVICE_POINT = """option temp={temp}
 op
@@ -98,10 +101,10 @@ def devices_deck(header, netlist):
                   + echo(f"runit_{t}", "-0.5/i(vru)") + echo(f"rtrim0_{t}", f"-{TRIM_TOP}/i(vtop0)")
                   + echo(f"rtrim63_{t}", f"-{TRIM_TOP}/i(vtop63)"))
         points += DEVICE_POINT.format(temp=temp, values=values)
-    return DEVICES.format(header=header, netlist=netlist, root=ROOT, current=ARRAY_CURRENT,
-                          double=2 * ARRAY_CURRENT, q1=npn_lines("Q1", "q1", 4), q1d=npn_lines("Q1D", "q1d", 4),
-                          q2=npn_lines("Q2", "q2", 32), unit_length=round(UNIT_LENGTH * 1e6, 3),
-                          trim_top=TRIM_TOP, points=points)
+    return deck(header, netlist, DEVICES, current=ARRAY_CURRENT,
+                double=2 * ARRAY_CURRENT, q1=npn_lines("Q1", "q1", 4), q1d=npn_lines("Q1D", "q1d", 4),
+                q2=npn_lines("Q2", "q2", 32), unit_length=round(UNIT_LENGTH * 1e6, 3),
+                trim_top=TRIM_TOP, points=points)
 
 
 def devices_names():
@@ -115,9 +118,6 @@ def devices_names():
 # CORE BALANCE
 
 CORE = """* cockcrowref model: core balance with AO swept, amplifier pair on the taps, trim at mid-code
-.include {header}
-.include {netlist}
-.include {root}/benches/fixture.sp
 
 VSUP sup 0 {{vdd}}
 XSUP sup vdd bench_supply
@@ -132,9 +132,7 @@ XTRIM e2 0 t0 t1 t2 t3 t4 t5 cockcrowref_trim
 
 .control
 set num_threads=1
-{sweeps}.endc
-.end
-"""
+{sweeps}"""
 CORE_SWEEP = """option temp={temp}
 dc VAO 1.2 0.3 -0.002
 wrdata core_{tag}.dat v(ao) v(vc) v(mirg) v(ta) v(tb)
@@ -144,20 +142,14 @@ CORE_COLUMNS = ("ao", "vc", "mirg", "ta", "tb")
 
 def core_deck(header, netlist):
     sweeps = "".join(CORE_SWEEP.format(temp=temp, tag=tag(temp)) for temp in TEMPERATURES)
-    return CORE.format(header=header, netlist=netlist, root=ROOT, sweeps=sweeps)
+    return deck(header, netlist, CORE, sweeps=sweeps)
 
 
 # AMPLIFIER OVER TEMPERATURE
 
-TAPS = """* cockcrowref model: amplifier output against its input over temperature, taps from dividers as in the core
-.include {header}
-.include {netlist}
-.include {root}/benches/fixture.sp
-
-VSUP sup 0 {{vdd}}
-XSUP sup vdd bench_supply
-VA a 0 0.6
-VB b 0 0.6
+# the amplifier enabled, its taps fed from dividers as in the core and its output loaded by the core's driver
+BALANCED = """VA a 0 {level}
+VB b 0 {level}
 XR1A a ta 0 rppd w=1u l=1194u
 XR1B ta 0 0 rppd w=1u l=1990u
 XR2A b tb 0 rppd w=1u l=1194u
@@ -166,13 +158,18 @@ VENB enb_source 0 0
 XENB enb_source enb bench_pin
 XMD vdd out sd 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 XRDEG sd 0 0 rppd w=0.5u l=67.9u
-XDUT vdd 0 ta tb out enb cockcrowref_amp
+VIBAL vdd ibal 0
+XDUT ibal 0 ta tb out enb cockcrowref_amp
+"""
 
+TAPS = """* cockcrowref model: amplifier output against its input over temperature, taps from dividers as in the core
+
+VSUP sup 0 {{vdd}}
+XSUP sup vdd bench_supply
+{balanced}
 .control
 set num_threads=1
-{sweeps}.endc
-.end
-"""
+{sweeps}"""
 TAPS_SWEEP = """option temp={temp}
 alter VA dc = {level}
 dc VB {low} {high} 0.0002
@@ -185,33 +182,18 @@ def taps_deck(header, netlist, levels):
     """`levels` holds node A's level at each temperature; B is swept about it."""
     sweeps = "".join(TAPS_SWEEP.format(temp=temp, tag=tag(temp), level=level, low=level - 0.08, high=level + 0.08)
                      for temp, level in zip(TEMPERATURES, levels))
-    return TAPS.format(header=header, netlist=netlist, root=ROOT, sweeps=sweeps)
+    return deck(header, netlist, TAPS, balanced=BALANCED.format(level=levels[0]), sweeps=sweeps)
 
 
 # AMPLIFIER
 
 AMP = """* cockcrowref model: amplifier offset, gain, output range, slew current, output capacitance and tail switch
-.include {header}
-.include {netlist}
-.include {root}/benches/fixture.sp
 
 VSUP sup 0 {{vdd}}
 XSUP sup vdd bench_supply
 
 * BALANCED: taps from dividers as in the core, driver as the next stage
-VA a 0 {a_level}
-VB b 0 {a_level}
-XR1A a ta 0 rppd w=1u l=1194u
-XR1B ta 0 0 rppd w=1u l=1990u
-XR2A b tb 0 rppd w=1u l=1194u
-XR2B tb 0 0 rppd w=1u l=1990u
-VENB enb_source 0 0
-XENB enb_source enb bench_pin
-XMD vdd out sd 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
-XRDEG sd 0 0 rppd w=0.5u l=67.9u
-VIBAL vdd ibal 0
-XDUT ibal 0 ta tb out enb cockcrowref_amp
-
+{balanced}
 * AT ENABLE: taps at zero, output held by a source, supply current read alone
 VIAMP vdd ivdd 0
 XSTA ta0 0 0 rppd w=1u l=1990u
@@ -251,8 +233,6 @@ alter VB acmag = 1
 option sparse
 noise v(out) VB lin 1 {noise_hz} {noise_hz}
 {echo_noise}
-.endc
-.end
 """
 
 AMP_CAPACITANCE = """alter VOUT dc = {level}
@@ -274,9 +254,9 @@ def amp_deck(header, netlist, supply, a_level, ao_op):
                                               echo=echo(f"cao_{index}", f"abs(imag(i(vout)))/(2*pi*{PROBE_HZ})"))
     echo_tail = echo("tail_on_v", "tailg_on")
     echo_noise = echo("amp_noise_b", "inoise_spectrum")
-    return AMP.format(header=header, netlist=netlist, root=ROOT, supply=supply, a_level=a_level, low=low, high=high, ao_op=ao_op,
-                      echo_dc=echo_dc, echo_op=echo_op, capacitance=capacitance, echo_tail=echo_tail,
-                      noise_hz=NOISE_HZ, echo_noise=echo_noise)
+    return deck(header, netlist, AMP, supply=supply, balanced=BALANCED.format(level=a_level), low=low, high=high,
+                ao_op=ao_op, echo_dc=echo_dc, echo_op=echo_op, capacitance=capacitance, echo_tail=echo_tail,
+                noise_hz=NOISE_HZ, echo_noise=echo_noise)
 
 
 AMP_NAMES = ("offset_mv", "gain_db", "ao_high_v", "tail_current", "slew_current", "working_tail", "tail_on_v",
@@ -287,9 +267,6 @@ AMP_NAMES = ("offset_mv", "gain_db", "ao_high_v", "tail_current", "slew_current"
 # BUFFER, LOAD AND ONE COPY
 
 BUFFER = """* cockcrowref model: buffer tail current, offset and noise, the load's capacitance, one copy's noise
-.include {header}
-.include {netlist}
-.include {root}/benches/fixture.sp
 
 VSUP sup 0 {{vdd}}
 XSUP sup vdd bench_supply
@@ -323,8 +300,6 @@ noise v(out) VIN lin 1 {noise_hz} {noise_hz}
 {echo_buffer_noise}
 noise v(sense) VBIAS lin 1 {noise_hz} {noise_hz}
 {echo_copy_noise}
-.endc
-.end
 """
 BUFFER_NAMES = ("buffer_current", "buffer_offset", "load_capacitance", "copy_gm", "buffer_noise", "copy_current",
                 "copy_noise")
@@ -352,17 +327,15 @@ def buffer_deck(header, netlist, vc_op, mirg_op):
                + echo("copy_current", "i(vcopyd)"))
     echo_ac = (echo("load_capacitance", f"abs(imag(i(vcl)))/(2*pi*{PROBE_HZ})")
                + echo("copy_gm", "abs(i(vcopyd))"))
-    return BUFFER.format(header=header, netlist=netlist, root=ROOT, vc_op=vc_op, mirg_op=mirg_op, copy=copy_lines(),
-                         echo_op=echo_op, echo_ac=echo_ac, probe_low=PROBE_HZ, noise_hz=NOISE_HZ,
-                         echo_buffer_noise=echo("buffer_noise", "inoise_spectrum"),
-                         echo_copy_noise=echo("copy_noise", "onoise_spectrum"))
+    return deck(header, netlist, BUFFER, vc_op=vc_op, mirg_op=mirg_op, copy=copy_lines(),
+                echo_op=echo_op, echo_ac=echo_ac, probe_low=PROBE_HZ, noise_hz=NOISE_HZ,
+                echo_buffer_noise=echo("buffer_noise", "inoise_spectrum"),
+                echo_copy_noise=echo("copy_noise", "onoise_spectrum"))
 
 
 # LOAD AND PAIR TRANSCONDUCTANCE
 
 GM = """* cockcrowref model: amplifier load and buffer pair and load, each diode-connected at half its tail
-.include {header}
-.include {netlist}
 
 VSUP vdd 0 {{vdd}}
 IAMPLOAD 0 amp_load dc {amp_half} ac 1
@@ -375,9 +348,7 @@ IBUFPAIR buffer_pair 0 dc {buffer_half} ac 1
 .control
 set num_threads=1
 ac lin 1 {probe} {probe}
-{echo}.endc
-.end
-"""
+{echo}"""
 GM_NAMES = ("amp_load_gm", "buffer_load_gm", "buffer_pair_gm")
 
 
@@ -388,17 +359,14 @@ def gm_deck(header, netlist, amp_tail, buffer_tail):
     buffer_load = moved("buffer", (("XMN1", "buffer_load buffer_load 0 0", "XBUFLOAD"),))
     buffer_pair = moved("buffer", (("XMI", "buffer_pair buffer_pair vdd vdd", "XBUFPAIR"),))
     text = "".join(echo(name, f"1/abs(v({name[:-3]}))") for name in GM_NAMES)
-    return GM.format(header=header, netlist=netlist, amp_half=amp_tail / 2, buffer_half=buffer_tail / 2,
-                     amp_load=amp_load, buffer_load=buffer_load, buffer_pair=buffer_pair, probe=PROBE_HZ / 100,
-                     echo=text)
+    return deck(header, netlist, GM, amp_half=amp_tail / 2, buffer_half=buffer_tail / 2,
+                amp_load=amp_load, buffer_load=buffer_load, buffer_pair=buffer_pair, probe=PROBE_HZ / 100,
+                echo=text)
 
 
 # ENABLE
 
 ENABLE = """* cockcrowref model: EN to the amplifier's tail gate
-.include {header}
-.include {netlist}
-.include {root}/benches/fixture.sp
 
 VSUP sup 0 {{vdd}}
 XSUP sup vdd bench_supply
@@ -421,14 +389,12 @@ set num_threads=1
 tran 10p 40n
 meas tran en_half when v(en)={half} rise=1
 meas tran tail_gate when v(enb)={gate} fall=1
-{echo}.endc
-.end
-"""
+{echo}"""
 
 
 def enable_deck(header, netlist, supply, mirg_op, ao_op, vc_op, tail_on):
-    return ENABLE.format(header=header, netlist=netlist, root=ROOT, mirg_op=mirg_op, ao_op=ao_op, vc_op=vc_op,
-                         half=supply / 2, gate=tail_on, echo=echo("tail_delay", "tail_gate-en_half"))
+    return deck(header, netlist, ENABLE, mirg_op=mirg_op, ao_op=ao_op, vc_op=vc_op,
+                half=supply / 2, gate=tail_on, echo=echo("tail_delay", "tail_gate-en_half"))
 
 
 # CORE LOOP

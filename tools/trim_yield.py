@@ -135,7 +135,8 @@ def record(results, samples, seed, limits, seconds):
         both = sum(row["output_ok"] and row["tc_ok"] for row in rows_)
         body.append([name, samples, percent(both, samples), percent(sum(row["output_ok"] for row in rows_), samples),
                      percent(sum(row["tc_ok"] for row in rows_), samples),
-                     f"{min(row['v_mid'] for row in rows_) * 1e3:.1f} to {max(row['v_mid'] for row in rows_) * 1e3:.1f}",
+                     f"{min(row['v_mid'] for row in rows_) * 1e3:.1f} to "
+                     f"{max(row['v_mid'] for row in rows_) * 1e3:.1f}",
                      f"{max(row['tc'] for row in rows_):.1f}"])
     lines += table(["Corner", "Samples", "Both rows", "Output", "Coefficient", "Untrimmed (mV)", "Worst coeff."], body)
     lines += ["", "Spread of the untrimmed output and of the trimmed coefficient:", ""]
@@ -154,7 +155,8 @@ def record(results, samples, seed, limits, seconds):
               "simulation (``model/mismatch.py``):", ""]
     body = []
     for name, (sigmas, _) in results.items():
-        body.append([name, f"{sigmas.area1 * 100:.2f}", f"{sigmas.area2 * 100:.2f}", f"{sigmas.resistors['R1A'] * 100:.4f}",
+        body.append([name, f"{sigmas.area1 * 100:.2f}", f"{sigmas.area2 * 100:.2f}",
+                     f"{sigmas.resistors['R1A'] * 100:.4f}",
                      f"{sigmas.trim[0] * 100:.3f}", f"{sigmas.copy * 100:.3f}", f"{sigmas.amp_offset * 1e3:.3f}",
                      f"{sigmas.buffer_offset * 1e3:.3f}"])
     lines += table(["Corner", "Q1 area (%)", "Q2 area (%)", "R1A (%)", "Trim LSB (%)", "Copy (%)", "Amplifier (mV)",
