@@ -56,7 +56,7 @@ echo "point_{name} = $&v(vref)"
 """
 
 
-def points(supply, corner_temp, model_code):
+def points(corner_temp, model_code):
     """Name, code and temperature of every operating point of the whole reference."""
     rows = [(f"code_{code}", code, corner_temp) for code in CODES]
     rows += [(f"mid_{blocks.tag(temp)}", CODE_MID, temp) for temp in blocks.TEMPERATURES]
@@ -128,7 +128,7 @@ def main():
     spread = mismatch.untrimmed_sigma(corner, TRIM_TEMP)
 
     # TRANSISTORS
-    rows = points(supply, corner_temp, model_code)
+    rows = points(corner_temp, model_code)
     text = DECK.format(header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"], root=ROOT,
                        code_mid=CODE_MID, supply=supply, mirg_guess=supply - 1.15,
                        points="".join(POINT.format(name=name, code=code, temp=temp, supply=supply)

@@ -42,7 +42,8 @@ Supply ramp                             simulated over 10 us to full supply, wit
 Characteristics
 ---------------
 
-Every row of the specification, with its minimum, typical and maximum over the three corners (tt
+Every row of the specification and of the project's own goals, with its minimum, typical and
+maximum over the three corners (tt
 at 1.8 V and 27 C, slow_cold at 1.62 V and -20 C, fast_hot at 1.98 V and 85 C) and the 20
 mismatch samples at each where the row asks for them. "Extracted" figures are from the drawn core,
 amplifier and trim as extracted by Magic (capacitance only), with the buffer and enable as

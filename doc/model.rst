@@ -57,7 +57,7 @@ With Q1's current I1 unknown, the model solves ::
 
 by bisection on I1. Here VBE(T, I) = VBE(T, I0) + n VT ln(I / I0), with n from Q1's two currents,
 kA and kB are the tap ratios, R0(code) is R0's fixed part plus the trim block's resistance at code
-63 and one LSB for every segment left in, and eA, eB, eC are the copies' current errors. The
+63 and 2^b LSB for every segment b left in, and eA, eB, eC are the copies' current errors. The
 resistors follow the rppd unit's drift. The errors that mismatch brings are the arrays' area errors
 (a VBE shift of n VT ln(1 + error), PTAT), each resistor's, each trim segment's, the copies', a
 random amplifier offset taken as constant over temperature, and the buffer's offset. The model has
@@ -70,7 +70,7 @@ The output noise density at 10 kHz is the power sum of these sources, each multi
 model's own sensitivity of VREF at the working point:
 
 - the amplifier with its dividers, referred to node B (its gain to VREF is that of an offset at the
-  taps divided by kB);
+  taps times kB);
 - shot noise of each array, n VT sqrt(2 q / I), as a VBE shift;
 - R0's thermal noise as a voltage in series with Q2's emitters, R1's and R2's as currents in their
   branches, R3's directly at VC;

@@ -82,16 +82,17 @@ On a fresh machine with the tools below, from the repository's root:
 
 ```
 bash .ci/run all     # set up, then the main job: gm/ID tables, operating points, every bench at
-                     # every corner, signoff run, and this README's table
+                     # every corner, signoff run, this README's table, the trim yield and the
+                     # datasheet's plots and tables
 bash .ci/run         # set up, then the tests: make test
 ```
 
 `make test` is the test command. It runs the unit tests, then `signoff run` on each configuration
-in `signoff/`, Magic's DRC, and prints `signoff/pending`. On a clean clone of commit 443b5a8 with
-an empty HOME, `bash .ci/run` took 21.9 minutes of wall time on 2 cores (the run held to two of this
-machine's eight by `taskset -c 0,1`; 2467 s of user time), and exited 0 with SIGNOFF OPEN for the
-models configuration and SIGNOFF PASS for the core, amplifier and trim. The models configuration
-alone took 5.8 minutes on all eight cores, in its run on the working tree just before that commit.
+in `signoff/`, Magic's DRC, and prints `signoff/pending`. On a clean clone of commit bffbd33 with
+an empty HOME, `bash .ci/run` took 25.9 minutes of wall time on 2 cores (the run held to two of this
+machine's eight by `taskset -c 0,1`), and exited 0 with SIGNOFF PASS for the models configuration
+and for the core, amplifier and trim. The models configuration alone took 8.0 minutes on all eight
+cores, in the run of commit f9b4f21 that the table above names.
 
 Longer runs are make targets outside CI: `make corners` (every bench at each corner without
 mismatch), `make crossed` (the benches at eight crossings of the specification's ranges), `make
