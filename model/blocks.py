@@ -3,10 +3,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from model.reference import UNIT_LENGTH, schematic_instance
+
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = (-20.0, -5.0, 10.0, 27.0, 45.0, 65.0, 85.0)
 ARRAY_CURRENT = 0.5e-6      # A, near either npn array's current at every corner
-UNIT_LENGTH = 79.6e-6       # m, the core's matched rppd unit, 1 um wide
 TRIM_TOP = 0.02             # V, the trim block's top near its working level
 PROBE_HZ = 1e6              # capacitances are read at this frequency
 NOISE_HZ = 1e4
@@ -307,13 +308,13 @@ BUFFER_NAMES = ("buffer_current", "buffer_offset", "load_capacitance", "copy_gm"
 
 def moved(block, devices):
     """Instances of a block's schematic, moved onto the deck's nodes: (name, new nodes, new name) each."""
-    text = (ROOT / "ip" / f"cockcrowref_{block}.spice").read_text()
     lines = []
     for name, nodes, new_name in devices:
-        match = re.search(rf"^{name}\s+(\S+\s+){{{len(nodes.split())}}}(.*?)(\s*\$.*)?$", text, re.M)
-        if not match:
-            raise ValueError(f"ip/cockcrowref_{block}.spice has no {name}")
-        lines.append(f"{new_name} {nodes} {match.group(2)}")
+        instance = schematic_instance(ROOT / "ip" / f"cockcrowref_{block}.spice", name)
+        if len(instance.nodes) != len(nodes.split()):
+            raise ValueError(f"{instance.where}: {name} has {len(instance.nodes)} nodes, not {len(nodes.split())}")
+        params = " ".join(f"{key}={value}" for key, value in instance.params.items())
+        lines.append(f"{new_name} {nodes} {instance.model} {params}")
     return "\n".join(lines)
 
 

@@ -1,25 +1,19 @@
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from model.reference import Errors, thermal_voltage, vref
+from model.reference import UNIT_LENGTH, Errors, schematic_instance, thermal_voltage, vref
 from model.trim import CODE_MID
-from tools.budget import mos_sigma, npn_sigma, read_kit_mismatch, rppd_sigma
+from tools.budget import mos_sigma, npn_sigma, read_kit_mismatch, rppd_sigma, size
 
 ROOT = Path(__file__).resolve().parent.parent
-UNIT = (1e-6, 79.6e-6)     # m, the core's matched rppd unit
-SIZE = re.compile(r"\bw=([\d.]+)u\s+l=([\d.]+)u")
+UNIT = (1e-6, UNIT_LENGTH)     # m, the core's matched rppd unit
 
 
 def device_size(block, name):
     """Drawn W and L of one instance of a block's schematic, in metres."""
-    text = (ROOT / "ip" / f"cockcrowref_{block}.spice").read_text()
-    match = re.search(rf"^{name}\s.*$", text, re.M)
-    size = SIZE.search(match.group(0)) if match else None
-    if not size:
-        raise ValueError(f"ip/cockcrowref_{block}.spice has no {name} with w and l")
-    return float(size.group(1)) * 1e-6, float(size.group(2)) * 1e-6
+    instance = schematic_instance(ROOT / "ip" / f"cockcrowref_{block}.spice", name)
+    return size(instance, "w"), size(instance, "l")
 
 
 @dataclass(frozen=True)

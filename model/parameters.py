@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import blocks  # noqa: E402
 from model.mismatch import device_size  # noqa: E402
-from model.reference import NoiseSources, Parameters, thermal_voltage, unit_counts  # noqa: E402
+from model.reference import UNIT_LENGTH, NoiseSources, Parameters, thermal_voltage, unit_counts  # noqa: E402
 from model.startup import StartupParameters  # noqa: E402
 from tools.measure import phase_margin, read_wrdata  # noqa: E402
 
@@ -125,7 +125,7 @@ def measure(run, folder, header, netlist, supply, corner_temp):
     # the pair's slope factor from its built-in offset, n VT ln(W2/W1)
     ratio = device_size("amp", "XM2")[0] / device_size("amp", "XM1")[0]
     slope = offset / (thermal_voltage(corner_temp) * math.log(ratio))
-    degeneration = device_size("core", "XRSA")[1] / blocks.UNIT_LENGTH
+    degeneration = device_size("core", "XRSA")[1] / UNIT_LENGTH
     # offsets of the loads reach the inputs in the ratio of the load's to the pair's gm; the amplifier's pair is in
     # weak inversion, gm = I / (n VT)
     pair_gm = amp["working_tail"] / 2 / (slope * thermal_voltage(corner_temp))

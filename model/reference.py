@@ -1,14 +1,15 @@
 import math
-import re
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from model.trim import BOLTZMANN, CHARGE, CODE_MAX, KELVIN, check_code
+from model.trim import BOLTZMANN, CHARGE, CODE_MAX, KELVIN, check_code, thermal_voltage
+from tools.budget import parse_netlist, size
 
 ROOT = Path(__file__).resolve().parent.parent
 CURRENT_RANGE = (1e-9, 20e-6)   # A, bracket of the Q1 array current
 SOLVE_STEPS = 200
 SENSITIVITY_STEP = 1e-4         # relative or volts, for the noise gains
+UNIT_LENGTH = 79.6e-6           # m, the core's matched rppd unit, 1 um wide
 
 
 # CORNER PARAMETERS
@@ -45,10 +46,6 @@ class Errors:
     buffer_offset: float = 0.0   # V, random part of the buffer's offset
 
 
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + KELVIN) / CHARGE
-
-
 def interpolate(temps, values, temp):
     if not temps[0] - 1e-9 <= temp <= temps[-1] + 1e-9:
         raise ValueError(f"temperature {temp} C is outside {temps[0]} to {temps[-1]} C")
@@ -62,19 +59,26 @@ def interpolate(temps, values, temp):
 
 # RESISTOR UNITS FROM THE SCHEMATIC
 
-def unit_counts(netlist=ROOT / "ip" / "cockcrowref_core.spice", unit_length=79.6):
+def unit_counts(netlist=ROOT / "ip" / "cockcrowref_core.spice", unit_length=UNIT_LENGTH):
     """R1A, R1B, R2A, R2B, R0 and R3 as whole numbers of the core's matched unit."""
-    text = Path(netlist).read_text()
     counts = {}
     for name in ("R1A", "R1B", "R2A", "R2B", "R0", "R3"):
-        match = re.search(rf"^X{name}\s.*\bl=([\d.]+)u", text, re.M)
-        if not match:
-            raise ValueError(f"{netlist} has no X{name} with a length")
-        units = float(match.group(1)) / unit_length
+        units = size(schematic_instance(netlist, f"X{name}"), "l") / unit_length
         if abs(units - round(units)) > 1e-6 or round(units) < 1:
-            raise ValueError(f"X{name} is {match.group(1)} um, not a whole number of {unit_length} um units")
+            raise ValueError(f"X{name} is {units * unit_length * 1e6:g} um, not a whole number of "
+                             f"{unit_length * 1e6:g} um units")
         counts[name] = round(units)
     return counts
+
+
+def schematic_instance(netlist, name):
+    """One instance of a block's schematic, read by the error budget's netlist reader."""
+    netlist = Path(netlist)
+    for instances in parse_netlist(netlist.read_text(), netlist.name).values():
+        for instance in instances:
+            if instance.name == name:
+                return instance
+    raise ValueError(f"{netlist} has no {name}")
 
 
 # DEVICE LAWS
