@@ -148,7 +148,7 @@ def core_deck(header, netlist):
 
 # AMPLIFIER OVER TEMPERATURE
 
-# the amplifier enabled, its taps fed from dividers as in the core and its output loaded by the core's driver
+# the amplifier's inputs fed from dividers as in the core, ENB low, and the core's driver as the load on OUT
 BALANCED = """VA a 0 {level}
 VB b 0 {level}
 XR1A a ta 0 rppd w=1u l=1194u
@@ -159,15 +159,14 @@ VENB enb_source 0 0
 XENB enb_source enb bench_pin
 XMD vdd out sd 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 XRDEG sd 0 0 rppd w=0.5u l=67.9u
-VIBAL vdd ibal 0
-XDUT ibal 0 ta tb out enb cockcrowref_amp
 """
 
 TAPS = """* cockcrowref model: amplifier output against its input over temperature, taps from dividers as in the core
 
 VSUP sup 0 {{vdd}}
 XSUP sup vdd bench_supply
-{balanced}
+{balanced}XDUT vdd 0 ta tb out enb cockcrowref_amp
+
 .control
 set num_threads=1
 {sweeps}"""
@@ -183,7 +182,7 @@ def taps_deck(header, netlist, levels):
     """`levels` holds node A's level at each temperature; B is swept about it."""
     sweeps = "".join(TAPS_SWEEP.format(temp=temp, tag=tag(temp), level=level, low=level - 0.08, high=level + 0.08)
                      for temp, level in zip(TEMPERATURES, levels))
-    return deck(header, netlist, TAPS, balanced=BALANCED.format(level=levels[0]), sweeps=sweeps)
+    return deck(header, netlist, TAPS, balanced=BALANCED.format(level=0.6), sweeps=sweeps)
 
 
 # AMPLIFIER
@@ -194,7 +193,9 @@ VSUP sup 0 {{vdd}}
 XSUP sup vdd bench_supply
 
 * BALANCED: taps from dividers as in the core, driver as the next stage
-{balanced}
+{balanced}VIBAL vdd ibal 0
+XDUT ibal 0 ta tb out enb cockcrowref_amp
+
 * AT ENABLE: taps at zero, output held by a source, supply current read alone
 VIAMP vdd ivdd 0
 XSTA ta0 0 0 rppd w=1u l=1990u
@@ -255,8 +256,8 @@ def amp_deck(header, netlist, supply, a_level, ao_op):
                                               echo=echo(f"cao_{index}", f"abs(imag(i(vout)))/(2*pi*{PROBE_HZ})"))
     echo_tail = echo("tail_on_v", "tailg_on")
     echo_noise = echo("amp_noise_b", "inoise_spectrum")
-    return deck(header, netlist, AMP, supply=supply, balanced=BALANCED.format(level=a_level), low=low, high=high,
-                ao_op=ao_op, echo_dc=echo_dc, echo_op=echo_op, capacitance=capacitance, echo_tail=echo_tail,
+    return deck(header, netlist, AMP, supply=supply, balanced=BALANCED.format(level=a_level), low=low,
+                high=high, ao_op=ao_op, echo_dc=echo_dc, echo_op=echo_op, capacitance=capacitance, echo_tail=echo_tail,
                 noise_hz=NOISE_HZ, echo_noise=echo_noise)
 
 
