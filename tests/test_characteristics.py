@@ -16,10 +16,12 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 CONFIG = """[[spec]]
 name = "startup_enable"
 about = "Start-up after enable"
+figure = "startup.settle_us"
 
 [[spec]]
 name = "supply_current"
 about = "Supply current"
+figure = "startup.ivdd_ua"
 """
 VALUES = """row,where,value,unit,netlist
 startup_enable,tt sample 1,2.3,us,schematic

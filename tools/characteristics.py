@@ -8,10 +8,12 @@ import statistics
 import subprocess
 import sys
 import tomllib
-from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from tools.readme_table import configured_rows, head_commit, run_verdict, table_rows  # noqa: E402
+
 RUN = ROOT / "build" / "signoff" / "cockcrowref"
 SHEET = ROOT / "doc" / "datasheet.rst"
 MODEL_DOC = ROOT / "doc" / "model.rst"
@@ -35,19 +37,7 @@ AGREEMENT = (
 
 def read_table(path):
     """Rows of signoff's table.md: about, limit, unit, status, in order."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ValueError(f"cannot read {path}: {error.strerror}") from None
-    if len(lines) < 3 or not lines[0].startswith("| Row |"):
-        raise ValueError(f"{path} is not signoff's table of rows")
-    rows = []
-    for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8:
-            raise ValueError(f"{path}: unexpected row {line!r}")
-        rows.append({"about": cells[0], "limit": cells[1], "unit": cells[3], "status": cells[7]})
-    return rows
+    return [{"about": cells[0], "limit": cells[1], "unit": cells[3], "status": cells[7]} for cells in table_rows(path)]
 
 
 def read_values(path):
@@ -74,14 +64,11 @@ def read_values(path):
 
 
 def row_names(*texts):
-    """(name, about) of every row of the locked limits and then the configuration, the order of table.md."""
-    rows = []
-    for text in texts:
-        try:
-            rows += [(row["name"], row.get("about", "")) for row in tomllib.loads(text).get("spec", [])]
-        except (tomllib.TOMLDecodeError, KeyError) as error:
-            raise ValueError(f"a configuration cannot be read: {error}") from None
-    return rows
+    """Name, words and bench of every row of the locked limits and then the configuration."""
+    try:
+        return configured_rows(*texts)
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"a configuration cannot be read: {error}") from None
 
 
 def typical(values):
@@ -118,6 +105,8 @@ def number(value):
 
 
 def grid(header, body):
+    """A reStructuredText simple table."""
+    header, body = [str(cell) for cell in header], [[str(cell) for cell in row] for row in body]
     widths = [max(len(cell) for cell in column) for column in zip(header, *body)]
     rule = " ".join("=" * width for width in widths)
     lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
@@ -125,8 +114,8 @@ def grid(header, body):
     return lines + [rule]
 
 
-def source(name, status):
-    if name.startswith("model"):
+def source(bench, status):
+    if bench == "model":
         return "model"
     if "not measured" in status or not status:
         return "not measured"
@@ -137,16 +126,19 @@ def characteristics(table, names, values):
     if len(names) != len(table):
         raise ValueError(f"{len(names)} rows in the configuration against {len(table)} in table.md")
     body, median_used = [], False
-    for (name, about), row in zip(names, table):
-        if about != row["about"]:
-            raise ValueError(f"row {name} reads {about!r} in the configuration and {row['about']!r} in table.md")
+    for configured, row in zip(names, table):
+        name = configured["name"]
+        if configured["about"] != row["about"]:
+            raise ValueError(f"row {name} reads {configured['about']!r} in the configuration and {row['about']!r} in "
+                             f"table.md")
         found = values.get(name, [])
         numbers = [value for _, value in found]
         typ, from_samples = typical(found) if found else (None, False)
         median_used |= from_samples
         body.append([row["about"], row["limit"], number(min(numbers)) if numbers else "",
                      number(typ) + (" *" if from_samples else ""), number(max(numbers)) if numbers else "",
-                     row["unit"], source(name, row["status"]), row["status"].replace(" on the schematic", "")])
+                     row["unit"], source(configured["bench"], row["status"]),
+                     row["status"].replace(" on the schematic", "")])
     lines = grid(["Parameter", "Limit", "Min", "Typ", "Max", "Unit", "Source", "Status"], body)
     if median_used:
         lines += ["", "A starred typical value is the median of the 20 mismatch samples at tt, where the run has no "
@@ -175,14 +167,9 @@ def agreement(run):
 # WRITING
 
 def stamp(run):
-    report = json.loads((run / "report.json").read_text())
-    verdict = report.get("verdict")
-    if not verdict:
-        raise ValueError(f"{run / 'report.json'} holds no verdict")
-    day = datetime.fromtimestamp((run / "report.json").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                            check=True).stdout.strip()
-    return f"Figures from ``signoff run signoff/cockcrowref.toml`` on {day}, commit {commit}, verdict {verdict}."
+    verdict, day = run_verdict(run / "report.json")
+    return (f"Figures from ``signoff run signoff/cockcrowref.toml`` on {day}, commit {head_commit()}, "
+            f"verdict {verdict}.")
 
 
 def replace_section(path, name, lines):
@@ -207,7 +194,7 @@ def main(argv=None):
                                 read_values(arguments.run / "spec" / "values.csv"))
         replace_section(SHEET, "characteristics", [head, "", *table])
         replace_section(MODEL_DOC, "agreement", [head, "", *agreement(arguments.run)])
-    except (OSError, ValueError, subprocess.CalledProcessError, json.JSONDecodeError) as error:
+    except (OSError, ValueError, subprocess.CalledProcessError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
         print(f"characteristics: {error}", file=sys.stderr)
         return 1
     return 0

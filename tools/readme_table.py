@@ -36,38 +36,68 @@ def short(cells):
     return " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
 
 
-def benches(*texts):
-    """The bench of every row of the locked limits and then the configuration, the order of table.md."""
-    names = []
+# SIGN-OFF RECORDS
+
+def configured_rows(*texts):
+    """Name, words and bench of every row of the locked limits and then the configuration, the order of
+    signoff's table.md."""
+    rows = []
     for text in texts:
         for row in tomllib.loads(text).get("spec", []):
             figure = row.get("figure", "")
-            if "." not in figure:
-                raise ValueError(f"row {row.get('name')} has no figure BENCH.NAME")
-            names.append(figure.split(".", 1)[0])
-    return names
+            if "." not in figure or "name" not in row:
+                raise ValueError(f"row {row.get('name')} has no name or no figure BENCH.NAME")
+            rows.append({"name": row["name"], "about": row.get("about", ""), "bench": figure.split(".", 1)[0]})
+    return rows
 
 
-def section(table_path, report_path, commit, netlist_folder, row_benches=None):
-    lines = table_path.read_text().splitlines()
+def benches(*texts):
+    return [row["bench"] for row in configured_rows(*texts)]
+
+
+def table_rows(path):
+    """The eight cells of every row of signoff's table.md."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error.strerror}") from None
     if len(lines) < 3 or not lines[0].startswith("| Row |"):
-        raise ValueError(f"{table_path} is not signoff's table of rows")
-    report = json.loads(report_path.read_text())
-    verdict = report.get("verdict")
+        raise ValueError(f"{path} is not signoff's table of rows")
+    rows = []
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise ValueError(f"unexpected row in {path}: {line}")
+        rows.append(cells)
+    return rows
+
+
+def run_verdict(report_path):
+    """The run's verdict and the day it was written."""
+    verdict = json.loads(Path(report_path).read_text()).get("verdict")
     if not verdict:
         raise ValueError(f"{report_path} holds no verdict")
-    stamp = datetime.fromtimestamp(report_path.stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+    return verdict, datetime.fromtimestamp(Path(report_path).stat().st_mtime, timezone.utc).strftime("%Y-%m-%d")
+
+
+def head_commit():
+    return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+
+
+# README SECTION
+
+def section(table_path, report_path, commit, netlist_folder, row_benches=None):
+    table = table_rows(table_path)
+    verdict, stamp = run_verdict(report_path)
     extracted, schematic = netlists(netlist_folder)
     # signoff words a run "on the schematic" while any of its cells is one; the drawn cells are named instead
     mixed = f"extracted {short(extracted)}" if extracted else ""
 
-    if row_benches is not None and len(row_benches) != len(lines) - 2:
-        raise ValueError(f"{len(row_benches)} rows in the configuration against {len(lines) - 2} in {table_path}")
+    if row_benches is not None and len(row_benches) != len(table):
+        raise ValueError(f"{len(row_benches)} rows in the configuration against {len(table)} in {table_path}")
     rows = ["| Row | Limit | Worst | Unit | Where | Range | Source | Status |", "|---|---|---|---|---|---|---|---|"]
-    for index, line in enumerate(lines[2:]):
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != 8:
-            raise ValueError(f"unexpected row in {table_path}: {line}")
+    for index, cells in enumerate(table):
         row, limit, worst, unit, where, least, greatest, status = cells
         spread = f"{least} to {greatest}" if least and greatest else ""
         origin = source(status)
@@ -91,8 +121,7 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "cockcrowref")
     arguments = parser.parse_args(argv)
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
+        commit = head_commit()
         row_benches = benches((ROOT / "signoff" / "cockcrowref.limits.toml").read_text(),
                               (ROOT / "signoff" / "cockcrowref.toml").read_text())
         text = section(arguments.run / "spec" / "table.md", arguments.run / "report.json", commit,

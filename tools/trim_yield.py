@@ -15,8 +15,10 @@ from model import mismatch, reference  # noqa: E402
 from model.blocks import TEMPERATURES  # noqa: E402
 from model.parameters import measure  # noqa: E402
 from model.trim import CODE_MID, compute_code, make_design  # noqa: E402
+from tools.characteristics import grid  # noqa: E402
 from tools.kit import BLOCKS, CORNERS, library_lines, run_deck  # noqa: E402
 from tools.measure import box_tc_ppm  # noqa: E402
+from tools.readme_table import head_commit  # noqa: E402
 
 SAMPLES = 1000
 SEED = 20261220
@@ -85,21 +87,12 @@ def run_corner(corner, samples, seed, limits):
 
 def commit():
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
+        head = head_commit()
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
         raise RuntimeError(f"git cannot name the commit: {error}") from None
     return head + (" with uncommitted changes" if dirty else "")
-
-
-def table(header, body):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
-    rule = " ".join("=" * width for width in widths)
-    lines = [rule, " ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += [" ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
-    return lines + [rule]
 
 
 def quantile(ordered, share):
@@ -138,7 +131,7 @@ def record(results, samples, seed, limits, seconds):
                      f"{min(row['v_mid'] for row in rows_) * 1e3:.1f} to "
                      f"{max(row['v_mid'] for row in rows_) * 1e3:.1f}",
                      f"{max(row['tc'] for row in rows_):.1f}"])
-    lines += table(["Corner", "Samples", "Both rows", "Output", "Coefficient", "Untrimmed (mV)", "Worst coeff."], body)
+    lines += grid(["Corner", "Samples", "Both rows", "Output", "Coefficient", "Untrimmed (mV)", "Worst coeff."], body)
     lines += ["", "Spread of the untrimmed output and of the trimmed coefficient:", ""]
     body = []
     for name, (_, rows_) in results.items():
@@ -148,7 +141,7 @@ def record(results, samples, seed, limits, seconds):
         coefficients = sorted(row["tc"] for row in rows_)
         body.append([name, f"{mean:.2f}", f"{sigma:.2f}", f"{quantile(coefficients, 0.5):.1f}",
                      f"{quantile(coefficients, 0.95):.1f}", f"{quantile(coefficients, 0.99):.1f}"])
-    lines += table(["Corner", "Untrimmed mean (mV)", "Untrimmed sigma (mV)", "Coeff. median", "Coeff. 95 %",
+    lines += grid(["Corner", "Untrimmed mean (mV)", "Untrimmed sigma (mV)", "Coeff. median", "Coeff. 95 %",
                     "Coeff. 99 % (ppm/C)"], body)
     lines += ["", "Sigmas", "------", "",
               "One sigma of each error, from the kit's mismatch data with the copies' transconductance from the block "
@@ -159,13 +152,13 @@ def record(results, samples, seed, limits, seconds):
                      f"{sigmas.resistors['R1A'] * 100:.4f}",
                      f"{sigmas.trim[0] * 100:.3f}", f"{sigmas.copy * 100:.3f}", f"{sigmas.amp_offset * 1e3:.3f}",
                      f"{sigmas.buffer_offset * 1e3:.3f}"])
-    lines += table(["Corner", "Q1 area (%)", "Q2 area (%)", "R1A (%)", "Trim LSB (%)", "Copy (%)", "Amplifier (mV)",
+    lines += grid(["Corner", "Q1 area (%)", "Q2 area (%)", "R1A (%)", "Trim LSB (%)", "Copy (%)", "Amplifier (mV)",
                     "Buffer (mV)"], body)
     lines += ["", "Codes", "-----", "", "Number of circuits at each code:", ""]
     codes = sorted({row["code"] for _, rows_ in results.values() for row in rows_})
     body = [[code] + [collections.Counter(row["code"] for row in rows_)[code] for _, rows_ in results.values()]
             for code in codes]
-    lines += table(["Code"] + list(results), body)
+    lines += grid(["Code"] + list(results), body)
     lines += ["", "Failures", "--------", ""]
     failures = [(name, index, row) for name, (_, rows_) in results.items() for index, row in enumerate(rows_, 1)
                 if not (row["output_ok"] and row["tc_ok"])]
@@ -174,7 +167,7 @@ def record(results, samples, seed, limits, seconds):
                  f"{row['tc']:.1f}", ", ".join(part for part, ok in (("output", row["output_ok"]),
                                                                        ("coefficient", row["tc_ok"])) if not ok)]
                 for name, index, row in failures]
-        lines += table(["Corner", "Sample", "Mid-code (mV)", "Code", "Trimmed (mV)", "Coeff. (ppm/C)", "Missed"], body)
+        lines += grid(["Corner", "Sample", "Mid-code (mV)", "Code", "Trimmed (mV)", "Coeff. (ppm/C)", "Missed"], body)
     else:
         lines.append("No circuit missed either row.")
     return "\n".join(lines) + "\n"
