@@ -2,12 +2,12 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 from model.trim import CODE_MID, compute_code, make_design  # noqa: E402
+from tools.kit import signoff_runner  # noqa: E402
 from tools.measure import box_tc_ppm, read_wrdata, settle_time  # noqa: E402
 
 TRIM_TEMP = 27.0
@@ -90,15 +90,7 @@ def simulate(folder, name, readings, supply=None, temperatures=()):
                                             code_mid=CODE_MID, code=readings[-1]["code"], supply=supply,
                                             sweep="".join(POINT.format(temp=temp) for temp in temperatures))
                        if temperatures else "")
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0 or "Error" in log:
-        raise RuntimeError(f"ngspice failed on {name}.sp, see {name}.log")
+    log = signoff_runner(folder)(name, text)
 
     volts = []
     for reading in readings:

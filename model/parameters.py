@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +10,7 @@ from model import blocks  # noqa: E402
 from model.mismatch import device_size  # noqa: E402
 from model.reference import UNIT_LENGTH, NoiseSources, Parameters, thermal_voltage, unit_counts  # noqa: E402
 from model.startup import StartupParameters  # noqa: E402
+from tools.kit import signoff_runner  # noqa: E402
 from tools.measure import phase_margin, read_wrdata  # noqa: E402
 
 
@@ -21,21 +21,6 @@ class Corner:
     startup: StartupParameters
     figures: dict             # block figures worth printing beside the model's
     run: object               # the deck runner that made them, for further decks in the same folder
-
-
-def ngspice_runner(folder):
-    """Runs decks in `folder` with the ngspice set-up that the caller's environment gives (signoff's own)."""
-    folder = Path(folder)
-
-    def run(name, text):
-        (folder / f"{name}.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (folder / f"{name}.log").write_text(log)
-        if result.returncode != 0 or "Error" in log:
-            raise RuntimeError(f"ngspice failed on {name}.sp, see {folder / name}.log")
-        return log
-    return run
 
 
 # BLOCK SIMULATIONS
@@ -146,6 +131,6 @@ def from_environment():
     """The corner that signoff runs this command at."""
     environment = os.environ
     folder = environment["SIGNOFF_DIR"]
-    return measure(ngspice_runner(folder), folder, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
+    return measure(signoff_runner(folder), folder, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
                    float(environment["SIGNOFF_VDD"]), float(environment["SIGNOFF_TEMP"]))
 

@@ -51,6 +51,22 @@ def run_deck(folder, text, name="deck"):
     return log
 
 
+def signoff_runner(folder):
+    """Runs decks in `folder` with the ngspice set-up of the caller's environment (signoff's own, for a command
+    bench); each deck NAME.sp leaves NAME.log, and an ngspice error raises."""
+    folder = Path(folder)
+
+    def run(name, text):
+        (folder / f"{name}.sp").write_text(text)
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / f"{name}.log").write_text(log)
+        if result.returncode != 0 or "Error" in log:
+            raise RuntimeError(f"ngspice failed on {name}.sp, see {folder / name}.log")
+        return log
+    return run
+
+
 def corner_parser(description, name):
     """Arguments of a tool that runs one deck at one corner: --corner, and --out under build/NAME."""
     parser = argparse.ArgumentParser(description=description)
