@@ -11,8 +11,7 @@ XCODE t0 t1 t2 t3 t4 t5 bench_code code=32 high={vdd}
 XDUT vdd 0 en t0 t1 t2 t3 t4 t5 vref cockcrowref
 XLOAD vref rail bench_load
 
-* 10 ns steps at reltol 1e-3: at slow_cold (extracted core, nominal) the settle time moved by 0.4 ns against reltol 1e-4
-* and the run took a fifth less time; 20 ns steps moved it 12 ns late, 50 ns steps 90 ns late
+* reltol 1e-3 as in the startup deck; only the mean supply current over 8 to 12 us is read
 .control
 option method=gear reltol=1e-3
 save i(vsup) v(vref)
