@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import math
 import os
 import sys
 
@@ -9,6 +10,8 @@ from tools.measure import interpolate, mean_between, phase_margin, read_wrdata, 
 BAND = (0.3, 0.9)   # a live reference ends here, a dead one at 0 V
 TOLERANCE = 1e-3
 TAIL_THRESHOLD = 0.7   # V, |vth| of the amplifier tail at typical
+PSRR_SPAN = (10.0, 30e6)   # Hz
+PSRR_POINTS = (("psrr_1meg_db", 1e6), ("psrr_20meg_db", 20.8e6))   # 20.8 MHz is the receiver's quench rate
 
 
 def edges(t, v, level):
@@ -29,12 +32,13 @@ def window(t, v, start, stop):
 # START-UP AFTER ENABLE
 
 def startup(folder, events):
-    rows = read_wrdata(os.path.join(folder, "startup.dat"), 4)
+    rows = read_wrdata(os.path.join(folder, "startup.dat"), 5)
     t = [row[0] for row in rows]
     vref = [row[1] for row in rows]
     supply = [-row[2] for row in rows]
     en = [row[3] for row in rows]
     enb = [row[4] for row in rows]
+    mirror = [-row[5] for row in rows]
 
     rising, falling = edges(t, en, 0.5 * max(en))
     if len(rising) != events:
@@ -60,13 +64,17 @@ def startup(folder, events):
         figures = [("vref_mv", finals[dead[0]] * 1e3), ("ivdd_ua", current * 1e6)]
         return figures + [(f"vref_{index}_mv", final * 1e3) for index, final in enumerate(finals, 1)] + [tail]
 
-    settles, overshoots = [], []
-    for start, (times, values) in zip(rising, records):
+    settles, overshoots, ratios = [], [], []
+    for start, stop, (times, values) in zip(rising, stops, records):
         settles.append(settle_time(times, values, start, TOLERANCE, band=BAND))
         overshoots.append(max(values) - values[-1])
+        _, currents = window(t, mirror, start, stop)
+        if currents[-1] <= 0:
+            raise ValueError(f"the radio mirrors draw {currents[-1]:g} A at the end of enable {len(ratios) + 1}")
+        ratios.append(max(currents) / currents[-1])
 
     figures = [("settle_us", max(settles) * 1e6), ("vref_mv", finals[0] * 1e3), ("ivdd_ua", current * 1e6),
-               ("overshoot_mv", max(overshoots) * 1e3)]
+               ("overshoot_mv", max(overshoots) * 1e3), ("mirror_peak_ratio", max(ratios))]
     figures += [(f"settle_{index}_us", value * 1e6) for index, value in enumerate(settles, 1)]
     figures.append(tail)
     return figures
@@ -116,6 +124,70 @@ def powerup(folder, level):
             ("reenable_mv", abs(difference) * 1e3)]
 
 
+# SUPPLY DIP
+
+def dip(folder):
+    rows = read_wrdata(os.path.join(folder, "dip.dat"), 2)
+    t = [row[0] for row in rows]
+    vref = [row[1] for row in rows]
+    supply = [row[2] for row in rows]
+
+    top, bottom = max(supply), min(supply)
+    rising, falling = edges(t, supply, 0.5 * (top + bottom))
+    if len(falling) != 1 or len(rising) != 1 or rising[0] < falling[0]:
+        raise ValueError(f"{len(falling)} supply falls and {len(rising)} returns in the record, one dip expected")
+
+    # an edge starts and ends within 0.1 % of the swing from the top or the bottom; VREF follows the supply
+    # within a nanosecond, and 1 % already moved it by 50 uV before the dip
+    near_top = top - 1e-3 * (top - bottom)
+    near_bottom = bottom + 1e-3 * (top - bottom)
+    opened = [index for index, time in enumerate(t) if time < falling[0] and supply[index] >= near_top]
+    lifting = [time for time, value in zip(t, supply) if falling[0] < time < rising[0] and value <= near_bottom]
+    back = next((time for time, value in zip(t, supply) if time >= rising[0] and value >= near_top), None)
+    if not opened or not lifting or back is None:
+        raise ValueError("the supply does not start at its top, reach its bottom and return")
+
+    before = vref[opened[-1]]
+    if not BAND[0] <= before <= BAND[1]:
+        raise ValueError(f"VREF is at {before:g} V before the dip, outside the band {BAND[0]:g} to {BAND[1]:g} V, "
+                         f"so the operating point is off")
+    final = vref[-1]
+    shift = ("shift_mv", abs(final - before) * 1e3)
+    if not BAND[0] <= final <= BAND[1]:
+        sys.stderr.write(f"figures.py dip: VREF ends at {final:g} V, outside the band {BAND[0]:g} to {BAND[1]:g} V; "
+                         f"no settle time or overshoot is given\n")
+        return [("vref_mv", final * 1e3), shift]
+
+    # the peak is looked for from the start of the return edge; settling is found from the start of the record
+    # and counted from the supply being back, so an output that is already settled then, or never moves, reads 0
+    overshoot = max(value for time, value in zip(t, vref) if time >= lifting[-1]) - final
+    if all(abs(value - final) <= TOLERANCE for value in vref):
+        settle = 0.0
+    else:
+        settle = max(0.0, t[0] + settle_time(t, vref, t[0], TOLERANCE, band=BAND) - back)
+    return [("overshoot_mv", overshoot * 1e3), ("settle_us", settle * 1e6), shift, ("vref_mv", final * 1e3)]
+
+
+# SUPPLY REJECTION OVER FREQUENCY
+
+def psrr(folder):
+    rows = read_wrdata(os.path.join(folder, "psrr_curve.dat"), 1)
+    frequencies = [row[0] for row in rows]
+    values = [row[1] for row in rows]
+    if frequencies[0] <= 0 or any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise ValueError("frequencies are not positive and increasing")
+    low, high = PSRR_SPAN
+    if frequencies[0] > low * (1 + 1e-6) or frequencies[-1] < high * (1 - 1e-6):
+        raise ValueError(f"the sweep runs from {frequencies[0]:g} to {frequencies[-1]:g} Hz, "
+                         f"short of {low:g} to {high:g} Hz")
+
+    logs = [math.log(frequency) for frequency in frequencies]
+    figures = [(name, interpolate(logs, values, math.log(frequency))) for name, frequency in PSRR_POINTS]
+    inside = [value for frequency, value in zip(frequencies, values)
+              if low * (1 - 1e-6) <= frequency <= high * (1 + 1e-6)]
+    return figures + [("psrr_worst_db", min(inside))]
+
+
 # LOOP GAIN
 
 def loop(folder):
@@ -138,7 +210,7 @@ def powerdown(folder, start, stop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="figures.py")
-    parser.add_argument("bench", choices=["startup", "powerup", "loop", "powerdown"])
+    parser.add_argument("bench", choices=["startup", "powerup", "dip", "psrr", "loop", "powerdown"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--events", type=int, default=3, help="enable edges in a start-up record")
     parser.add_argument("--level", type=float, default=1.62, help="supply level that starts the power-up clock, V")
@@ -150,6 +222,10 @@ def main(argv=None):
             return startup(args.folder, args.events)
         if args.bench == "powerup":
             return powerup(args.folder, args.level)
+        if args.bench == "dip":
+            return dip(args.folder)
+        if args.bench == "psrr":
+            return psrr(args.folder)
         if args.bench == "loop":
             return loop(args.folder)
         return powerdown(args.folder, *args.window)

@@ -21,7 +21,7 @@ else
   let psrr_1k_db = -db(v(vref)/v(vdd))
   let amp_input_uv_per_v = 1e6*abs(v(xdut.tb)-v(xdut.ta))/abs(v(vdd))
   print psrr_1k_db amp_input_uv_per_v
-  ac dec 10 10 10meg
+  ac dec 50 10 30meg
   let psrr_db = -db(v(vref)/v(vdd))
   wrdata psrr_curve.dat psrr_db
 end

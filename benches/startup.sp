@@ -15,8 +15,8 @@ XLOAD vref rail bench_load
 * and the run took a fifth less time; 20 ns steps moved it 12 ns late, 50 ns steps 90 ns late
 .control
 option method=gear reltol=1e-3
-save v(vref) i(vsup) v(en) v(xdut.enb)
+save v(vref) i(vsup) v(en) v(xdut.enb) i(vrail)
 tran 10n 27u
-wrdata startup.dat v(vref) i(vsup) v(en) v(xdut.enb)
+wrdata startup.dat v(vref) i(vsup) v(en) v(xdut.enb) i(vrail)
 .endc
 .end

@@ -56,10 +56,11 @@ def write(folder, name, lines):
 
 STEP = 100e-9
 DELAY_STEPS = 2
+MIRROR = 40e-6   # A of the two radio mirrors at 600 mV
 
 
 def startup_record(taus, finals=(0.600, 0.605, 0.605), rising=(1, 12, 32), falling=(11, 22), end=42,
-                   inverted=True):
+                   inverted=True, peaks=()):
     t = grid(end * 1e-6, STEP)
     starts = [round(edge * 1e-6 / STEP) for edge in rising]
     stops = [round(edge * 1e-6 / STEP) for edge in falling] + [len(t)]
@@ -78,7 +79,14 @@ def startup_record(taus, finals=(0.600, 0.605, 0.605), rising=(1, 12, 32), falli
     current = [-30e-6 if value > 0 else -2e-9 for value in en]
     for k in range(starts[0], stops[0] + 1):
         current[k] = -(25e-6 + 2.0 * (t[k] - middle))
-    return pair_lines(t, vref, current, en, enb)
+
+    # the mirrors follow VREF; each (window, ratio) in peaks lifts three samples early in that window to
+    # ratio times the window's settled mirror current
+    rail = [-MIRROR * value / 0.6 for value in vref]
+    for window, ratio in peaks:
+        for k in range(starts[window] + 5, starts[window] + 8):
+            rail[k] = ratio * rail[stops[window] - 1]
+    return pair_lines(t, vref, current, en, enb, rail)
 
 
 def settle_expected(tau, final):
@@ -108,6 +116,64 @@ def powerup_record(top=SWING, alive=8e-6, tau=0.5e-6, final=0.6, again=0.6, bump
 
 def ramp_crossing(level):
     return 0.5e-6 + 10e-6 * level / SWING
+
+
+# SUPPLY DIP RECORDS
+
+DIP_BACK = 3.2e-6   # s, end of the return edge
+
+
+def dip_record(before=0.600, final=0.6004, peak=0.04, tau=0.3e-6, low=0.46, end=8.2e-6, dips=1):
+    # the supply falls from 1.8 to 1.2 V over 1.0 to 1.1 us and is back at 3.2 us; VREF sags to low during the
+    # dip, climbs on the return edge and then decays from final + peak to final
+    t = grid(end, 10e-9)
+    vdd, vref = [], []
+    for time in t:
+        phase = time % 4e-6 if dips > 1 else time
+        if phase < 1e-6:
+            vdd.append(SWING)
+        elif phase < 1.1e-6:
+            vdd.append(SWING - 0.6 * (phase - 1e-6) / 0.1e-6)
+        elif phase < 3.1e-6:
+            vdd.append(1.2)
+        elif phase < DIP_BACK:
+            vdd.append(1.2 + 0.6 * (phase - 3.1e-6) / 0.1e-6)
+        else:
+            vdd.append(SWING)
+
+        if time < 1e-6:
+            vref.append(before)
+        elif time < 3.1e-6:
+            vref.append(low + (before - low) * math.exp(-(time - 1e-6) / 0.2e-6))
+        elif time < DIP_BACK:
+            vref.append(low + (final + peak - low) * (time - 3.1e-6) / 0.1e-6)
+        else:
+            vref.append(final + peak * math.exp(-(time - DIP_BACK) / tau))
+    return pair_lines(t, vref, vdd)
+
+
+# SUPPLY REJECTION CURVES
+
+def psrr_lines(dips, stop=30e6, points=325):
+    # 90 dB falling 8 dB a decade, with Gaussian dips a tenth of a decade wide at grid points; 1 and
+    # 20.8 MHz lie clear of the dips, where the curve is straight in log frequency
+    step = math.log10(stop / 10.0) / (points - 1)
+    lines = []
+    for k in range(points):
+        decade = 1.0 + k * step
+        value = 90.0 - 8.0 * decade
+        for centre, depth in dips:
+            value -= depth * math.exp(-((decade - grid_decade(centre, step)) / 0.1) ** 2)
+        lines.append(f"{10 ** decade:.10e} {value:.12e}")
+    return lines
+
+
+def grid_decade(decade, step):
+    return 1.0 + round((decade - 1.0) / step) * step
+
+
+def psrr_straight(frequency):
+    return 90.0 - 8.0 * math.log10(frequency)
 
 
 # LOOP GAIN RECORDS
@@ -181,6 +247,7 @@ class StartupTest(FolderCase):
         self.assertAlmostEqual(found["ivdd_ua"], 25.0, delta=0.05)
         self.assertAlmostEqual(found["tail_on_ns"], DELAY_STEPS * STEP * 1e9, delta=0.5)
         self.assertAlmostEqual(found["overshoot_mv"], 0.0, delta=0.01)
+        self.assertAlmostEqual(found["mirror_peak_ratio"], 1.0, delta=1e-6)
 
     # the largest peak above its own window's final value, whichever window holds it
     def test_overshoot(self):
@@ -196,6 +263,13 @@ class StartupTest(FolderCase):
                 final = (0.600, 0.605, 0.605)[window]
                 peak = max(float(line.split()[1]) for line in lines[start:start + 3])
                 self.assertAlmostEqual(self.figures("startup")["overshoot_mv"], (peak - final) * 1e3, delta=0.01)
+
+    # the largest mirror peak over its own window's settled current, whichever window holds it
+    def test_mirror_peak(self):
+        for peaks in (((0, 2.5), (2, 1.5)), ((0, 1.5), (2, 2.5)), ((1, 2.5),), ((1, 1.5), (2, 2.5))):
+            with self.subTest(peaks=peaks):
+                write(self.folder, "startup.dat", startup_record((0.3e-6, 0.5e-6, 0.8e-6), peaks=peaks))
+                self.assertAlmostEqual(self.figures("startup")["mirror_peak_ratio"], 2.5, delta=1e-6)
 
     def test_slowest_event_first(self):
         self.check((0.8e-6, 0.3e-6, 0.5e-6))
@@ -216,11 +290,20 @@ class StartupTest(FolderCase):
         fields = with_nan[150].split()
         fields[1] = "nan"
         with_nan[150] = " ".join(fields)
+        enb_stuck, without_mirrors, mirrors_inverted = [], [], []
+        for line in good:
+            fields = line.split()
+            without_mirrors.append(" ".join(fields[:8]))
+            mirrors_inverted.append(" ".join(fields[:9] + [f"{-float(fields[9]):.12e}"]))
+            fields[7] = f"{SWING:.12e}"
+            enb_stuck.append(" ".join(fields))
         cases = {
             "two edges": startup_record((0.3e-6, 0.5e-6), rising=(1, 12), falling=(11, 22)),
             "truncated": truncated,
             "nan": with_nan,
-            "enb stuck": [line.rsplit(" ", 1)[0] + f" {SWING:.12e}" for line in good],
+            "enb stuck": enb_stuck,
+            "without the mirror current": without_mirrors,
+            "mirror current of the wrong sign": mirrors_inverted,
         }
         for name, lines in cases.items():
             with self.subTest(name):
@@ -247,7 +330,8 @@ class StartupTest(FolderCase):
                 for index, final in enumerate(finals, 1):
                     self.assertAlmostEqual(found[f"vref_{index}_mv"], final * 1e3, delta=0.1)
                 self.assertAlmostEqual(found["ivdd_ua"], 25.0, delta=0.05)
-                for name in ("settle_us", "settle_1_us", "settle_2_us", "settle_3_us", "overshoot_mv"):
+                for name in ("settle_us", "settle_1_us", "settle_2_us", "settle_3_us", "overshoot_mv",
+                             "mirror_peak_ratio"):
                     self.assertNotIn(name, found)
 
     # an ENB in phase with EN first falls when EN falls, 10 us late
@@ -319,6 +403,114 @@ class PowerupTest(FolderCase):
         write(self.folder, "powerup.dat", powerup_record(alive=3e-6))
         found = self.figures("powerup", "--level", "1.619")
         self.assertAlmostEqual(found["settle_us"], 0.0, delta=0.01)
+
+
+class DipTest(FolderCase):
+    def test_recovery_from_above(self):
+        write(self.folder, "dip.dat", dip_record())
+        found = self.figures("dip")
+        expected = 0.3 * math.log(0.04 / 1e-3)
+        self.assertAlmostEqual(found["settle_us"], expected, delta=0.01 * expected)
+        self.assertAlmostEqual(found["overshoot_mv"], 40.0, delta=0.05)
+        self.assertAlmostEqual(found["shift_mv"], 0.4, delta=0.01)
+        self.assertAlmostEqual(found["vref_mv"], 600.4, delta=0.01)
+
+    # a VREF that climbs back from below has no overshoot, and the shift has no sign
+    def test_recovery_from_below(self):
+        write(self.folder, "dip.dat", dip_record(before=0.6008, peak=-0.02, tau=0.5e-6))
+        found = self.figures("dip")
+        expected = 0.5 * math.log(0.02 / 1e-3)
+        self.assertAlmostEqual(found["settle_us"], expected, delta=0.01 * expected)
+        self.assertAlmostEqual(found["overshoot_mv"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(found["shift_mv"], 0.4, delta=0.01)
+
+    # an output within 1 mV when the supply is back, or never moved, settles in 0 us
+    def test_settled_when_back(self):
+        for name, record in (("settled", dip_record(peak=0.0005)), ("still", dip_record(peak=0.0, low=0.6004))):
+            with self.subTest(name):
+                write(self.folder, "dip.dat", record)
+                found = self.figures("dip")
+                self.assertEqual(found["settle_us"], 0.0)
+                self.assertLess(found["overshoot_mv"], 0.51)
+
+    # an output that ends outside the band gives its final value and shift, and no settle time or overshoot
+    def test_dead_after_the_dip(self):
+        for final in (0.0, 0.977):
+            with self.subTest(final=final):
+                write(self.folder, "dip.dat", dip_record(final=final, peak=0.0))
+                found = self.figures("dip")
+                self.assertAlmostEqual(found["vref_mv"], final * 1e3, delta=1e-6)
+                self.assertAlmostEqual(found["shift_mv"], abs(final - 0.6) * 1e3, delta=1e-6)
+                self.assertNotIn("settle_us", found)
+                self.assertNotIn("overshoot_mv", found)
+
+    def test_refusals(self):
+        good = dip_record()
+        with_nan = list(good)
+        fields = with_nan[400].split()
+        fields[1] = "nan"
+        with_nan[400] = " ".join(fields)
+        cases = {
+            "garbled": with_nan,
+            "truncated": good[:-1] + [good[-1].rsplit(" ", 1)[0]],
+            "without the supply": [" ".join(line.split()[:2]) for line in good],
+            "flat supply": [" ".join(line.split()[:3] + [f"{SWING:.12e}"]) for line in good],
+            "two dips": dip_record(dips=2),
+            "dead before the dip": dip_record(before=0.0),
+            "still moving at the end": dip_record(tau=2e-6),
+        }
+        for name, lines in cases.items():
+            with self.subTest(name):
+                write(self.folder, "dip.dat", lines)
+                self.assertRefused("dip")
+        with self.subTest("missing"):
+            (Path(self.folder) / "dip.dat").unlink()
+            self.assertRefused("dip")
+
+
+class PsrrTest(FolderCase):
+    def test_known_curve(self):
+        write(self.folder, "psrr_curve.dat", psrr_lines(((5.0, 35.0), (6.5, 20.0))))
+        found = self.figures("psrr")
+        self.assertAlmostEqual(found["psrr_1meg_db"], psrr_straight(1e6), delta=1e-3)
+        self.assertAlmostEqual(found["psrr_20meg_db"], psrr_straight(20.8e6), delta=1e-3)
+        self.assertAlmostEqual(found["psrr_worst_db"], 90.0 - 8.0 * grid_decade(5.0, math.log10(3e6) / 324) - 35.0,
+                               delta=1e-3)
+
+    # the deeper dip is the worst, whichever comes first, and one past 30 MHz is left out
+    def test_worst(self):
+        step = math.log10(3e6) / 324
+        for dips, (centre, depth) in ((((5.0, 40.0), (6.5, 25.0)), (5.0, 40.0)),
+                                      (((5.0, 35.0), (6.5, 30.0)), (6.5, 30.0)),
+                                      (((3.0, 20.0), (6.08, 40.0)), (6.08, 40.0))):
+            with self.subTest(dips=dips):
+                write(self.folder, "psrr_curve.dat", psrr_lines(dips))
+                expected = 90.0 - 8.0 * grid_decade(centre, step) - depth
+                self.assertAlmostEqual(self.figures("psrr")["psrr_worst_db"], expected, delta=1e-3)
+        with self.subTest("past 30 MHz"):
+            step = math.log10(1e7) / 400
+            write(self.folder, "psrr_curve.dat", psrr_lines(((5.0, 35.0), (7.7, 60.0)), stop=100e6, points=401))
+            expected = 90.0 - 8.0 * grid_decade(5.0, step) - 35.0
+            self.assertAlmostEqual(self.figures("psrr")["psrr_worst_db"], expected, delta=1e-3)
+
+    def test_refusals(self):
+        good = psrr_lines(((5.0, 35.0),))
+        garbled = list(good)
+        garbled[100] = garbled[100].split()[0] + " -nan"
+        cases = {
+            "garbled": garbled,
+            "reversed": list(reversed(good)),
+            "ends at 10 MHz": psrr_lines((), stop=10e6, points=301),
+            "starts at 100 Hz": good[50:],
+            "empty": [],
+        }
+        for name, lines in cases.items():
+            with self.subTest(name):
+                write(self.folder, "psrr_curve.dat", lines)
+                self.assertRefused("psrr")
+        with self.subTest("missing"):
+            (Path(self.folder) / "psrr_curve.dat").unlink()
+            self.assertRefused("psrr")
 
 
 class LoopTest(FolderCase):

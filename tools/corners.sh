@@ -3,7 +3,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 out=build/corners
 rm -rf "$out" && mkdir -p "$out"
-benches="startup powerup trim psrr powerdown noise loop"
+benches="startup powerup dip trim psrr powerdown noise loop"
 for bench in $benches; do
     for corner in tt slow_cold fast_hot; do
         echo "$bench $corner"

@@ -69,7 +69,7 @@ def crossing(t, v, index, level):
 
 def read_startup(path, span=WINDOW):
     """VREF through the first enable of a startup.dat, as times from the EN edge and volts, up to span."""
-    rows = read_wrdata(path, 4)
+    rows = read_wrdata(path, 5)
     t = [row[0] for row in rows]
     vref = [row[1] for row in rows]
     en = [row[3] for row in rows]
