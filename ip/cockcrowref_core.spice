@@ -61,7 +61,7 @@ XR3 VC VSS VSS rppd w=1u l=1830.8u  $ 23 units, 472k; R3/R1 = 23/40 puts 600 mV 
 * while the supply ramps, the pair's gate-to-well displacement current lifts both taps, the loop answers
 * with less copy current, and VC lags the ramp by about 20 mV; this capacitor's displacement current makes up part of it
 * top plate on VC, so the bottom plate's capacitance to the substrate sits on VDD
-XCV VC VDD cap_cmim w=7u l=7u  $ 75 fF, the smallest in a sweep to 0.22 pF that keeps 0.2 us at all three corners
+XCV VC VDD cap_cmim w=5.85u l=5.85u  $ 52 fF; with the faster buffer it keeps the ramp start-up at the 1.98 V crossings under 3 us, where 75 fF left 20 ns
 
 * DRIVER
 XMD MIRG AO SD VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u  $ weak inversion, gm times RDEG near 3

@@ -296,6 +296,8 @@ op
 {echo_op}
 ac lin 1 {probe_low} {probe_low}
 {echo_ac}
+ac lin 1 {probe_filter} {probe_filter}
+{echo_filter}
 option sparse
 alter VIN acmag = 1
 noise v(out) VIN lin 1 {noise_hz} {noise_hz}
@@ -304,7 +306,7 @@ noise v(sense) VBIAS lin 1 {noise_hz} {noise_hz}
 {echo_copy_noise}
 """
 BUFFER_NAMES = ("buffer_current", "buffer_offset", "load_capacitance", "copy_gm", "buffer_noise", "copy_current",
-                "copy_noise")
+                "copy_noise", "filter_tau")
 
 
 def moved(block, devices):
@@ -329,8 +331,12 @@ def buffer_deck(header, netlist, vc_op, mirg_op):
                + echo("copy_current", "i(vcopyd)"))
     echo_ac = (echo("load_capacitance", f"abs(imag(i(vcl)))/(2*pi*{PROBE_HZ})")
                + echo("copy_gm", "abs(i(vcopyd))"))
+    # the tail gate's low-pass is read well below its corner, where its phase is -2 pi f tau
+    filter_hz = PROBE_HZ / 10
+    echo_filter = echo("filter_tau", f"-imag(v(xdut.bg)/v(mirg))/real(v(xdut.bg)/v(mirg))/(2*pi*{filter_hz})")
     return deck(header, netlist, BUFFER, vc_op=vc_op, mirg_op=mirg_op, copy=copy_lines(),
-                echo_op=echo_op, echo_ac=echo_ac, probe_low=PROBE_HZ, noise_hz=NOISE_HZ,
+                echo_op=echo_op, echo_ac=echo_ac, probe_low=PROBE_HZ, probe_filter=filter_hz, echo_filter=echo_filter,
+                noise_hz=NOISE_HZ,
                 echo_buffer_noise=echo("buffer_noise", "inoise_spectrum"),
                 echo_copy_noise=echo("copy_noise", "onoise_spectrum"))
 
@@ -368,7 +374,7 @@ def gm_deck(header, netlist, amp_tail, buffer_tail):
 
 # ENABLE
 
-ENABLE = """* cockcrowref model: EN to the amplifier's tail gate
+ENABLE = """* cockcrowref model: EN to the amplifier's tail gate, and the anti-windup limiter's turn-on voltage
 
 VSUP sup 0 {{vdd}}
 XSUP sup vdd bench_supply
@@ -386,16 +392,25 @@ XMD vdd out sd 0 sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
 XRDEG sd 0 0 rppd w=0.5u l=67.9u
 XAMP vdd 0 ta tb out enb cockcrowref_amp
 
+* the limiter alone, its source at MIRG's working level, taking the current that the amplifier gives into AO
+VLIMS lims 0 {mirg_op}
+ILIM 0 limd {limit_current}
+{limiter}
+
 .control
 set num_threads=1
+op
+{echo_limiter}
 tran 10p 40n
 meas tran en_half when v(en)={half} rise=1
 meas tran tail_gate when v(enb)={gate} fall=1
 {echo}"""
 
 
-def enable_deck(header, netlist, supply, mirg_op, ao_op, vc_op, tail_on):
-    return deck(header, netlist, ENABLE, mirg_op=mirg_op, ao_op=ao_op, vc_op=vc_op,
+def enable_deck(header, netlist, supply, mirg_op, ao_op, vc_op, tail_on, limit_current):
+    limiter = moved("enable", (("XMAW", "limd limd lims 0", "XMAWL"),))
+    return deck(header, netlist, ENABLE, mirg_op=mirg_op, ao_op=ao_op, vc_op=vc_op, limit_current=limit_current,
+                limiter=limiter, echo_limiter=echo("limiter_on_v", "v(limd)-v(lims)"),
                 half=supply / 2, gate=tail_on, echo=echo("tail_delay", "tail_gate-en_half"))
 
 
@@ -434,8 +449,8 @@ class Decks:
     def transconductances(self, amp_tail, buffer_tail):
         return gm_deck(self.header, self.netlist, amp_tail, buffer_tail)
 
-    def enable(self, mirg_op, ao_op, vc_op, tail_on):
-        return enable_deck(self.header, self.netlist, self.supply, mirg_op, ao_op, vc_op, tail_on)
+    def enable(self, mirg_op, ao_op, vc_op, tail_on, limit_current):
+        return enable_deck(self.header, self.netlist, self.supply, mirg_op, ao_op, vc_op, tail_on, limit_current)
 
     def loop(self):
         return loop_deck(self.header, self.netlist)

@@ -61,6 +61,22 @@ def balance(folder, temp):
     raise ValueError(f"the core and the amplifier find no common working point at {temp} C")
 
 
+def burst(folder, temp, ao_high, limiter_on, vc_op):
+    """VC's excess over its working level while AO sits at its upper limit: the amplifier's own, or where AO stands
+    the limiter's turn-on voltage above MIRG, whichever is lower."""
+    ao, vc, mirg, _, _ = curves(Path(folder) / f"core_{blocks.tag(temp)}.dat", 5)
+    rising = sorted(zip(ao, vc, mirg))
+    top = min(ao_high, rising[-1][0])
+    for (a0, _, m0), (a1, _, m1) in zip(rising, rising[1:]):
+        if a0 - m0 <= limiter_on < a1 - m1:
+            top = min(top, a0 + (limiter_on - (a0 - m0)) * (a1 - a0) / ((a1 - m1) - (a0 - m0)))
+            break
+    for (a0, v0, _), (a1, v1, _) in zip(rising, rising[1:]):
+        if a0 <= top <= a1:
+            return v0 + (top - a0) * (v1 - v0) / (a1 - a0) - vc_op if a1 > a0 else v0 - vc_op
+    raise ValueError(f"AO's upper limit {top:.3f} V lies outside the core's sweep at {temp} C")
+
+
 def loop_figures(folder):
     rows = read_wrdata(Path(folder) / "loop_core.dat", 2)
     unity, margin = phase_margin([row[0] for row in rows], [row[1:] for row in rows])
@@ -91,8 +107,9 @@ def measure(run, folder, header, netlist, supply, corner_temp):
     gm = blocks.read_values(run("model_gm", decks.transconductances(amp["working_tail"], buffer["buffer_current"])),
                             blocks.GM_NAMES, "model_gm")
     enable = blocks.read_values(run("model_enable", decks.enable(here["mirg_op"], here["ao_op"], here["vc_op"],
-                                                                 amp["tail_on_v"])),
-                                ("tail_delay",), "model_enable")
+                                                                 amp["tail_on_v"], amp["slew_current"])),
+                                ("tail_delay", "limiter_on_v"), "model_enable")
+    excess = burst(folder, corner_temp, amp["ao_high_v"], enable["limiter_on_v"], here["vc_op"])
     run("model_loop", decks.loop())
     unity, margin = loop_figures(folder)
 
@@ -105,7 +122,8 @@ def measure(run, folder, header, netlist, supply, corner_temp):
     startup = StartupParameters(tail_delay=enable["tail_delay"], ao_op=here["ao_op"], ao_capacitance=capacitance,
                                 slew_current=amp["slew_current"],
                                 buffer_current=buffer["buffer_current"],
-                                load_capacitance=buffer["load_capacitance"], unity_hz=unity, margin_deg=margin,
+                                load_capacitance=buffer["load_capacitance"], filter_tau=buffer["filter_tau"],
+                                unity_hz=unity, margin_deg=margin, burst=excess,
                                 vref=here["vc_op"] + buffer["buffer_offset"])
     # the pair's slope factor from its built-in offset, n VT ln(W2/W1)
     ratio = device_size("amp", "XM2")[0] / device_size("amp", "XM1")[0]
@@ -122,7 +140,9 @@ def measure(run, folder, header, netlist, supply, corner_temp):
                "core_pm_deg": margin, "amp_tail_enable_ua": amp["tail_current"] * 1e6,
                "ao_capacitance_pf": capacitance * 1e12,
                "buffer_current_ua": buffer["buffer_current"] * 1e6,
-               "load_pf": buffer["load_capacitance"] * 1e12, "ao_op_v": here["ao_op"],
+               "load_pf": buffer["load_capacitance"] * 1e12, "buffer_filter_us": buffer["filter_tau"] * 1e6,
+               "ao_op_v": here["ao_op"], "ao_high_v": amp["ao_high_v"], "limiter_on_v": enable["limiter_on_v"],
+               "burst_mv": excess * 1e3,
                "block_vc_mv": here["vc_op"] * 1e3, "amp_offset_at_balance_mv": offset * 1e3}
     return Corner(reference=reference, noise=noise, startup=startup, figures=figures, run=run)
 

@@ -11,10 +11,12 @@ class StartupParameters:
     ao_op: float             # V, AO at the working point
     ao_capacitance: float    # F, AO with the driver's gate, over its travel
     slew_current: float      # A, the wide side's share of the tail with AO at VSS
-    buffer_current: float    # A, buffer tail at the working point
+    buffer_current: float    # A, buffer tail at the working point, both halves
     load_capacitance: float  # F, VREF's load
+    filter_tau: float        # s, the low-pass on the second tail half's gate
     unity_hz: float          # core loop
     margin_deg: float        # core loop
+    burst: float             # V, VC above its working level with AO at its upper limit
     vref: float              # V, final output
 
 
@@ -26,11 +28,29 @@ def slew_time(ao_op, capacitance, current):
     return capacitance * ao_op / current
 
 
-def rise_time(vref, buffer_current, load_capacitance):
-    """The buffer slews its load at its tail current up to the final value."""
+def rise(t, buffer_current, load_capacitance, filter_tau):
+    """VREF after slewing for t. One tail half follows MIRG at once, the other through its gate's low-pass, so
+    C dV/dt = I/2 + I/2 (1 - exp(-t/tau))."""
+    half = buffer_current / 2
+    if filter_tau == 0:
+        return buffer_current * t / load_capacitance
+    return half * (2 * t - filter_tau * (1 - math.exp(-t / filter_tau))) / load_capacitance
+
+
+def rise_time(vref, buffer_current, load_capacitance, filter_tau=0.0):
+    """The buffer slews its load up to the final value, by bisection on the monotonic rise."""
     if buffer_current <= 0 or load_capacitance <= 0:
         raise ValueError("buffer current and load must be positive")
-    return vref * load_capacitance / buffer_current
+    if filter_tau < 0:
+        raise ValueError(f"filter time constant {filter_tau} s is negative")
+    low, high = vref * load_capacitance / buffer_current, 2 * vref * load_capacitance / buffer_current
+    for _ in range(100):
+        middle = (low + high) / 2
+        if rise(middle, buffer_current, load_capacitance, filter_tau) < vref:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 def loop_poles(unity_hz, margin_deg):
@@ -59,8 +79,8 @@ def stages(p):
     return {
         "tail on": p.tail_delay,
         "AO slew": slew_time(p.ao_op, p.ao_capacitance, p.slew_current),
-        "VREF rise": rise_time(p.vref, p.buffer_current, p.load_capacitance),
-        "loop settling": settle_time(p.vref, p.unity_hz, p.margin_deg),
+        "VREF rise": rise_time(p.vref, p.buffer_current, p.load_capacitance, p.filter_tau),
+        "loop settling": settle_time(p.burst, p.unity_hz, p.margin_deg),
     }
 
 

@@ -131,6 +131,16 @@ class StartupTest(unittest.TestCase):
     def test_rise_by_hand(self):
         self.assertAlmostEqual(startup.rise_time(0.6, 4e-6, 5e-12), 0.75e-6, delta=1e-15)
 
+    def test_rise_with_filtered_half(self):
+        # at 1 us with tau 0.5 us: 2 uA / 5 pF times (2 us - 0.5 us (1 - exp(-2))) = 0.627067 V
+        self.assertAlmostEqual(startup.rise_time(0.627067, 4e-6, 5e-12, 0.5e-6), 1.0e-6, delta=1e-12)
+        self.assertAlmostEqual(startup.rise(1.0e-6, 4e-6, 5e-12, 0.5e-6), 0.627067, delta=1e-6)
+
+    def test_rise_limits_of_the_filter(self):
+        # a filter far slower than the rise leaves the first half alone, twice the time
+        self.assertAlmostEqual(startup.rise_time(0.6, 4e-6, 5e-12, 1.0), 1.5e-6, delta=1e-10)
+        self.assertLess(startup.rise_time(0.6, 4e-6, 5e-12, 0.1e-6), startup.rise_time(0.6, 4e-6, 5e-12, 0.5e-6))
+
     def test_poles_at_45_degrees(self):
         natural, damping = startup.loop_poles(1e6, 45.0)
         self.assertAlmostEqual(natural, 2 * math.pi * 1e6, delta=1.0)
@@ -157,13 +167,17 @@ class StartupTest(unittest.TestCase):
             startup.loop_poles(1e6, 90.0)
         with self.assertRaises(ValueError):
             startup.rise_time(0.6, 0.0, 5e-12)
+        with self.assertRaises(ValueError):
+            startup.rise_time(0.6, 4e-6, 5e-12, -1e-7)
 
     def test_stages_add_up(self):
         p = startup.StartupParameters(tail_delay=1e-9, ao_op=0.8, ao_capacitance=1e-12, slew_current=4e-6,
-                                      buffer_current=4e-6, load_capacitance=5e-12, unity_hz=1e6, margin_deg=45.0,
-                                      vref=0.6)
+                                      buffer_current=4e-6, load_capacitance=5e-12, filter_tau=0.0, unity_hz=1e6,
+                                      margin_deg=45.0, burst=0.25, vref=0.6)
         stages = startup.stages(p)
         self.assertAlmostEqual(stages["AO slew"], 0.2e-6, delta=1e-15)
+        self.assertAlmostEqual(stages["VREF rise"], 0.75e-6, delta=1e-15)
+        self.assertAlmostEqual(stages["loop settling"], startup.settle_time(0.25, 1e6, 45.0), delta=1e-18)
         self.assertAlmostEqual(startup.startup_time(p), sum(stages.values()), delta=1e-18)
 
 
@@ -208,6 +222,26 @@ class BalanceTest(unittest.TestCase):
             self.assertAlmostEqual(point["ao_op"], 0.8, delta=1e-6)
             self.assertAlmostEqual(point["offset"], 0.02, delta=1e-9)
             self.assertAlmostEqual(point["vc_op"], 0.68, delta=1e-6)
+
+    def test_burst_at_the_lower_upper_limit(self):
+        # VC = 0.6 + AO/10 and MIRG = 1.3 - AO, so AO stands 2 AO - 1.3 above MIRG and VC is 0.68 V at AO = 0.8 V
+        with tempfile.TemporaryDirectory() as folder:
+            ao = [1.2 - 0.002 * index for index in range(400)]
+            write_curves(folder, 27.0, ao, lambda level: 0.1 * (level - 0.6), lambda level: 0.02)
+            # the limiter turns on at AO = 0.9 V, below the amplifier's 1.1 V, and the other way round
+            self.assertAlmostEqual(parameters.burst(folder, 27.0, 1.1, 0.5, 0.68), 0.01, delta=1e-6)
+            self.assertAlmostEqual(parameters.burst(folder, 27.0, 0.95, 0.8, 0.68), 0.015, delta=1e-6)
+            # a limiter that never turns on in the sweep leaves the amplifier's limit
+            self.assertAlmostEqual(parameters.burst(folder, 27.0, 1.1, 1.5, 0.68), 0.03, delta=1e-6)
+
+    def test_burst_outside_the_sweep_or_missing_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            ao = [1.2 - 0.002 * index for index in range(400)]
+            write_curves(folder, 27.0, ao, lambda level: 0.1 * (level - 0.6), lambda level: 0.02)
+            with self.assertRaises(ValueError):
+                parameters.burst(folder, 27.0, 0.1, 1.5, 0.68)
+            with self.assertRaises(ValueError):
+                parameters.burst(folder, 45.0, 1.1, 0.5, 0.68)
 
     def test_no_crossing_fails(self):
         with tempfile.TemporaryDirectory() as folder:
