@@ -100,3 +100,105 @@ final design, extracted layout                           195 to 271 mV after ena
 
 The overshoot comes from AO running past its operating point while the amplifier slews. The three
 ways found to cut it each cost start-up time against the locked 3 us, so the rows stay stretch rows.
+
+Attempts on the wake-up rows
+============================
+
+The rows of this section are the project's own: VREF at most 30 mV above its final value after
+enable (overshoot_enable), on the supply ramp (overshoot_supply) and after a supply dip
+(dip_overshoot), recovery from the dip within 3 us (dip_settle), start-up after enable within
+2.55 us (startup_enable_margin), and PSRR of at least 20 dB from 10 Hz to 30 MHz (psrr_worst).
+"Scratch" marks a copy of the extracted netlists of commit 1fd7d80 (the drawn core, amplifier and
+trim, as signoff extracts them) with the change edited in, simulated with the sign-off decks at the
+three corners without mismatch; the copies were not kept. "Full run" is the sign-off run that the
+README names (20 samples at each corner).
+
+Overshoot after enable (overshoot_enable)
+-----------------------------------------
+
+The copies carry up to 1.4 to 1.8 times their final current until B has charged through the npn
+array's substrate capacitance, and VC, with only R3 on it, shows that at once. VREF follows VC
+through the buffer.
+
+======================================================== ==================================================
+Change                                                   Figure, tt / slow_cold / fast_hot
+======================================================== ==================================================
+design before this step                                  195 to 271 mV over 60 samples; start-up 2.17 /
+                                                         2.76 / 1.90 us without mismatch (full run of
+                                                         f9b4f21 and scratch)
+1. capacitor on VC, 1.2 pF (earlier, failure note)       0 / 9 / 0 mV, but start-up 2.81 / 3.67 / 2.54 us
+2. lead on the B-side divider, C2A 1.35 pF, with 40 fF   85 / 137 / 58 mV, start-up 2.45 / 2.47 / 2.15 us;
+   more Miller capacitance (failure note)                with C2A 2.45 pF 0 / 52 / 0 mV and 4.5 to 5.5 us;
+                                                         with C2A 0.9 pF and 20 fF more, ramp start-up at
+                                                         the 1.98 V crossings 3.3 to 3.7 us
+3. buffer held back: 40/0.5 um pair, its whole tail     12 / 24 / 7 mV, start-up 2.22 / 2.84 / 1.91 us,
+   behind 1 Mohm and 0.34 pF to VDD, limiter on AO       ramp start-up 3.08 us at cold_high and 3.16 us at
+                                                         fast_slow_passives (scratch); with a slower
+                                                         filter 18 / 19 / 17 mV at 3.6 to 4.5 us (failure
+                                                         note)
+4. taken: limiter on AO, 80/1 um pair, half the tail     131 to 241 mV over 60 samples, start-up 2.50 us
+   filtered, CV 52 fF                                    worst; not met
+======================================================== ==================================================
+
+Each attempt that meets 30 mV breaks a locked row at a crossing of the ranges or the 3 us start-up
+at slow_cold, because VREF must reach its final value after the copies' burst has ended, and at
+slow_cold that burst lasts until about 2 us after enable: the copies can give only 1.37 times their
+current at 1.62 V, and B takes 0.86 us to charge at that rate. Holding VREF back for that long also
+slows its recovery at the end of the supply ramp, which at the 1.98 V crossings has 40 ns to spare.
+The row stays a stretch row, listed in signoff/pending with its best figure.
+
+Overshoot on the supply ramp (overshoot_supply)
+-----------------------------------------------
+
+======================================================== ==================================================
+Change                                                   Figure
+======================================================== ==================================================
+design before this step                                  63 to 87 mV over 60 samples (full run of f9b4f21)
+limiter on AO, 4/1 um                                    20 / 17 / 22 mV (scratch)
+limiter 4/2 um with the buffer and CV of the design      15 to 26 mV over 60 samples (full run); met, the
+(taken)                                                  row is binding
+======================================================== ==================================================
+
+Start-up margin (startup_enable_margin)
+---------------------------------------
+
+The faster buffer took the start-up after enable from 2.17 / 2.76 / 1.90 us to 1.75 / 2.43 / 1.36 us
+without mismatch, and to 2.50 us worst of 60 samples at slow_cold (full run). The row is met and
+binding, with 53 ns to spare.
+
+Recovery from a supply dip (dip_overshoot, dip_settle)
+------------------------------------------------------
+
+======================================================== ==================================================
+Change                                                   Figure
+======================================================== ==================================================
+design before this step                                  overshoot 58 to 379 mV, recovery 3.66 to 3.84 us
+                                                         at fast_hot (dip bench, 60 samples)
+limiter, buffer and CV of the design (taken)             overshoot 36 to 399 mV, recovery 2.20 us worst
+                                                         (full run); recovery met and binding
+======================================================== ==================================================
+
+At fast_hot the return edge of the supply (0.78 V in 100 ns) lifts both taps by about 0.38 V through
+the pair's gate-to-well capacitance and lifts AO with the tail node. The copies then drive VC to
+about 1 V, and the faster buffer carries more of that to VREF than before. Before this step the core
+collapsed after the kick and restarted, which took the recovery to 3.7 us at fast_hot; with this
+step's changes it recovers in 2.2 us at most. The overshoot is not mended; it comes from the pair's
+n-well following the supply, which a filter on the well could not change without moving the output
+(failure note).
+
+PSRR over frequency (psrr_worst)
+--------------------------------
+
+======================================================== ==================================================
+Change                                                   Least PSRR, 10 Hz to 30 MHz
+======================================================== ==================================================
+design before this step                                  -2.5 / -2.6 / -1.9 dB near 1 MHz (scratch)
+CV removed                                               -3.0 / -3.1 / -2.5 dB (scratch)
+CV's bottom plate on VSS instead of VDD                  -1.5 / -1.6 / -1.1 dB (scratch)
+amplifier's n-well and tail switch on a quiet ideal      +12.9 dB at 1 MHz at tt (scratch, diagnostic only)
+source
+design of this step                                      -3.3 to -5.5 dB over 60 samples (full run); not met
+======================================================== ==================================================
+
+The design notes (supply rejection) give what sets the dip. No change that keeps the locked rows was
+found to reach 20 dB; the row stays a stretch row.

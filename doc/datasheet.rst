@@ -53,40 +53,72 @@ and supply.
 
 .. characteristics: written by tools/characteristics.py from the last sign-off run
 
-Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit f9b4f21, verdict PASS.
+Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit c4dc18a, verdict PASS.
 
-==================================================================================== ============================= ====== ======== ====== ======= ========= ==================
-Parameter                                                                            Limit                         Min    Typ      Max    Unit    Source    Status
-==================================================================================== ============================= ====== ======== ====== ======= ========= ==================
-Start-up after enable, to within 1 mV of the final value                             at most 3                     1.902  2.171 *  2.782  us      extracted met
-Start-up after enable, stretch goal                                                  at most 1.5                   1.902  2.171 *  2.782  us      extracted missed (stretch)
-Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value at most 3                     1.159  1.977 *  2.682  us      extracted met
-Start-up after the supply ramp, stretch goal                                         at most 1.5                   1.159  1.977 *  2.682  us      extracted missed (stretch)
-Output at mid-code after enable, typical corner without mismatch                     at least 560, at most 640     600.2  600.2    600.2  mV      extracted met
-Output at mid-code after enable, every corner with mismatch                          at least 560, at most 640     586.2  599.9 *  609.4  mV      extracted met
-Output after trim, 27 C, 1.8 V                                                       at least 598.2, at most 601.8 599.3  599.9 *  600.6  mV      extracted met
-Coefficient after trim, box method over -20 to 85 C                                  at most 80                    5.299  13.93 *  38.05  ppm/C   extracted met
-Coefficient after trim, stretch goal                                                 at most 40                    5.299  13.93 *  38.05  ppm/C   extracted met (stretch)
-Output at mid-code before trim, 27 C, 1.8 V (spread reported)                        no limit                      588    599.9 *  610.9  mV      extracted measured (stretch)
-PSRR at 1 kHz                                                                        at least 40                   53.83  65.93 *  72.43  dB      extracted met
-Enabled supply current, typical                                                      at most 20                    16.06  16.06    16.06  uA      extracted met
-Power-down current at 85 C                                                           at most 100                   0.3251 0.3974 * 0.5386 nA      extracted met
-Output noise density at 10 kHz from .noise, typical                                  at most 1.5                   0.5155 0.5155   0.5155 uV/rtHz extracted met
-Phase margin of the core loop                                                        at least 45                   52.19  59.88    64.17  deg     extracted met
-Phase margin of the output buffer with its 5 pF load                                 at least 45                   71.36  71.36    72.68  deg     extracted met
-Model start-up time against the transistors, typical                                 at most 15                    9.224  9.224    9.224  %       model     met
-Peak of VREF above its final value after enable                                      at most 30                    194.6  267.7 *  271    mV      extracted missed (stretch)
-Peak of VREF above its final value on the supply ramp                                at most 30                    63.5   76.98 *  86.68  mV      extracted missed (stretch)
-Start-up after enable from the model's stages, to within 1 mV of the final value     at most 3                     1.859  1.969    2.383  us      model     met
-==================================================================================== ============================= ====== ======== ====== ======= ========= ==================
+========================================================================================== ============================= ========= =========== ======== ======= ========= ==================
+Parameter                                                                                  Limit                         Min       Typ         Max      Unit    Source    Status
+========================================================================================== ============================= ========= =========== ======== ======= ========= ==================
+Start-up after enable, to within 1 mV of the final value                                   at most 3                     1.362     1.749 *     2.497    us      extracted met
+Start-up after enable, stretch goal                                                        at most 1.5                   1.362     1.749 *     2.497    us      extracted missed (stretch)
+Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value       at most 3                     1.117     1.897 *     2.556    us      extracted met
+Start-up after the supply ramp, stretch goal                                               at most 1.5                   1.117     1.897 *     2.556    us      extracted missed (stretch)
+Output at mid-code after enable, typical corner without mismatch                           at least 560, at most 640     600.3     600.3       600.3    mV      extracted met
+Output at mid-code after enable, every corner with mismatch                                at least 560, at most 640     583       600.9 *     613.4    mV      extracted met
+Output after trim, 27 C, 1.8 V                                                             at least 598.2, at most 601.8 599.3     599.9 *     600.7    mV      extracted met
+Coefficient after trim, box method over -20 to 85 C                                        at most 80                    4.999     17.98 *     55.99    ppm/C   extracted met
+Coefficient after trim, stretch goal                                                       at most 40                    4.999     17.98 *     55.99    ppm/C   extracted missed (stretch)
+Output at mid-code before trim, 27 C, 1.8 V (spread reported)                              no limit                      586.2     600.9 *     615      mV      extracted measured (stretch)
+PSRR at 1 kHz                                                                              at least 40                   49.12     64.35 *     69.48    dB      extracted met
+Enabled supply current, typical                                                            at most 20                    18.61     18.61       18.61    uA      extracted met
+Power-down current at 85 C                                                                 at most 100                   0.344     0.4058 *    0.5503   nA      extracted met
+Output noise density at 10 kHz from .noise, typical                                        at most 1.5                   0.5154    0.5154      0.5154   uV/rtHz extracted met
+Phase margin of the core loop                                                              at least 45                   52.22     59.59       63.64    deg     extracted met
+Phase margin of the output buffer with its 5 pF load                                       at least 45                   73.72     73.72       76.59    deg     extracted met
+Model start-up time against the transistors, typical                                       at most 15                    7.092     7.092       7.092    %       model     met
+Peak of VREF above its final value after enable                                            at most 30                    131.8     238.1 *     241.4    mV      extracted missed (stretch)
+Peak of VREF above its final value on the supply ramp                                      at most 30                    15.25     20.03 *     25.56    mV      extracted met
+Start-up after enable with 15 % margin on the specification's 3 us                         at most 2.55                  1.362     1.749 *     2.497    us      extracted met
+Anti-windup limiter's current in the settled state at -20 C                                at most 1                     3.433e-11 3.535e-06   0.1678   nA      extracted met
+Anti-windup limiter's current in the settled state at 85 C                                 at most 1                     1.782e-06 1.782e-06   0.009697 nA      extracted met
+VREF moved by the limiter's settled current at -20 C                                       at most 100                   0.007564  0.01015     24.42    uV      extracted met
+VREF moved by the limiter's settled current at 85 C                                        at most 100                   0.01604   0.01604     1.396    uV      extracted met
+Start-up after enable from the model's stages, to within 1 mV of the final value           at most 3                     1.822     1.869       2.139    us      model     met
+Peak radio mirror current after enable over its settled value (reported)                   no limit                      4.712     16.7 *      35.53            extracted measured (stretch)
+Peak of VREF above its final value after a 2 us supply dip to 1.2 V                        at most 30                    36.44     42.84 *     399      mV      extracted missed (stretch)
+Recovery from the supply dip, from the supply being back to within 1 mV of the final value at most 3                     1.293     1.319 *     2.197    us      extracted met
+Output after the supply dip against the output before it                                   at most 1                     0.0001589 0.0002159 * 0.001514 mV      extracted met
+Least PSRR from 10 Hz to 30 MHz                                                            at least 20                   -5.45     -4.676 *    -3.326   dB      extracted missed (stretch)
+========================================================================================== ============================= ========= =========== ======== ======= ========= ==================
 
 A starred typical value is the median of the 20 mismatch samples at tt, where the run has no tt point without mismatch.
 
 .. end of characteristics
 
-The stretch rows are goals of the specification that gate nothing. The overshoot rows are the
-design's own goals, printed because a bias-mirror load sees the peak; they are not met (see the
-design notes, overshoot).
+The stretch rows are goals of the specification that gate nothing. The overshoot, dip, mirror and
+limiter rows are the design's own, printed because a bias-mirror load sees the peak. The overshoot on
+the supply ramp and the recovery from a supply dip are met and gate like the specification's rows.
+The overshoot after enable and after a supply dip is not met (design notes, overshoot and supply
+dip).
+
+Wake-up as the radio sees it
+----------------------------
+
+At every enable VREF first reaches its final value 0.6 to 1.3 us after EN rises (model bench, no
+mismatch), passes it, and comes back within 1 mV. The peak above the final value and the radio mirrors' current at that peak, over their
+settled current, over the 20 mismatch samples at each corner (full run, extracted):
+
+=========== ================================== ========================================
+Corner      VREF above its final value (mV)    Mirror current at the peak / settled
+=========== ================================== ========================================
+tt          235 to 241                         15 to 19
+slow_cold   132 to 151                         19 to 36
+fast_hot    187 to 193                         4.7 to 5.2
+=========== ================================== ========================================
+
+A mirror biased from VREF draws that burst at every wake-up. On the supply ramp the peak is 15 to
+26 mV. After a dip of the supply to 1.2 V for 2 us VREF recovers within 2.2 us of the supply's
+return, and peaks up to 399 mV above its final value at fast_hot. The supply rejection falls to
+about -5 dB near 1 MHz, at the core loop's crossover, and is 32 to 34 dB at 20.8 MHz (curve below).
 
 Trim at test
 ------------
@@ -123,11 +155,12 @@ run that the characteristics table names, and are committed beside this note.
 .. figure:: datasheet/startup.png
 
    VREF after enable from a settled power-down at mid-code, before trim: tt without mismatch and
-   the 20 samples at slow_cold and fast_hot (extracted). The right panel shows the settling tails.
+   the 20 samples at slow_cold and fast_hot (extracted). The right panel shows the settling tails,
+   and the peaks of the left panel are the overshoot of the table above.
 
 .. figure:: datasheet/psrr.png
 
-   Supply rejection against frequency, every mismatch sample at the three corners (extracted).
+   Supply rejection from 10 Hz to 30 MHz, every mismatch sample at the three corners (extracted).
 
 .. figure:: datasheet/noise.png
 
@@ -144,7 +177,7 @@ Layout
 ================ ================== ============
 Block            Size (um)          Area (um2)
 ================ ================== ============
-Core             191.6 x 227.2      43530
+Core             190.4 x 227.2      43269
 Amplifier        87.9 x 71.9        6320
 Trim             131.1 x 61.1       8010
 ================ ================== ============

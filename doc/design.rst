@@ -36,7 +36,11 @@ given in its section below:
   R3/R1 = 23/40.
 - The buffer's feedback input is a port of its own (FB), and the buffer, the core and the amplifier
   have ENB switches that hold every inner node in power-down.
-- A 75 fF MIM from VDD to VC makes up part of the copies' shortfall while the supply ramps.
+- A 52 fF MIM from VDD to VC makes up part of the copies' shortfall while the supply ramps.
+- An NMOS diode from AO to MIRG in the enable block limits AO's wind-up once the driver is in
+  triode.
+- The buffer's tail is two halves on MIRG, the second behind a low-pass referred to VDD, and its
+  pair is 80/1 um.
 
 Sizing method
 -------------
@@ -44,7 +48,7 @@ Sizing method
 We sized from gm/ID tables of the hv devices at the three corners (``make gmid``, tables in
 ``build/gmid``), then moved sizes by simulation of the whole loop. The operating points below are
 from ``make oppoint`` (``tools/oppoint.py``, schematic, tt, 1.8 V, 27 C, code 32), which gives
-VREF 600.1 mV and 16.13 uA.
+VREF 600.3 mV and 18.69 uA.
 
 Core, driver and mirror
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -63,7 +67,7 @@ R1A, R2A / R1B, R2B         15 / 25 units (309 / 515 k)                 tap at 2
 R0 fixed part               8 units (164 kohm)                          plus 31 units at code 32
 R3                          23 units (472 kohm)                         R3/R1 = 23/40
 C2A (B to TB)               0.45 pF MIM                                 partial divider lead
-CV (VC to VDD)              75 fF MIM, 7 x 7 um                         VC tracks the ramp
+CV (VC to VDD)              52 fF MIM, 5.85 x 5.85 um                   VC tracks the ramp
 Reset switches A, B         1/0.45 um                      off          empty A and B when off
 =========================== ============================== ============ =========================
 
@@ -102,10 +106,15 @@ Buffer, trim and enable
 =========================== ============================== ============ =========================
 Device                      Size                           Bias (tt)    Reason
 =========================== ============================== ============ =========================
-Buffer tail, gate MIRG      4/2 um with 35 kohm            4.18 uA      saturated at slow_cold
-Buffer pair                 160/1 um, 8 fingers            2.09 uA      bulk at source, 0.36 mV
-Buffer load                 8/8 um                         2.09 uA      64 um2 for matching
+Buffer tail halves XMT,      4/2 um with 55 kohm each       3.37 uA      together 6.7 uA for the
+XMT2, gates MIRG and BG                                    each         ramp's recovery
+Tail filter XRF, XCF        1 Mohm, 0.34 pF to VDD                      0.34 us, slows VREF's
+                                                                        first slew
+Buffer pair                 80/1 um, 4 fingers             3.37 uA      bulk at source, 0.5 mV
+Buffer load                 8/8 um                         3.37 uA      64 um2 for matching
 Buffer resets               1/0.45 um, TAIL and D          off
+Limiter XMAW, AO to MIRG    4/2 um NMOS diode              0.17 nA at   off when settled
+                                                           slow_cold
 Trim unit                   rppd 1/3.58 um                              990 ohm, 0.5 % of R0
 Trim switches               64/0.45 um, 2 fingers                       36 ohm on
 Enable inverter             2/0.4 um P, 1/0.45 um N
@@ -113,8 +122,10 @@ Pull-downs AO, VREF         1/0.45 um, 2/0.45 um
 MIRG pull-up                2/0.4 um
 =========================== ============================== ============ =========================
 
-Current budget at typical (schematic): copies 3.83 uA, driver and master 4.06 uA, amplifier tail
-4.07 uA, buffer tail 4.18 uA, 16.13 uA in all against 20 uA.
+Current budget at typical (schematic, ``make oppoint``): copies 3.83 uA, driver and master 4.06 uA,
+amplifier tail 4.07 uA, buffer tail 6.74 uA, 18.69 uA in all against 20 uA (18.61 uA on the
+extracted layout, full run). The buffer's tail grew from 4.18 uA for the recovery at the end of the
+supply ramp (supply ramp, below).
 
 Matching and the trimmed coefficient
 ------------------------------------
@@ -133,7 +144,9 @@ The present design attacks each group:
   a small gm.
 - Dividers and R3: a ratio error of R1A to R1B is an offset proportional to VBE, which is CTAT and
   the worst kind for the trim, so the dividers are 1 um wide (four times the area of 0.5 um).
-- Buffer: a 160/1 um pair and an 8/8 um load halve its offset.
+- Buffer: a 160/1 um pair and an 8/8 um load halved its offset. The pair is now 80/1 um, which
+  halves its gate capacitance on VC (overshoot, below) and raises its offset sigma from 0.36 to
+  0.5 mV.
 
 The trim bench reads the coefficient at the corner's supply, while the trim itself is read at
 1.8 V. At slow_cold and fast_hot the output's supply sensitivity therefore adds slope if it changes
@@ -170,12 +183,14 @@ Z_A and the loop turns negative, which limits the growth.
 
 At slow_cold on the extracted layout AO reaches the driver's threshold 0.3 us after enable. The
 core then charges A and B at the copies' largest current, which their degeneration limits to about
-1.4 times the final one, while AO rests at the top of its range. VREF overshoots by about 200 mV,
-then rings: at slow_cold without mismatch it passes -11 mV and then about +1 mV, so the settle time
-depends on whether that late peak stays inside the 1 mV band, and small changes move it by a
-quarter microsecond (failure note, start-up at slow_cold after the floorplan). VREF settles 2.78 us
-after enable on the worst of 60 samples, at slow_cold (full run). The first cut's 2.45 us was
-shorter because its copies could deliver far more current.
+1.4 times the final one at slow_cold and to 1.6 to 1.8 times at tt and fast_hot, while AO rests at
+the top of its range. B carries 32 units of substrate capacitance and takes 0.86 us at slow_cold to
+charge. VC, with only R3, CV and the buffer's gate on it, follows the copies' current at once, and
+peaks 0.8 to 1.0 V (the burst). VREF follows VC through the buffer, whose slew and settling now set
+the start-up: 1.75 / 2.43 / 1.36 us at tt / slow_cold / fast_hot without mismatch and 2.50 us on the
+worst of 60 samples, at slow_cold (full run), against 2.78 us before this step. The late ringing
+peak that decided the settle time at slow_cold (failure note, start-up at slow_cold after the
+floorplan) stays inside the band.
 
 Enable tail gate
 ~~~~~~~~~~~~~~~~
@@ -183,14 +198,39 @@ Enable tail gate
 ENB drives the 2/0.5 um tail switch and six small reset gates. The switch conducts once ENB falls by
 Vth, within 0.5 ns of EN at half swing (startup bench, tail_on_ns), far under the 10 ns budget.
 
-Overshoot
-~~~~~~~~~
+Overshoot and the anti-windup limiter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-VREF peaks 195 to 271 mV above its final value after enable, and 63 to 87 mV above it on the supply
-ramp (full run). The overshoot comes from AO running past its operating point while A and B charge. A
-capacitor on VC cut it but slowed start-up past 3 us at slow_cold (failure note). The startup and
-powerup benches print it (overshoot_mv), and the stretch rows overshoot_enable and overshoot_supply
-hold it to the 30 mV goal, which is not met.
+Waveforms of AO, MIRG, A, B, TA, TB, VC and VREF after enable (extracted core, no mismatch) show
+the sequence behind the overshoot. AO winds up about 0.3 V above its working level while A and B
+charge, MIRG falls 0.1 to 0.3 V below its own, and the copies give 1.4 to 1.8 times their final
+current until B has charged. The amplifier only turns when TB exceeds TA by its built-in offset,
+which happens after B has passed its final value: TB lags B through the divider, the pair's gate
+capacitance and the divider strings' own capacitance. B then overshoots by 50 to 95 mV and the loop
+takes about 1 us more to bring the current back.
+
+Two changes were taken:
+
+- The limiter XMAW, an NMOS diode from AO to MIRG in the enable block. It conducts once AO stands a
+  threshold above MIRG, which is where the driver has entered triode and a higher AO gives no more
+  current, so it holds AO there instead of letting it wind up. In the settled state AO is 0.56 V
+  above MIRG at slow_cold and less elsewhere; the limiter bench reads its current at -20 and 85 C at
+  each corner, 0.17 nA at most (slow_cold, -20 C), and its share of VREF, 24 uV at most, which is
+  0.4 ppm/C against the trimmed coefficient. A wider limiter leaked enough to cost PSRR at 1 kHz
+  (failure note). The limiter holds the overshoot on the supply ramp to 15 to 26 mV over 60 samples
+  (full run), where it was 63 to 87 mV, and the row overshoot_supply is met and binding.
+- The buffer's tail in two halves, the second behind 1 Mohm and 0.34 pF to VDD, and its pair halved
+  to 80/1 um. VREF starts its slew at half the tail and reaches VC a little later in the burst, and
+  the pair's gate capacitance, through which the tail's rise pushes charge into VC, is halved.
+
+VREF still peaks 131 to 241 mV above its final value after enable (full run). The burst is needed to
+charge B, and VC sees it because the VC copy shares MIRG with the A and B copies. Holding VREF back
+until the burst is over meets 30 mV (attempts note) but takes the start-up at slow_cold to 2.8 us and
+the start-up after the ramp at the 1.98 V crossings past 3 us, and a lead on the B-side divider meets
+it at the cost of a slow doublet and of the crossings as well (failure notes). The row stays a
+stretch row. The startup bench prints the radio mirrors' peak current over their settled current
+beside the overshoot (mirror_peak_ratio): 15 to 19 at tt, 19 to 36 at slow_cold and 4.7 to 5.2 at
+fast_hot (full run), where it was 5.2 to 76.
 
 Supply ramp
 ~~~~~~~~~~~
@@ -205,13 +245,14 @@ final value while the supply ramped (powerup bench, ramp_lag_mv). At 1.98 V the 
 1.62 V 1.8 us before the ramp ends, so start-up after the ramp is that time plus the recovery.
 Removing the coupling with a source-tied bulk failed (failure note).
 
-CV, 75 fF from VDD to VC with its top plate on VC, puts part of the missing current back: C dVDD/dt
-is 15 nA on the 10 us ramp to 1.98 V. When the ramp ends, every displacement current stops at once,
+CV from VDD to VC, with its top plate on VC, puts part of the missing current back: C dVDD/dt
+is 10 to 15 nA on the 10 us ramp to 1.98 V. When the ramp ends, every displacement current stops at once,
 VREF dips, and the loop takes about 1 us to recover, so the start-up after the ramp at 1.98 V is the
 1.8 us from the 1.62 V crossing to the ramp's end plus that recovery. CV's size was chosen by a sweep
 without mismatch on the extracted layout (scratch copies of the working tree, ``signoff sim``
 of the powerup and startup benches at the three corners and of the powerup bench at the four
-1.98 V crossings of ``benches/crossed.toml``). Start-up in us:
+1.98 V crossings of ``benches/crossed.toml``), with the buffer and without the limiter of the design
+before this step. Start-up in us:
 
 ======================== ====== ====== ====== ====== ====== ====== ====== ====== ======
 CV (fF)                  0      25     38     55     75     97     123    152    218
@@ -232,14 +273,36 @@ columns can differ by a quarter microsecond. From 75 to 152 fF the three corners
 specification keep at least 0.22 us; below 75 fF fast_hot keeps only 0.06 to 0.11 us after the ramp.
 Of those sizes 75 fF does best at the crossings, with one miss (3.055 us at fast_slow_passives).
 At 38 fF every crossing would just meet 3 us (2.997 us at fast_slow_passives), but fast_hot would
-keep 0.07 us, so 75 fF was taken and the crossing is listed (crossed corners, below). With CV,
-VREF runs 12 to 14 mV below its final value during the ramp at tt and fast_hot (full run). CV also
-raises PSRR at 1 kHz, from 63.5 to 66.7 dB at tt without mismatch, by cancelling part of the pair's
-capacitive path from the supply.
+keep 0.07 us, so 75 fF was taken then.
+
+The settle time after the ramp is decided by whether the small positive peak that follows the dip at
+the end of the ramp stays inside the 1 mV band, and the core loop's compensation hardly moves it
+(failure note, start-up after the ramp at the high-supply crossings). The buffer's speed does. With
+the buffer's tail at 6.7 uA, the limiter and CV at 52 fF (5.85 x 5.85 um), the ramp start-up reads
+at most 1.90 / 1.15 / 2.56 us at the three corners over 60 samples (full run) and at most 2.963 us at the
+crossings (``make crossed``); with CV left at 75 fF the crossings read 2.98 us. VREF runs 14 to
+15 mV below its final value while the supply ramps at tt and fast_hot (full run), and 7 to 18 mV at
+the crossings. CV also raises PSRR at
+1 kHz, from 63.5 to 66.7 dB at tt without mismatch in the design before this step, by cancelling
+part of the pair's capacitive path from the supply.
 
 The powerup bench powers the macro down after the ramp has settled and enables it again, and fails
 when the two final values differ by more than 1 mV (figure reenable_mv). A false resting state at
 0.35 V passes the band check but not this one (tests/test_figures.py).
+
+Supply dip
+~~~~~~~~~~
+
+The dip bench holds the enabled reference at the corner's supply, drops the supply source to 1.2 V
+for 2 us with 100 ns edges and returns it; EN is tied to the supply through its pin and dips with it.
+At 1.2 V the core cannot hold its current and A, B and VC sink. At the return edge the taps are lifted
+by about 0.38 V through the pair's gate-to-well capacitance and AO rises with the tail node, so the
+copies drive VC to about 1 V before the loop takes over. Before this step the core then collapsed
+at fast_hot and restarted by its asymmetry, and VREF, held up by the buffer while MIRG sat at VDD,
+recovered 3.7 us after the supply was back. With this step's changes the recovery takes 1.29 to
+2.20 us over 60 samples and the output after the dip equals the one before within 2 uV (full run);
+both rows are met and binding. The overshoot is 36 to 399 mV, worst at fast_hot, and stays a stretch
+row (attempts note).
 
 Power-down
 ----------
@@ -292,7 +355,7 @@ does that job, and C_AO fell to 0.1 pF to keep start-up at slow_cold under 3 us.
 stays near 0.62, since a higher one lost margin (failure note). In the drawn core B's channel tracks
 keep 1.4 um from their neighbours: at 0.5 um their coupling into B had cut the margin at fast_hot to
 45.5 degrees (failure note, start-up at slow_cold after the floorplan). The margins are now 52.2 to
-64.2 degrees for the core loop and 71.4 to 72.7 for the buffer (full run, no mismatch).
+63.6 degrees for the core loop and 73.7 to 76.6 for the buffer (full run, no mismatch).
 
 Supply rejection
 ----------------
@@ -302,9 +365,39 @@ Three changes raised PSRR at 1 kHz from 45 dB without mismatch in the first cut 
 weak-inversion load moves D by only about 0.15 V per volt of supply where an 8/16 um load moved it
 0.29 V; and the resistor tail's current follows VDD about half as much as the triode device's.
 The copies' degeneration raises their output resistance as well, and CV cancels part of the pair's
-capacitive path at 1 kHz (supply ramp, above). On the extracted layout PSRR at 1 kHz is 53.8 to
-72.4 dB over the 60 samples of the full run, worst at slow_cold. The psrr bench still prints the
-amplifier's input-referred supply sensitivity (amp_input_uv_per_v).
+capacitive path at 1 kHz (supply ramp, above). On the extracted layout PSRR at 1 kHz is 49.1 to
+69.5 dB over the 60 samples of the full run, worst at slow_cold, where it was 53.8 to 72.4 dB before
+the limiter: at slow_cold AO stands 0.56 V above MIRG, the limiter's settled current of 0.17 nA
+depends on that difference, and MIRG follows the supply while AO does not (failure note, limiter too
+strong). The psrr bench still prints the amplifier's input-referred supply sensitivity
+(amp_input_uv_per_v).
+
+Over frequency
+~~~~~~~~~~~~~~
+
+The psrr bench sweeps 10 Hz to 30 MHz and prints the rejection at 1 MHz and at 20.8 MHz, the radio's
+transmitter pulse rate and its receiver's highest quench rate, and the least value over the sweep.
+The least value lies at 1.0 to 1.7 MHz at every corner, at the core loop's crossover, and there VREF
+carries more ripple than VDD: -3.3 to -5.5 dB over the 60 samples (full run). At 20.8 MHz the
+rejection is 32 to 34 dB. The scratch runs of the attempts note (extracted netlists of the design
+before this step, no mismatch, tt) located the dip:
+
+- CV is not what sets it. Without CV the least value falls from -2.5 to -3.0 dB, and with CV's bottom
+  plate on VSS it rises to -1.5 dB, so CV's path partly cancels another one.
+- At 1 MHz MIRG moves against VDD 2.6 dB more than VDD itself moves, and AO moves 1.1 dB more, while
+  the taps' difference stays 23 dB below VDD. The ripple enters at the amplifier's output, not
+  through the loop's input.
+- With the amplifier's n-well alone on an ideal quiet source, VREF's ripple at 1 MHz falls from
+  +2.2 dB to -6.5 dB; with the tail switch's source quiet as well, to -12.9 dB. The pair's
+  gate-to-well and drain-to-well capacitances and the tail resistor's supply current reach AO, and
+  near the crossover the loop can neither correct nor damp them.
+
+The design of this step moved the least value down by 1 to 3.5 dB, most of it with the faster
+buffer (from -2.6 to -4.8 dB at tt in scratch runs) and 0.3 dB with CV's 52 fF. The trade with the ramp is that CV and the buffer's
+speed are what keep the ramp start-up at the 1.98 V crossings under 3 us, so neither can be given up
+for rejection near 1 MHz. 20 dB there needs the amplifier's well and tail kept off the supply at high
+frequency without the drift that a filter on the well brought (failure note), and stays a stretch
+goal.
 
 Trim
 ----
@@ -345,49 +438,43 @@ Crossed corners
 
 ``make crossed`` runs the startup, powerup, loop, psrr, powerdown and trim benches once, without
 mismatch, at eight crossings of the specification's ranges (``benches/crossed.toml``). It is not part
-of CI. The figures below are from its run on the extracted core, amplifier and trim of the design
-that the README's table names (``build/crossed/summary.txt``). The powerdown bench runs at the
-crossing's own temperature there, not at 85 C.
+of CI. The figures below are from its run on the extracted core, amplifier and trim of commit
+c4dc18a (``build/crossed/summary.txt``). The powerdown bench runs at the crossing's own temperature
+there, not at 85 C.
 
 =================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
 Crossing            MOS   VDD  Temp   Start-up Start-up Core   Buffer PSRR 1 kHz Trimmed
                           (V)  (C)    enable   ramp     margin margin (dB)       output, coeff.
                                       (us)     (us)     (deg)  (deg)             (mV, ppm/C)
 =================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
-cold_high           ss    1.98 -20    2.31     2.974    69.9   71.4   57.3       599.56, 10.9
-hot_low             ff    1.62 85     1.97     0.830    48.5   71.4   61.8       599.75, 6.5
-slow_fast_passives  ss    1.62 -20    2.02     0.984    53.5   71.3   58.0       600.12, 6.8
-fast_slow_passives  ff    1.98 85     2.52     3.061    63.7   72.7   67.8       600.11, 8.3
-sf_cold_low         sf    1.62 -20    2.30     0.955    63.3   70.5   59.3       599.54, 5.7
-sf_hot_high         sf    1.98 85     2.25     2.859    57.7   72.2   65.0       599.54, 11.7
-fs_cold_low         fs    1.62 -20    2.35     0.954    60.2   71.5   65.7       599.47, 5.9
-fs_hot_high         fs    1.98 85     2.23     2.854    54.8   72.5   68.5       599.47, 13.4
+cold_high           ss    1.98 -20    2.23     2.960    69.4   74.2   57.1       599.71, 10.3
+hot_low             ff    1.62 85     1.82     0.964    48.6   73.3   61.8       599.90, 5.9
+slow_fast_passives  ss    1.62 -20    2.05     1.003    53.2   75.3   52.4       600.28, 7.8
+fast_slow_passives  ff    1.98 85     1.99     2.963    63.5   75.3   66.4       600.24, 7.8
+sf_cold_low         sf    1.62 -20    1.87     0.923    62.5   74.4   57.7       599.70, 5.8
+sf_hot_high         sf    1.98 85     1.68     2.745    57.5   74.7   64.4       599.70, 10.9
+fs_cold_low         fs    1.62 -20    2.21     0.910    59.6   75.5   59.8       599.61, 6.2
+fs_hot_high         fs    1.98 85     1.68     2.719    54.8   74.9   67.2       599.61, 12.8
 =================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
 
 Resistors, capacitors and npn follow the MOS corner at cold_high (wcs) and hot_low (bcs), are fast
 (bcs) with slow MOS at slow_fast_passives and slow (wcs) with fast MOS at fast_slow_passives, and are
-typical at the sf and fs crossings. Every block works at every crossing, and the power-down current stays under 0.6 nA.
+typical at the sf and fs crossings. Every block works at every crossing, every locked row is met,
+and the power-down current stays under 0.6 nA. The overshoot on the ramp is 14 to 27 mV at the
+crossings.
 
-One crossing misses a row: start-up after the supply ramp takes 3.061 us at fast_slow_passives,
-against 3 us, and cold_high meets it with 26 ns to spare, which mismatch could take. The four 1.98 V
-crossings are the slowest, because there the ramp ends 1.8 us after the supply crosses 1.62 V. When
-the ramp stops, the displacement currents of the pair's gate-to-well capacitance, MIRG and CV stop
-at once: VREF, about 15 mV low during the ramp, dips a further 20 mV and takes 1.1 to 1.2 us to
-come back within 1 mV. The dip, not the lag during the ramp, sets these figures. The miss is listed
-here and not mended (failure note, start-up after the ramp at the high-supply crossings).
-
-Without CV the misses were three: fast_slow_passives 3.28 us, sf_hot_high 3.10 us and fs_hot_high
-3.11 us, while cold_high met it at 2.77 us (the same bench on the working tree before CV was added).
-CV was kept, because it gives the three corners 0.32 us of margin after the ramp over 60 samples,
-where they had about 70 ns without mismatch.
+The 1.98 V crossings are the slowest after the ramp, because there the ramp ends 1.8 us after the
+supply crosses 1.62 V and the step at the end of the ramp must settle in the remaining 1.2 us.
+Before this step fast_slow_passives read 3.061 us; it now reads 2.963 us and cold_high 2.960 us, the
+thinnest margin of the design (failure note, start-up after the ramp at the high-supply crossings).
 
 Model
 -----
 
 The Python model (the model note) follows the start-up sequence above as four stages (the tail
-switch, AO's slew at the wide side's share of the tail, VREF's rise at the buffer's slew rate, and
-the loop's settling from its crossover and margin), and the output, its coefficient and its noise
-from the core's equations, each with parameters from block simulations at the corner. On the run
-that the README names it reads the start-up 9.2 % short at tt, and the output at mid-code within
-0.2 mV of the whole reference at the three corners.
+switch, AO's slew at the wide side's share of the tail, VREF's rise with one buffer tail half at once
+and the other behind its filter, and the loop's settling from VC's burst with AO at its upper limit),
+and the output, its coefficient and its noise from the core's equations, each with parameters from
+block simulations at the corner. On the run that the README names it reads the start-up 7.1 % long at
+tt, and the output at mid-code within 0.2 mV of the whole reference at the three corners.
 

@@ -23,19 +23,19 @@ Review of the plan
    * - The SiGe npn VBE falls only 1.44 mV/K, so the zero-slope point sits near 525 mV and R1/R0 = 9 drifts 414 ppm/C
      - blocking
      - R1/R0 and R3/R1 from the kit's VBE(T); R3/R1 = 23/40 in whole resistor units, set by temperature sweeps of the whole circuit
-     - trim bench: 5.3 to 38.1 ppm/C after trim over 60 samples (full run)
+     - trim bench: 5.0 to 56.0 ppm/C after trim over 60 samples (full run)
    * - AO cannot both slew and be the dominant pole: 2 to 20 us at slow_cold
      - blocking
      - small C_AO (0.1 pF), a Miller capacitor of 74 fF for the loop, a 24 mV built-in offset, and the common-mode step at enable carries AO to the driver's threshold in 0.3 us
-     - startup bench: 1.90 to 2.78 us after enable, worst at slow_cold (full run)
+     - startup bench: 1.36 to 2.50 us after enable, worst at slow_cold (full run)
    * - Poles near the crossover leave 2 to 47 degrees at 1 MHz, and the loop rings at fast_hot
      - blocking
      - small fast master, degenerated copies, C2A at B, Miller capacitor OUT to INN, tap ratio kept near 0.62
-     - loop bench: 52.2 to 64.2 degrees, worst at fast_hot (full run)
+     - loop bench: 52.2 to 63.6 degrees, worst at fast_hot (full run)
    * - PSRR is lost through unequal copies
      - blocking
      - A, B and VC are the same degenerated 12/4 um unit
-     - psrr bench: 53.8 dB worst of 60 (full run)
+     - psrr bench: 49.1 dB worst of 60 (full run)
    * - The triode tail moves the built-in offset with VDD
      - serious
      - pair in deep weak inversion (gm/ID 26, 0.7 um), weak-inversion load, and a resistor tail whose current follows VDD half as much
@@ -43,15 +43,15 @@ Review of the plan
    * - The coefficient budget does not close
      - serious
      - closed by sensitivity, device by device (``doc/error_budget.rst``); copies degenerated, larger offset, wider dividers
-     - trim bench: 38.1 ppm/C worst of 60 (full run)
+     - trim bench: 56.0 ppm/C worst of 60 (full run)
    * - The trim residue exceeds 1.8 mV
      - serious
      - full law with the VT ln g term, error put mostly on B, 4 and 32 npn units
-     - trim bench: 599.26 to 600.59 mV in all 60 runs (full run)
+     - trim bench: 599.32 to 600.70 mV in all 60 runs (full run)
    * - The buffer slews longer than budgeted
      - minor
      - buffer tail of 4 uA on 35 kohm, saturated at slow_cold; 160/1 um pair
-     - startup bench: 1.90 to 2.78 us; buffer margin 71.4 degrees or more (full run)
+     - startup bench: 1.36 to 2.50 us; buffer margin 73.7 degrees or more (full run)
 
 Review of the first cut
 -----------------------
@@ -67,19 +67,19 @@ Review of the first cut
    * - VREF peaks about 250 mV above its final value after every enable and 35 to 260 mV above it on the supply ramp, biasing the radio's mirrors for half a microsecond
      - serious
      - printed as overshoot_mv by the startup and powerup benches, with stretch rows overshoot_enable and overshoot_supply at 30 mV; a capacitor on VC removes it but breaks 3 us at slow_cold, so it was not taken
-     - not met: 195 to 271 mV after enable, 63 to 87 mV on the ramp (full run)
+     - after enable not met, 131 to 241 mV; on the ramp 15 to 26 mV, met and binding (full run); the review of the next step, below, has the rest
    * - The amplifier's tail node floats near 0.47 V in power-down, and a start-up from another history is slower
      - serious
      - ENB switches hold the amplifier's TAIL and the buffer's TAIL and D as well; a table of every inner node in power-down is in the design notes
      - ``make pdnodes``: every node within 0.1 mV of a rail at the three corners (schematic); startup bench enables after 1 and 10 us gaps
    * - VREF lags the supply ramp by about 70 mV, leaving 0.08 us of margin at fast_hot
      - serious
-     - path found: the pair's gate-to-well capacitance with its bulk at VDD, unequal on the two sides; balance fingers remove the difference, which had held the core off; a source-tied bulk fails headroom and start-up (failure note), so part of the common part is made up by 75 fF from VDD to VC
-     - powerup bench: ramp_lag_mv 12.1 to 13.9 mV at tt and fast_hot (at slow_cold the core starts late and overshoots, -76 to -83 mV); start-up after the ramp 2.67 to 2.68 us at fast_hot, 1.16 to 1.98 us elsewhere (full run)
+     - path found: the pair's gate-to-well capacitance with its bulk at VDD, unequal on the two sides; balance fingers remove the difference, which had held the core off; a source-tied bulk fails headroom and start-up (failure note), so part of the common part is made up by CV from VDD to VC (75 fF then, 52 fF now)
+     - powerup bench: ramp_lag_mv 13.9 to 15.4 mV at tt and fast_hot (at slow_cold the core starts late, -11.1 to -1.9 mV); start-up after the ramp 2.55 to 2.56 us at fast_hot, 1.12 to 1.90 us elsewhere (full run)
    * - A reference resting at 0.35 V in a false state passes the powerup bench
      - serious
      - the powerup deck powers down after the ramp and enables again, and fails when the two final values differ by more than 1 mV
-     - powerup bench: reenable_mv under 0.07 mV (full run); tests/test_figures.py refuses a 0.35 V state in either order
+     - powerup bench: reenable_mv under 0.05 mV (full run); tests/test_figures.py refuses a 0.35 V state in either order
    * - The mismatch split by kind does not add up
      - serious
      - replaced by an error budget by sensitivity, one device at a time, scaled by the kit's sigma and checked against the drawn samples
@@ -114,3 +114,65 @@ Cases found in simulation that neither review named:
 - At the crossings of the specification's ranges, start-up after the ramp misses 3 us at
   fast_slow_passives (3.061 us) and meets it at cold_high with 26 ns to spare, set by the step at the
   end of the ramp; listed, not mended (design notes, crossed corners).
+
+Review of the next step: a clean wake-up
+----------------------------------------
+
+With the specification met, the plan's next step (a wake-up without overshoot, and the whole macro
+drawn) was reviewed again with the netlists and the measured figures, and the waveforms of the full
+run were read at tt and slow_cold. The first five rows are that review's findings, the others what
+the waveforms showed. "Full run" here is the sign-off run that the README names, on the design of
+this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and figure
+   * - An AO clamp tight enough for 30 mV at VREF still conducts at the working level, and its leak is an offset at the taps that drifts with the tail
+     - blocking for that remedy
+     - no clamp on AO's working range; the limiter is an NMOS diode from AO to MIRG that conducts only when the driver is in triode, 0.56 V or more above the settled AO - MIRG; its settled current and its share of VREF are printed at -20 and 85 C and held by project rows; a wider limiter cost PSRR at 1 kHz and was not taken (failure note)
+     - limiter bench: 0.17 nA and 24 uV at most (slow_cold, -20 C), under 0.01 nA elsewhere; trim bench: 56.0 ppm/C worst of 60 with the limiter in place (full run)
+   * - Rejection of 20 dB at 1 MHz and the ramp start-up at 1.98 V pull CV both ways
+     - blocking
+     - the 15 % margin is held on start-up after enable only; the ramp row keeps 3 us at every crossing, with CV at 52 fF; the psrr bench prints the rejection at 1 MHz, at 20.8 MHz and the least value; CV was found not to set the dip near 1 MHz (design notes, supply rejection)
+     - psrr bench: -3.3 to -5.5 dB least, 32 to 34 dB at 20.8 MHz (full run, stretch row not met); make crossed: ramp start-up 2.963 us worst
+   * - A fixed limit on the VC copy's current cannot track the corners, and a filter on its gate to VSS is a supply path
+     - serious
+     - neither was built; the low-pass in this step is on the buffer's second tail half, its capacitor referred to VDD
+     - pdnodes: the filter node BG at VDD in power-down; psrr bench as above
+   * - Meeting the overshoot budget breaks the model's agreement
+     - serious
+     - the model's rise stage takes the buffer's two tail halves and the filter's time constant from the buffer deck, and its settling stage starts from VC's burst with AO at its upper limit (the amplifier's, or the limiter's turn-on from the enable deck) instead of from the whole output; the overshoot after enable was not cut, so the agreement was not at risk
+     - model bench: 7.1 % at tt; the buffer fault reads 3.66 / 4.81 / 3.27 us in the model and is caught (full run)
+   * - The whole macro does not fit 70,000 um2, and the leaf rows never see the wiring between blocks
+     - serious
+     - not built in this step; the buffer and enable are still schematics, and the top cell, its configuration and its area are the next step
+     - none yet (signoff/pending)
+   * - After enable AO winds up about 0.3 V while A and B charge, MIRG dips 0.1 to 0.3 V, and the copies give 1.4 to 1.8 times their final current; VC peaks 0.8 to 1.0 V and VREF 195 to 271 mV above its final value
+     - serious
+     - three attempts met 30 mV at the cost of a locked row at the crossings or of 3 us at slow_cold (attempts note); the limiter and the buffer's filtered half cut it at slow_cold and fast_hot; not met
+     - startup bench: 131 to 241 mV (full run); overshoot_enable stays a stretch row
+   * - The radio's mirror gates carry up to 21 times their settled current at tt and 56 times at slow_cold at the peak
+     - serious
+     - printed by the startup bench beside the overshoot (mirror_peak_ratio) and in the datasheet
+     - startup bench: 15 to 19 at tt, 19 to 36 at slow_cold, 4.7 to 5.2 at fast_hot (full run)
+   * - After a supply dip to 1.2 V VREF overshoots 77 to 370 mV and settles 3.7 us after the supply is back at fast_hot
+     - serious
+     - dip bench with rows for the overshoot, the recovery and the output against its value before the dip; after this step's changes the core no longer collapses and restarts
+     - dip bench: recovery 2.20 us worst and shift under 2 uV, met and binding; overshoot 36 to 399 mV, not met (full run)
+   * - PSRR falls to -0.8 to -2.8 dB near 1 MHz, at the core loop's crossover
+     - serious
+     - traced by scratch runs to the amplifier's n-well and tail path from the supply, reaching AO where the loop cannot correct it; not mended
+     - psrr bench as above; design notes, supply rejection
+   * - Start-up after the ramp takes 3.061 us at fast_slow_passives
+     - blocking
+     - a faster buffer (two tail halves, 6.7 uA) and CV at 52 fF; the step at the ramp's end is unchanged and the margin is 37 ns (failure note)
+     - make crossed: 2.963 us at fast_slow_passives, 2.960 us at cold_high
+   * - Start-up margins of 7 % after enable and 11 % after the ramp, and 52.2 degrees on the core loop
+     - minor
+     - project row of 2.55 us after enable, met with the faster buffer; the ramp keeps the locked 3 us
+     - startup bench: 2.50 us worst (full run); loop bench: 52.2 degrees at fast_hot

@@ -73,7 +73,7 @@ Core
 
    ``cockcrowref_core`` as drawn by ``make layout``, pictured by ``make layout-figures`` (``klayout -zz -r layout/figure.py``).
 
-The core is 191.6 x 227.2 um in three rows. The mirror row is at the top. Below it, the npn row
+The core is 190.4 x 227.2 um in three rows. The mirror row is at the top. Below it, the npn row
 holds the npn array, the driver group and the mirror degeneration, from the left. The bottom row
 holds the two dividers and R0 among R3, side by side. Both lower rows take their height from the
 79.6 um resistor units, so the npn array and the driver group stand beside the degeneration in the
@@ -157,7 +157,7 @@ trim         131.1 x 61.1  8014       69 devices, LSB step 3.109, 3.111 and 3.09
                                       8 ports     resistance, at least 2.9 %
 amplifier    87.9 x 71.9   6315       13 devices, offset from the width ratio 23.15, 19.74 and 27.37 mV,
                                       6 ports     at least 3 mV
-core         191.6 x 227.2 43530      55 devices, VC where TA equals TB 475.6, 498.2 and 447.4 mV,
+core         190.4 x 227.2 43269      55 devices, VC where TA equals TB 475.6, 498.2 and 447.4 mV,
                                       9 ports     within 420 to 520 mV
 ============ ============= ========== =========== =======================================================
 

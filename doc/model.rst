@@ -30,12 +30,14 @@ amp                     at the corner's temperature: gain, the output's upper li
                         the driver's gate at 1/6, 1/2 and 5/6 of its travel, the tail switch's gate
                         level at half current, and the input noise at 10 kHz referred to node B
 buffer                  the buffer at the working point with its 5 pF load: tail current, offset, input
-                        noise; the load's capacitance; one degenerated copy as drawn in the core (its
-                        gm and current noise)
+                        noise, the time constant of the low-pass on its second tail half's gate; the
+                        load's capacitance; one degenerated copy as drawn in the core (its gm and
+                        current noise)
 gm                      the amplifier's load and the buffer's pair and load, each diode-connected at half
                         its tail, for their gm
 enable                  EN through 1 kohm to the amplifier's tail gate, the time to the tail switch's
-                        half-current level
+                        half-current level; the limiter alone with the amplifier's slew current in it,
+                        its turn-on voltage from AO to MIRG
 loop                    the loop bench's two-injection deck: the core loop's crossover and phase margin
 ======================= =================================================================================
 
@@ -85,24 +87,36 @@ Start-up after enable
 
 The model counts four stages in series (``model/startup.py``):
 
-=================== ==================================== =============================================
-Stage               Time                                 From
-=================== ==================================== =============================================
-Tail on             t_tail                               enable deck
-Common-mode step    t_slew = C_AO V_AO / I_slew          amp deck (C_AO, I_slew), core and taps decks
-and AO's slew                                            (V_AO at the working point)
-VREF's rise         t_rise = VREF C_L / I_buffer         buffer deck
-Loop settling       t_settle = ln(VREF / (e sqrt(1 -     loop deck (crossover fu, margin PM)
-                    z^2))) / (z wn)
-=================== ==================================== =============================================
+=================== ====================================== =============================================
+Stage               Time                                   From
+=================== ====================================== =============================================
+Tail on             t_tail                                 enable deck
+Common-mode step    t_slew = C_AO V_AO / I_slew            amp deck (C_AO, I_slew), core and taps decks
+and AO's slew                                              (V_AO at the working point)
+VREF's rise         t_rise from C_L VREF = I_b/2 (2 t -    buffer deck (I_b both tail halves, tau the
+                    tau (1 - exp(-t/tau)))                 second half's gate filter, C_L)
+Loop settling       t_settle = ln(dV / (e sqrt(1 -         loop deck (crossover fu, margin PM); dV from
+                    z^2))) / (z wn)                        the core deck at AO's upper limit, which
+                                                           comes from the amp deck or the enable deck
+=================== ====================================== =============================================
 
 At enable the tail current steps into both drains while the NMOS load is still off, and the wide
 side takes r/(1+r) of it into AO. That is the current that the amplifier gives into AO held at VSS,
-so AO slews at it to its working level. The copies then turn on and drive VC well past its final
-value, while the buffer slews its load at its tail current, and the loop is counted from the time
-VREF arrives, with an error of the whole output, to within e = 1 mV. The loop is taken as two poles
-with the measured crossover and margin: the second pole at wu tan(PM), so wn = wu sqrt(tan PM) and
-z = sqrt(tan PM) / 2.
+so AO slews at it to its working level. The copies then turn on. The buffer's tail is two equal
+halves at the working point: the first follows MIRG at once, and the second's gate follows it through
+a low-pass of time constant tau, read from the buffer deck as the filter's phase at 100 kHz. VREF
+therefore rises as C_L dV/dt = I_b/2 + I_b/2 (1 - exp(-t/tau)), and the rise stage ends where it
+reaches its final value.
+
+Meanwhile the copies drive VC past its final value while A and B charge, with AO at the top of its
+range. That upper limit is the lower of the amplifier's own (the amp deck's output with its input far
+below balance) and the level at which AO stands the limiter's turn-on voltage above MIRG. The enable
+deck reads that turn-on voltage from the limiter alone, with its source at MIRG's working level and
+the amplifier's slew current in it, and the core deck's sweep of AO gives MIRG and VC at each level.
+The excess dV of VC over its working level there is the burst that the loop must take out, and the
+loop is counted from the time VREF arrives, with that error, to within e = 1 mV. The loop is taken as
+two poles with the measured crossover and margin: the second pole at wu tan(PM), so
+wn = wu sqrt(tan PM) and z = sqrt(tan PM) / 2.
 
 Agreement with the transistors
 ------------------------------
@@ -114,35 +128,36 @@ sign-off run that the README names (extracted core, amplifier and trim, no misma
 
 .. agreement: written by tools/characteristics.py from the last sign-off run
 
-Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit f9b4f21, verdict PASS.
+Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit c4dc18a, verdict PASS.
 
 ======================================= ================= ================= ==================
 Figure, model / transistors             tt                slow_cold         fast_hot
 ======================================= ================= ================= ==================
-Start-up after enable (us)              1.9685 / 2.1686   2.3831 / 2.7566   1.8588 / 1.9073
-AO first at its working level (us)      0.14392 / 0.16317 0.20521 / 0.29709 0.10076 / 0.094685
-VREF first at its final value (us)      0.88115 / 0.66816 1.0649 / 1.0651   0.77201 / 0.52869
-VREF at mid-code (mV)                   600.04 / 600.17   602.99 / 603.16   596.33 / 596.46
-Box coefficient at mid-code (ppm/C)     6.1228 / 6.3156   31.02 / 30.585    25.157 / 26.244
-Coefficient at the model's code (ppm/C) 6.1228 / 6.3156   8.4807 / 7.4166   12.21 / 13.666
-Start-up error (%)                      -9.2              -13.6             -2.5
+Start-up after enable (us)              1.8692 / 1.7454   2.1395 / 2.4297   1.8224 / 1.3633
+AO first at its working level (us)      0.14392 / 0.16317 0.20521 / 0.30709 0.10076 / 0.094843
+VREF first at its final value (us)      0.76937 / 0.81317 1.0095 / 1.2671   0.65324 / 0.61097
+VREF at mid-code (mV)                   600.19 / 600.32   603.09 / 603.24   596.52 / 596.65
+Box coefficient at mid-code (ppm/C)     6.1213 / 5.7747   31.015 / 32.013   25.149 / 25.33
+Coefficient at the model's code (ppm/C) 6.1213 / 5.7747   8.4793 / 8.2883   12.206 / 12.853
+Start-up error (%)                      +7.1              -11.9             +33.7
 Noise at 10 kHz, model (uV/rtHz)        0.522             0.509             0.539
-Untrimmed spread, model, 3 sigma (mV)   15.8              15.9              15.7
+Untrimmed spread, model, 3 sigma (mV)   15.8              16.0              15.7
 ======================================= ================= ================= ==================
 
 .. end of agreement
 
 The locked row holds the start-up error at tt to 15 %, and the project row model_startup holds the
-model's own start-up to 3 us at every corner. The model reads the start-up short at every corner,
-most at slow_cold. Its stages are a simplification of what the transistors do, and their errors
-partly cancel:
+model's own start-up to 3 us at every corner. The model reads the start-up 7.1 % long at tt, 11.9 %
+short at slow_cold and 33.7 % long at fast_hot. Its stages are a simplification of what the
+transistors do:
 
-- At slow_cold AO reaches its working level 0.09 us later than the common-mode step predicts.
-- At tt and fast_hot VREF first reaches its final value 0.21 and 0.24 us earlier than the buffer's
-  slew at its final tail current predicts. While AO sits high, MIRG sits low and the buffer's tail carries more
-  than its final current.
-- The loop's settling from the whole output stands in for the overshoot of 195 to 271 mV that the
-  copies' overdrive leaves, and for the ringing that follows it.
+- At slow_cold AO reaches its working level 0.10 us later than the common-mode step predicts, and
+  VREF first reaches its final value 0.26 us later than the rise stage gives, because the buffer's
+  tail carries less than its final current while MIRG is still falling.
+- The transistors' burst ends before VREF arrives and then decays while VREF settles, where the model
+  counts the loop's whole settling from VREF's arrival. At fast_hot the core deck's VC at AO's upper
+  limit (555 mV above its working level) is larger than the transistors' peak of VC, about 300 mV,
+  because AO does not stay at its limit long enough for VC to get there.
 
 Mismatch and the trim yield
 ---------------------------
@@ -162,7 +177,7 @@ Mismatch and the trim yield
 Current-factor terms are left out, and so is the lengths' effect through the threshold in the short
 pair, which the error budget by sensitivity finds the largest single term on the schematic. The
 bench prints the model's untrimmed spread (3 sigma), about 16 mV at every corner, where the 20
-samples of the transistors at each corner span 588.0 to 610.9 mV in all.
+samples of the transistors at each corner span 586.2 to 615.0 mV in all.
 
 ``make yield`` (``tools/trim_yield.py``) draws 1000 circuits at each corner with a fixed seed from
 block simulations of the schematic netlists, applies the production trim and judges each against
@@ -171,8 +186,9 @@ the output and coefficient rows. Its record is the trim yield note.
 Planted fault
 -------------
 
-The fault buffer_tail_resistor draws the buffer's tail degeneration ten times too long, 350 kohm for
-35 kohm. The buffer block's tail current falls to about 1 uA, the model's rise stage grows, and the
-model's start-up after enable passes 3 us at every corner, so the row model_startup fails. The
-transistors agree: under the fault the model bench read 4.28 us for the model against 4.40 us for
-the transistors at tt, and 5.55 against 5.41 us at slow_cold (``signoff sim`` of a patched copy).
+The fault buffer_tail_resistor draws the degeneration of both halves of the buffer's tail ten times
+too long, 550 kohm for 55 kohm, as if the second line had been copied from a mistyped first. The
+buffer block's tail current falls to a small part of its value, the model's rise stage grows, and the
+model's start-up after enable reads 3.66 / 4.81 / 3.27 us at tt / slow_cold / fast_hot, so the row
+model_startup fails. The transistors agree: under the fault they read 3.38 / 4.42 / 2.72 us
+(``signoff sim`` of the model bench on a patched copy, extracted core, amplifier and trim).

@@ -13,9 +13,11 @@ value. At the end of the ramp they all stop in one step: VREF dips a further 20 
 1.2 us to come back within 1 mV, so the total passes 3 us. At the fast_hot corner of the
 specification the same dip recovers in under 0.9 us.
 
-Not mended. Sizing CV trades the crossings against the corners (design notes, supply ramp): without
-it, three crossings missed the row (up to 3.28 us) and fast_hot kept only 70 ns; 38 fF would just
-meet every crossing (2.997 us) but leave fast_hot the same 70 ns. Candidates for a later revision: a
-faster core loop at slow passives, which the loop's margin of 64 to 70 degrees at these crossings
-leaves room for, or a pair whose well does not follow the supply step, which needs the headroom that
-a source-tied bulk lacked (failure note, pair bulk at source).
+Mended, without moving the dip itself. The settle time is set by whether the small positive peak
+that follows the dip, 1 to 2 mV about 1 us after the end of the ramp, stays inside the 1 mV band, and
+the loop's compensation hardly moves it (C_AO, the Miller capacitor, the driver's degeneration and
+the amplifier's tail, each tried at the crossings, moved it by at most 80 ns). The buffer's speed does:
+with the buffer's tail at about 6 uA in two halves, the limiter on AO and CV at 52 fF, ``make crossed``
+reads 2.963 us at fast_slow_passives and 2.960 us at cold_high, and every crossing meets the row. The
+margin is 37 ns. A core loop that settles this step faster, or a pair whose well does not follow the
+supply, would widen it (failure notes, pair bulk at source, low-pass on the amplifier's n-well).

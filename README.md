@@ -7,23 +7,26 @@ and drives 5 pF of bias-mirror gates. The core is a Banba current-mode bandgap w
 pair. It has no start-up injector: the error amplifier's input pair is built 26:14 in width, so the
 zero-current state is not an equilibrium. A 6-bit trim of the PTAT resistor at 27 C sets the output.
 The core, the amplifier and the trim are drawn, and every transistor row is judged on their
-extracted layouts. A Python model of the output, its noise and its start-up takes its parameters
-from block simulations at each corner and is held to the transistors. The radio's designers should
+extracted layouts. A limiter on the amplifier's output keeps it from winding up, so VREF peaks less
+than 30 mV above its final value on the supply ramp, and the buffer's speed brings it within 1 mV
+2.5 us after enable at worst; after enable it still peaks 131 to 241 mV above its final value. A
+Python model of the output, its noise and its start-up takes its parameters from block simulations at
+each corner and is held to the transistors. The radio's designers should
 start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
   EN --1k--> enable --ENB--> amplifier tail switch + 150k       power-down: MIRG to VDD;
-               |                                                AO, A, B, D, TAIL and VREF to VSS
+               |  limiter: NMOS diode from AO to MIRG         AO, A, B, D, TAIL and VREF to VSS
                v
    TA --> (+)
           amplifier --AO--> NMOS driver, 35k degeneration --> PMOS master (2/2 um) --MIRG
    TB --> (-)  (26:14 pair, 74 fF from AO to TB)                                        |
         +----------------------------+----------------------------+----------------+--+
-        | I, copy + 287k             | I, copy + 287k             | I, copy + 287k | buffer tail
-        A                            B                            VC (75 fF        + 35k
-                                                                      to VDD)
+        | I, copy + 287k             | I, copy + 287k             | I, copy + 287k | buffer tail, two
+        A                            B                            VC (52 fF        | halves + 55k, the
+                                                                      to VDD)      | second's gate
    Q1 (4 units) || R1a-TA-R1b   Q2 (32 units) || R2a-TB-R2b        R3 --> buffer --> VREF -- 5 pF
-                                 | emitters
+                                 | emitters                          through 1M, 0.34 pF to VDD
                                  R0 fixed
                                  |
    TRIM[5:0] ------------------> six rppd segments, each shorted by an NMOS switch, to VSS
@@ -44,37 +47,49 @@ on every corner and mismatch sample; the open rows and parts not yet built are i
 
 <!-- results: written by tools/readme_table.py -->
 
-Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-20, commit f9b4f21, verdict PASS. Every transistor figure is from the extracted layouts of amp, core and trim (capacitance only), with buffer and enable as schematic netlists.
+Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-20, commit c4dc18a, verdict PASS. Every transistor figure is from the extracted layouts of amp, core and trim (capacitance only), with buffer and enable as schematic netlists.
 
 | Row | Limit | Worst | Unit | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up after enable, to within 1 mV of the final value | at most 3 | 2.7823 | us | slow_cold sample 16 | 1.9015 to 2.7823 | extracted amp, core and trim | met |
-| Start-up after enable, stretch goal | at most 1.5 | 2.7823 | us | slow_cold sample 16 | 1.9015 to 2.7823 | extracted amp, core and trim | missed (stretch) |
-| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value | at most 3 | 2.6824 | us | fast_hot sample 1 | 1.1586 to 2.6824 | extracted amp, core and trim | met |
-| Start-up after the supply ramp, stretch goal | at most 1.5 | 2.6824 | us | fast_hot sample 1 | 1.1586 to 2.6824 | extracted amp, core and trim | missed (stretch) |
-| Output at mid-code after enable, typical corner without mismatch | at least 560, at most 640 | 600.17 | mV | tt | 600.17 to 600.17 | extracted amp, core and trim | met |
-| Output at mid-code after enable, every corner with mismatch | at least 560, at most 640 | 586.18 | mV | fast_hot sample 13 | 586.18 to 609.42 | extracted amp, core and trim | met |
-| Output after trim, 27 C, 1.8 V | at least 598.2, at most 601.8 | 599.26 | mV | fast_hot sample 5 | 599.26 to 600.59 | extracted amp, core and trim | met |
-| Coefficient after trim, box method over -20 to 85 C | at most 80 | 38.053 | ppm/C | fast_hot sample 12 | 5.299 to 38.053 | extracted amp, core and trim | met |
-| Coefficient after trim, stretch goal | at most 40 | 38.053 | ppm/C | fast_hot sample 12 | 5.299 to 38.053 | extracted amp, core and trim | met (stretch) |
-| Output at mid-code before trim, 27 C, 1.8 V (spread reported) | no limit | 597.48 | mV | tt sample 1 | 588.03 to 610.89 | extracted amp, core and trim | measured (stretch) |
-| PSRR at 1 kHz | at least 40 | 53.831 | dB | slow_cold sample 4 | 53.831 to 72.429 | extracted amp, core and trim | met |
-| Enabled supply current, typical | at most 20 | 16.056 | uA | tt | 16.056 to 16.056 | extracted amp, core and trim | met |
-| Power-down current at 85 C | at most 100 | 0.53856 | nA | fast_hot temp=85 sample 14 | 0.32509 to 0.53856 | extracted amp, core and trim | met |
-| Output noise density at 10 kHz from .noise, typical | at most 1.5 | 0.51546 | uV/rtHz | tt | 0.51546 to 0.51546 | extracted amp, core and trim | met |
-| Phase margin of the core loop | at least 45 | 52.192 | deg | fast_hot | 52.192 to 64.17 | extracted amp, core and trim | met |
-| Phase margin of the output buffer with its 5 pF load | at least 45 | 71.359 | deg | tt | 71.359 to 72.679 | extracted amp, core and trim | met |
-| Model start-up time against the transistors, typical | at most 15 | 9.2238 | % | tt | 9.2238 to 9.2238 | model, blocks of extracted amp, core and trim | met |
-| Peak of VREF above its final value after enable | at most 30 | 271 | mV | tt sample 14 | 194.65 to 271 | extracted amp, core and trim | missed (stretch) |
-| Peak of VREF above its final value on the supply ramp | at most 30 | 86.678 | mV | slow_cold sample 6 | 63.498 to 86.678 | extracted amp, core and trim | missed (stretch) |
-| Start-up after enable from the model's stages, to within 1 mV of the final value | at most 3 | 2.3831 | us | slow_cold | 1.8588 to 2.3831 | model, blocks of extracted amp, core and trim | met |
+| Start-up after enable, to within 1 mV of the final value | at most 3 | 2.4973 | us | slow_cold sample 1 | 1.3621 to 2.4973 | extracted amp, core and trim | met |
+| Start-up after enable, stretch goal | at most 1.5 | 2.4973 | us | slow_cold sample 1 | 1.3621 to 2.4973 | extracted amp, core and trim | missed (stretch) |
+| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value | at most 3 | 2.5559 | us | fast_hot sample 20 | 1.1169 to 2.5559 | extracted amp, core and trim | met |
+| Start-up after the supply ramp, stretch goal | at most 1.5 | 2.5559 | us | fast_hot sample 20 | 1.1169 to 2.5559 | extracted amp, core and trim | missed (stretch) |
+| Output at mid-code after enable, typical corner without mismatch | at least 560, at most 640 | 600.32 | mV | tt | 600.32 to 600.32 | extracted amp, core and trim | met |
+| Output at mid-code after enable, every corner with mismatch | at least 560, at most 640 | 582.97 | mV | fast_hot sample 16 | 582.97 to 613.36 | extracted amp, core and trim | met |
+| Output after trim, 27 C, 1.8 V | at least 598.2, at most 601.8 | 600.7 | mV | slow_cold sample 8 | 599.32 to 600.7 | extracted amp, core and trim | met |
+| Coefficient after trim, box method over -20 to 85 C | at most 80 | 55.994 | ppm/C | fast_hot sample 1 | 4.999 to 55.994 | extracted amp, core and trim | met |
+| Coefficient after trim, stretch goal | at most 40 | 55.994 | ppm/C | fast_hot sample 1 | 4.999 to 55.994 | extracted amp, core and trim | missed (stretch) |
+| Output at mid-code before trim, 27 C, 1.8 V (spread reported) | no limit | 610.92 | mV | tt sample 1 | 586.16 to 615.02 | extracted amp, core and trim | measured (stretch) |
+| PSRR at 1 kHz | at least 40 | 49.121 | dB | slow_cold sample 9 | 49.121 to 69.478 | extracted amp, core and trim | met |
+| Enabled supply current, typical | at most 20 | 18.608 | uA | tt | 18.608 to 18.608 | extracted amp, core and trim | met |
+| Power-down current at 85 C | at most 100 | 0.55033 | nA | fast_hot temp=85 sample 5 | 0.34403 to 0.55033 | extracted amp, core and trim | met |
+| Output noise density at 10 kHz from .noise, typical | at most 1.5 | 0.5154 | uV/rtHz | tt | 0.5154 to 0.5154 | extracted amp, core and trim | met |
+| Phase margin of the core loop | at least 45 | 52.223 | deg | fast_hot | 52.223 to 63.64 | extracted amp, core and trim | met |
+| Phase margin of the output buffer with its 5 pF load | at least 45 | 73.715 | deg | tt | 73.715 to 76.59 | extracted amp, core and trim | met |
+| Model start-up time against the transistors, typical | at most 15 | 7.0918 | % | tt | 7.0918 to 7.0918 | model, blocks of extracted amp, core and trim | met |
+| Peak of VREF above its final value after enable | at most 30 | 241.4 | mV | tt sample 12 | 131.8 to 241.4 | extracted amp, core and trim | missed (stretch) |
+| Peak of VREF above its final value on the supply ramp | at most 30 | 25.558 | mV | fast_hot sample 3 | 15.248 to 25.558 | extracted amp, core and trim | met |
+| Start-up after enable with 15 % margin on the specification's 3 us | at most 2.55 | 2.4973 | us | slow_cold sample 1 | 1.3621 to 2.4973 | extracted amp, core and trim | met |
+| Anti-windup limiter's current in the settled state at -20 C | at most 1 | 0.16783 | nA | slow_cold | 3.433e-11 to 0.16783 | extracted amp, core and trim | met |
+| Anti-windup limiter's current in the settled state at 85 C | at most 1 | 0.0096967 | nA | slow_cold | 1.7821e-06 to 0.0096967 | extracted amp, core and trim | met |
+| VREF moved by the limiter's settled current at -20 C | at most 100 | 24.419 | uV | slow_cold | 0.0075641 to 24.419 | extracted amp, core and trim | met |
+| VREF moved by the limiter's settled current at 85 C | at most 100 | 1.3961 | uV | slow_cold | 0.016043 to 1.3961 | extracted amp, core and trim | met |
+| Start-up after enable from the model's stages, to within 1 mV of the final value | at most 3 | 2.1395 | us | slow_cold | 1.8224 to 2.1395 | model, blocks of extracted amp, core and trim | met |
+| Peak radio mirror current after enable over its settled value (reported) | no limit | 14.744 |  | tt sample 1 | 4.712 to 35.531 | extracted amp, core and trim | measured (stretch) |
+| Peak of VREF above its final value after a 2 us supply dip to 1.2 V | at most 30 | 398.96 | mV | fast_hot sample 4 | 36.44 to 398.96 | extracted amp, core and trim | missed (stretch) |
+| Recovery from the supply dip, from the supply being back to within 1 mV of the final value | at most 3 | 2.1971 | us | fast_hot sample 16 | 1.2932 to 2.1971 | extracted amp, core and trim | met |
+| Output after the supply dip against the output before it | at most 1 | 0.0015136 | mV | slow_cold sample 19 | 0.00015888 to 0.0015136 | extracted amp, core and trim | met |
+| Least PSRR from 10 Hz to 30 MHz | at least 20 | -5.4502 | dB | fast_hot sample 4 | -5.4502 to -3.3263 | extracted amp, core and trim | missed (stretch) |
 
 <!-- end of results -->
 
 Outside the specification's three corners, `make crossed` runs the benches once without mismatch at
 eight crossings of its ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, MOS against passives,
-sf and fs). Every block works at each, and one figure misses its row: start-up after the supply ramp
-takes 3.061 us at fast MOS with slow passives, hot, at 1.98 V (doc/design.rst, crossed corners).
+sf and fs). Every block works at each and every locked row is met; the start-up after the supply ramp
+at the 1.98 V crossings, 2.963 us at most, has the least margin (doc/design.rst, crossed corners).
+After enable VREF still peaks 131 to 241 mV above its final value, which the project's stretch row of
+30 mV does not accept; the attempts note (doc/attempts.rst) records why.
 
 ## Running it
 
