@@ -131,7 +131,7 @@ design before this step                                  195 to 271 mV over 60 s
    more Miller capacitance (failure note)                with C2A 2.45 pF 0 / 52 / 0 mV and 4.5 to 5.5 us;
                                                          with C2A 0.9 pF and 20 fF more, ramp start-up at
                                                          the 1.98 V crossings 3.3 to 3.7 us
-3. buffer held back: 40/0.5 um pair, its whole tail     12 / 24 / 7 mV, start-up 2.22 / 2.84 / 1.91 us,
+3. buffer held back: 40/0.5 um pair, its whole tail      12 / 24 / 7 mV, start-up 2.22 / 2.84 / 1.91 us,
    behind 1 Mohm and 0.34 pF to VDD, limiter on AO       ramp start-up 3.08 us at cold_high and 3.16 us at
                                                          fast_slow_passives (scratch); with a slower
                                                          filter 18 / 19 / 17 mV at 3.6 to 4.5 us (failure

@@ -151,7 +151,7 @@ this step.
    * - The whole macro does not fit 70,000 um2, and the leaf rows never see the wiring between blocks
      - serious
      - not built in this step; the buffer and enable are still schematics, and the top cell, its configuration and its area are the next step
-     - none yet (signoff/pending)
+     - not built yet; the leaf configurations run as before
    * - After enable AO winds up about 0.3 V while A and B charge, MIRG dips 0.1 to 0.3 V, and the copies give 1.4 to 1.8 times their final current; VC peaks 0.8 to 1.0 V and VREF 195 to 271 mV above its final value
      - serious
      - three attempts met 30 mV at the cost of a locked row at the crossings or of 3 us at slow_cold (attempts note); the limiter and the buffer's filtered half cut it at slow_cold and fast_hot; not met
