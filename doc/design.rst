@@ -108,8 +108,8 @@ Device                      Size                           Bias (tt)    Reason
 =========================== ============================== ============ =========================
 Buffer tail halves XMT,      4/2 um with 55 kohm each       3.37 uA      together 6.7 uA for the
 XMT2, gates MIRG and BG                                    each         ramp's recovery
-Tail filter XRF, XCF        1 Mohm, 0.34 pF to VDD                      0.34 us, slows VREF's
-                                                                        first slew
+Tail filter XRF, XCF        1 Mohm, 0.34 pF to VDD                      0.38 to 0.54 us, slows
+                                                                        VREF's first slew
 Buffer pair                 80/1 um, 4 fingers             3.37 uA      bulk at source, 0.5 mV
 Buffer load                 8/8 um                         3.37 uA      64 um2 for matching
 Buffer resets               1/0.45 um, TAIL and D          off
@@ -125,7 +125,9 @@ MIRG pull-up                2/0.4 um
 Current budget at typical (schematic, ``make oppoint``): copies 3.83 uA, driver and master 4.06 uA,
 amplifier tail 4.07 uA, buffer tail 6.74 uA, 18.69 uA in all against 20 uA (18.61 uA on the
 extracted layout, full run). The buffer's tail grew from 4.18 uA for the recovery at the end of the
-supply ramp (supply ramp, below).
+supply ramp (supply ramp, below). At slow_cold its halves have only 0.12 V across them and run in
+triode, with 5.6 uA in all. The filter's time constant is the buffer deck's reading (model note),
+which includes the resistor's own capacitance.
 
 Matching and the trimmed coefficient
 ------------------------------------

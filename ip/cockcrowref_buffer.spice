@@ -4,11 +4,11 @@
 * two halves, degenerated like the core's copies so MIRG sets their current; the second half's gate is a
 * low-pass copy of MIRG, referred to VDD, so VREF starts its slew at half the tail and is not carried along by
 * the copies' burst while A and B charge; once settled both halves carry the same current
-XMT TAIL BIASG ST ST sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 8 um2 of gate on MIRG; leaves 0.2 V to saturate at slow_cold
-XRST VDD ST VSS rppd w=2u l=430u  $ 55k; the two halves carry 6 uA at tt, for a fast recovery at the end of the supply ramp
+XMT TAIL BIASG ST ST sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ 8 um2 of gate on MIRG; at slow_cold only 0.12 V across it, in triode, and the halves still give 5.6 uA
+XRST VDD ST VSS rppd w=2u l=430u  $ 55k; the two halves carry 6.7 uA at tt, for a fast recovery at the end of the supply ramp
 XMT2 TAIL BG ST2 ST2 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matches XMT
 XRST2 VDD ST2 VSS rppd w=2u l=430u  $ matches XRST
-XRF BIASG BG VSS rppd w=0.5u l=1945u  $ 1 Mohm, with XCF 0.34 us
+XRF BIASG BG VSS rppd w=0.5u l=1945u  $ 1 Mohm; with XCF and its own capacitance 0.45 us at tt
 XCF BG VDD cap_cmim w=15u l=15u  $ 0.34 pF; top plate on BG, so the bottom plate's substrate capacitance sits on VDD
 
 * PAIR

@@ -12,7 +12,7 @@ XMV VREF ENB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.6
 * ANTI-WINDUP
 * conducts only once AO stands a threshold above MIRG, which is where the driver has entered triode and more AO
 * adds no current; it then holds AO there, so AO comes back at once when the loop reverses
-* settled, AO - MIRG is 0.56 V at slow_cold and below 0.2 V elsewhere, so the device carries 0.1 nA or less
+* settled, AO - MIRG is 0.56 V at slow_cold and below 0.2 V elsewhere, so the device carries 0.2 nA or less
 XMAW AO AO MIRG VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ W/L 2: the ramp overshoot falls from 84 to 24 mV; W/L 8 leaked enough to cost PSRR at 1 kHz
 
 * ESTIMATED WIRE LOADS
