@@ -223,7 +223,9 @@ Two changes were taken:
   (full run), where it was 63 to 87 mV, and the row overshoot_supply is met and binding.
 - The buffer's tail in two halves, the second behind 1 Mohm and 0.34 pF to VDD, and its pair halved
   to 80/1 um. VREF starts its slew at half the tail and reaches VC a little later in the burst, and
-  the pair's gate capacitance, through which the tail's rise pushes charge into VC, is halved.
+  the pair's gate capacitance, through which the tail's rise pushes charge into VC, is halved. The
+  two halves together carry 6.7 uA at tt, against 4.2 uA before, which shortens the settling after
+  enable and the recovery at the end of the supply ramp.
 
 VREF still peaks 131 to 241 mV above its final value after enable (full run). The burst is needed to
 charge B, and VC sees it because the VC copy shares MIRG with the A and B copies. Holding VREF back
