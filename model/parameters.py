@@ -11,7 +11,7 @@ from model.mismatch import device_size  # noqa: E402
 from model.reference import UNIT_LENGTH, NoiseSources, Parameters, thermal_voltage, unit_counts  # noqa: E402
 from model.startup import StartupParameters  # noqa: E402
 from tools.kit import signoff_runner  # noqa: E402
-from tools.measure import phase_margin, read_wrdata  # noqa: E402
+from tools.measure import interpolate, phase_margin, read_wrdata  # noqa: E402
 
 
 @dataclass(frozen=True)
@@ -71,10 +71,9 @@ def burst(folder, temp, ao_high, limiter_on, vc_op):
         if a0 - m0 <= limiter_on < a1 - m1:
             top = min(top, a0 + (limiter_on - (a0 - m0)) * (a1 - a0) / ((a1 - m1) - (a0 - m0)))
             break
-    for (a0, v0, _), (a1, v1, _) in zip(rising, rising[1:]):
-        if a0 <= top <= a1:
-            return v0 + (top - a0) * (v1 - v0) / (a1 - a0) - vc_op if a1 > a0 else v0 - vc_op
-    raise ValueError(f"AO's upper limit {top:.3f} V lies outside the core's sweep at {temp} C")
+    if not rising[0][0] <= top <= rising[-1][0]:
+        raise ValueError(f"AO's upper limit {top:.3f} V lies outside the core's sweep at {temp} C")
+    return interpolate([row[0] for row in rising], [row[1] for row in rising], top) - vc_op
 
 
 def loop_figures(folder):
