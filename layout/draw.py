@@ -21,6 +21,7 @@ VIA_SIZE, PAD = 0.19, 0.39
 STUB = 0.3
 TRACK, TRACK_PITCH = 0.39, 0.9
 STUB_SPACE = 0.55
+PIN_LENGTH = 1.0
 
 
 def snap(value):
@@ -70,6 +71,8 @@ class Block:
         self.rows = []
         self.placed = set()
         self.spaced = set()   # nets whose channel tracks get an empty pitch on each side
+        self.pin_side = {}    # port: "left" or "right" edge, left where not named
+        self.pins = {}
         self.uses = defaultdict(int)
         for device in self.instances.values():
             for net in device["nets"]:
@@ -151,14 +154,26 @@ class Block:
             for ty in ys:
                 stack(self.top, x, ty, 2, 3)
 
+        # PINS
+        # each port's first track runs on to the block's left or right edge, where the level above meets it
+        (left, _), (right, _) = self.top.bounding_box()
+        left, right = snap(left), snap(right)
         for port in self.ports:
             if port not in spans:
                 raise SystemExit(f"{self.name}: port {port} reaches no track")
-            ty = track_y[(spans[port][0], port)]
-            xs = [x for (net, x, y, side, row) in channels[spans[port][0]] if net == port]
-            x = min(xs)
-            box(self.top, (METAL[3][0], 2), x - PAD / 2, ty - TRACK / 2, x + PAD / 2, ty + TRACK / 2)
-            self.top.add(gdstk.Label(port, (snap(x), snap(ty)), layer=METAL[3][0], texttype=25))
+            index = spans[port][0]
+            ty = track_y[(index, port)]
+            xs = [x for (net, x, y, side, row) in channels[index] if net == port] + \
+                ([spine_x[port]] if port in spine_x else [])
+            if self.pin_side.get(port, "left") == "left":
+                box(self.top, METAL[3], left, ty - TRACK / 2, min(xs), ty + TRACK / 2)
+                edge, inner = left, left + PIN_LENGTH
+            else:
+                box(self.top, METAL[3], max(xs), ty - TRACK / 2, right, ty + TRACK / 2)
+                edge, inner = right, right - PIN_LENGTH
+            box(self.top, (METAL[3][0], 2), edge, ty - TRACK / 2, inner, ty + TRACK / 2)
+            self.top.add(gdstk.Label(port, (snap((edge + inner) / 2), snap(ty)), layer=METAL[3][0], texttype=25))
+            self.pins[port] = (edge, snap(ty))
 
     def write(self):
         missing = sorted(set(self.instances) - self.placed)
@@ -605,6 +620,7 @@ def core():
     # A and B apart from their neighbours: at 0.5 um, B's tracks beside TA, MIRG and the copy sources
     # coupled 45 fF into it, which raised the ringing after enable enough to cost 0.26 us at slow_cold
     block.spaced = {"A", "B"}
+    block.pin_side = {port: "right" for port in block.ports}
     nets = {name: block.instances[name]["nets"] for name in block.instances}
     pmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_pmos"]
     nmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_nmos"]
