@@ -26,6 +26,12 @@ TRIM5..TRIM0 input     static trim code, full-swing CMOS levels; 1 shorts that s
 VREF         output    600 mV after trim; drive only capacitive and gate loads
 ============ ========= ==========================================================================
 
+The xschem symbol ``ip/cockcrowref.sym`` has VDD at the top, VSS at the bottom, EN and TRIM0 to
+TRIM5 on the left and VREF on the right. An instance is netlisted as a call of the subcircuit in
+``ip/cockcrowref.spice``, with its pins in the order of that subcircuit's ``.subckt`` line, and the
+netlist carries no ``.subckt cockcrowref`` of its own. ``tests/test_symbol.py`` checks the order with
+xschem on every test run.
+
 Operating conditions
 --------------------
 

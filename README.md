@@ -120,7 +120,8 @@ after the sign-off run.
 
 The project needs these tools, which it does not install: ngspice (45), the IHP SG13G2 kit under
 `$PDK_ROOT` (default `/opt/pdk`), KLayout (0.30, for the layout pictures) and its Python package in
-`$PYTHON_EXE` (default `/opt/eda/bin/python3`, for the kit's PCells), Magic (8.3, for `make magic-drc`), Netgen (for signoff's LVS), and
+`$PYTHON_EXE` (default `/opt/eda/bin/python3`, for the kit's PCells), Magic (8.3, for `make
+magic-drc`), Netgen (for signoff's LVS), xschem (3.4, for the symbol's test), and
 `signoff`, the sign-off command that judges every figure against the locked limits in
 `signoff/cockcrowref.limits.toml`. The last line of a `signoff run` is its verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -132,7 +133,7 @@ Apart from gdstk, matplotlib and `pya`, the Python code uses the standard librar
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit per block: `cockcrowref` (top), `_core`, `_amp`, `_trim`, `_buffer`, `_enable` |
+| `ip/` | one SPICE subcircuit per block: `cockcrowref` (top), `_core`, `_amp`, `_trim`, `_buffer`, `_enable`, and the top's xschem symbol |
 | `benches/` | ngspice decks, the trim command bench and the figures taken from the decks' records |
 | `layout/` | the gdstk script that draws the core, amplifier and trim, the PCell writer, Magic's DRC and the pictures |
 | `model/` | the model (output, noise, start-up, mismatch), its block decks, and the production trim procedure |
