@@ -98,7 +98,9 @@ signoff: layout
 layout-figures: layout
 	klayout -zz -r layout/figure.py
 
-# Magic's full DRC on each drawn block; errors pass only inside the kit's own npn13G2 and cmim cells
+# Magic's full DRC on the five blocks and the top; errors pass only inside kit cells, within the
+# rules and counts that each kit cell gives bare in the same run; a listed GDS that is missing fails
+MAGIC_DRC_CELLS := cockcrowref_core cockcrowref_amp cockcrowref_trim cockcrowref_buffer cockcrowref_enable cockcrowref
 .PHONY: magic-drc
 magic-drc: layout
-	build/venv/bin/python layout/magic_drc.py
+	build/venv/bin/python layout/magic_drc.py $(MAGIC_DRC_CELLS:%=build/layout/%.gds)

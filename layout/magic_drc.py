@@ -4,24 +4,28 @@ import os
 import re
 import subprocess
 import sys
+import time
 from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
-BLOCKS = ["cockcrowref_trim", "cockcrowref_amp", "cockcrowref_core"]
+PCELLS = ROOT / "build/layout/pcells"
 OUT = ROOT / "build/magic_drc"
-
-# Errors are accepted only inside these kit cells: the fixed npn13G2 and the cmim PCell, which
-# layout/pcells.py names cmim_w..._l...
-KIT_CELL = re.compile(r"npn13G2|cmim_w[0-9p]+_l[0-9p]+")
+TIMEOUT = 1800
 
 # Magic reads the kit's cells after 'gds readonly true', which keeps their layers as drawn.
+# Each top cell is flattened into a new cell before the check. Magic's listall re-checks only the
+# loaded cell's own shapes and the areas where its subcells interact, and on a top with blocks below
+# it that missed errors and listed others three times.
 SCRIPT = """\
+puts "MAGIC_DRC_RUN {top}"
 gds readonly true
 gds read {gds}
 load {top}
+flatten {top}{flat}
+load {top}{flat}
 units microns
 select top cell
 puts "MAGIC_DRC_CELL [cellname list self] [box values]"
@@ -37,7 +41,6 @@ foreach {{rule boxes}} $why {{
     foreach box $boxes {{ puts "BOX $box" }}
 }}
 puts "MAGIC_DRC_END $total"
-quit -noprompt
 """
 
 NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
@@ -46,6 +49,8 @@ RULE_LINE = re.compile(r"RULE (\d+) (.+)")
 BOX_LINE = re.compile(rf"BOX ({NUMBER}) ({NUMBER}) ({NUMBER}) ({NUMBER})")
 END_LINE = re.compile(r"MAGIC_DRC_END (\d+)")
 MARGIN = 0.001
+FLAT = "_flat"
+OUTSIDE = "no kit cell"
 
 
 class ReportError(Exception):
@@ -99,19 +104,64 @@ def rule_key(rule):
     return match.group(1) if match else rule
 
 
+def bare_counts(text, cells):
+    """Boxes per rule for each kit cell, from Magic's output of one session over the bare cells;
+    cells maps each name to its outline in the GDS."""
+    sections, name = {}, None
+    for line in text.splitlines():
+        if line.startswith("MAGIC_DRC_RUN "):
+            name = line.split(" ", 1)[1].strip()
+            if name in sections:
+                raise ReportError(f"the bare run checks {name} twice")
+            sections[name] = []
+        elif name is not None:
+            sections[name].append(line)
+
+    counts = {}
+    for cell, bounds in cells.items():
+        if cell not in sections:
+            raise ReportError(f"the bare run printed nothing for {cell}")
+        try:
+            errors = loaded("\n".join(sections[cell]), cell, bounds)
+        except ReportError as error:
+            raise ReportError(f"bare {cell}: {error}")
+        counts[cell] = Counter(rule for rule, _ in errors)
+    return counts
+
+
+def loaded(text, top, bounds):
+    """The error boxes of one run, once Magic is seen to have checked the flat copy of top."""
+    name, magic_bounds, errors = parse(text)
+    if name != top + FLAT:
+        raise ReportError(f"Magic loaded {name}, not {top + FLAT}")
+    if not inside(bounds, magic_bounds, 0.5) or not inside(magic_bounds, bounds, 0.5):
+        raise ReportError(f"Magic reads {top} as {magic_bounds}, the GDS holds {bounds}")
+    return errors
+
+
 # CONTAINMENT
 def inside(box, outer, margin=MARGIN):
     return (box[0] >= outer[0] - margin and box[1] >= outer[1] - margin
             and box[2] <= outer[2] + margin and box[3] <= outer[3] + margin)
 
 
-def attribute(errors, instances):
-    """Each error with the kit instance (cell, box) that holds it, or None where none does."""
-    placed = []
-    for rule, box in errors:
-        holder = next((instance for instance in instances if inside(box, instance[1])), None)
-        placed.append((rule, box, holder))
-    return placed
+def attribute(errors, instances, allowed):
+    """The index of the kit instance that each error box is charged to, or None where none holds it.
+
+    Abutting kit cells can overlap, so a box inside several instances goes to the first of them,
+    by cell name and place, whose bare cell still has room for its rule. Boxes with fewer holders
+    are charged first. Neither the order of Magic's list nor that of the GDS changes the outcome."""
+    order = sorted(range(len(instances)), key=lambda i: instances[i])
+    holders = [[i for i in order if inside(box, instances[i][1])] for _, box in errors]
+    used, charged = Counter(), [None] * len(errors)
+    for k in sorted(range(len(errors)), key=lambda k: (len(holders[k]), errors[k])):
+        rule = errors[k][0]
+        room = [i for i in holders[k] if used[i, rule] < allowed.get(instances[i][0], {}).get(rule, 0)]
+        pick = (room or holders[k] or [None])[0]
+        if pick is not None:
+            used[pick, rule] += 1
+        charged[k] = pick
+    return charged
 
 
 def place(box, origin, rotation, magnification, x_reflection):
@@ -128,8 +178,15 @@ def place(box, origin, rotation, magnification, x_reflection):
     return (round(min(xs), 6), round(min(ys), 6), round(max(xs), 6), round(max(ys), 6))
 
 
-def kit_instances(gds, top):
-    """Cell name and box, in the top cell's coordinates, of every kit cell placed under top."""
+def geometry(cell):
+    return sorted((polygon.layer, polygon.datatype, tuple(sorted(map(tuple, polygon.points.round(4).tolist()))))
+                  for polygon in cell.get_polygons())
+
+
+def kit_instances(gds, top, kit_cells):
+    """Cell name and box, in the top cell's coordinates, of every kit cell placed under top, top's
+    outline, and the outline of each kit cell found. kit_cells maps a kit cell's name to the GDS of
+    its bare copy."""
     import gdstk
 
     library = gdstk.read_gds(str(gds))
@@ -146,9 +203,8 @@ def kit_instances(gds, top):
             step = (tuple(reference.origin), reference.rotation, reference.magnification, reference.x_reflection)
             if reference.repetition.size > 1:
                 raise ReportError(f"{cell.name} places {child.name} as an array, which this check does not read")
-            if KIT_CELL.fullmatch(child.name):
-                (x0, y0), (x1, y1) = child.bounding_box()
-                box = (x0, y0, x1, y1)
+            if child.name in kit_cells:
+                box = outline(child)
                 for outer in [step] + chain:
                     box = place(box, *outer)
                 found.append((child.name, box))
@@ -156,71 +212,141 @@ def kit_instances(gds, top):
                 walk(child, [step] + chain)
 
     walk(cells[top], [])
-    (x0, y0), (x1, y1) = cells[top].bounding_box()
-    return found, (x0, y0, x1, y1)
+
+    # A bare count holds only for the cell that was checked bare.
+    outlines = {}
+    for name in sorted({cell for cell, _ in found}):
+        bare = gdstk.read_gds(str(kit_cells[name]))
+        copy = next((cell for cell in bare.cells if cell.name == name), None)
+        if copy is None or geometry(copy) != geometry(cells[name]):
+            raise ReportError(f"{name} in {gds.name} differs from {kit_cells[name].name}, so its bare count does not apply")
+        outlines[name] = outline(copy)
+    return found, outline(cells[top]), outlines
+
+
+def outline(cell):
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    return (x0, y0, x1, y1)
 
 
 # RUN
-def run_magic(gds, top, folder):
-    script = folder / f"{top}.tcl"
-    script.write_text(SCRIPT.format(gds=gds, top=top))
+def run_magic(runs, folder, name):
+    """Magic's output of SCRIPT on each (GDS, top cell) of runs, in one session."""
+    script = folder / f"{name}.tcl"
+    script.write_text("".join(SCRIPT.format(gds=gds, top=top, flat=FLAT) for gds, top in runs) + "quit -noprompt\n")
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)]
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=1800, stdin=subprocess.DEVNULL)
+        result = subprocess.run(command, capture_output=True, text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise ReportError("magic is not installed")
     except subprocess.TimeoutExpired:
-        raise ReportError("Magic did not finish in 30 minutes")
-    (folder / f"{top}.log").write_text(result.stdout + result.stderr)
+        raise ReportError(f"Magic did not finish in {TIMEOUT // 60} minutes")
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ReportError(f"Magic exited with {result.returncode}; see {folder / f'{top}.log'}")
+        raise ReportError(f"Magic exited with {result.returncode}; see {folder / f'{name}.log'}")
     return result.stdout
 
 
-def check(top, text, instances, bounds):
-    """Report lines for one block and whether it passes."""
-    name, magic_bounds, errors = parse(text)
-    if name != top:
-        raise ReportError(f"Magic loaded {name}, not {top}")
-    if not inside(bounds, magic_bounds, 0.5) or not inside(magic_bounds, bounds, 0.5):
-        raise ReportError(f"Magic reads {top} as {magic_bounds}, the GDS holds {bounds}")
-    placed = attribute(errors, instances)
-    outside = [(rule, box) for rule, box, holder in placed if holder is None]
-    counts = Counter((rule_key(rule), holder[0] if holder else "no kit cell") for rule, _, holder in placed)
-    lines = [f"{top}: {len(errors)} error boxes, {len(outside)} outside the kit cells", "",
-             f"{'rule':24} {'where':24} {'boxes':>6}"]
-    lines += [f"{rule:24} {where:24} {count:6d}" for (rule, where), count in sorted(counts.items())]
+# CHECK
+def check(top, text, instances, bounds, allowed):
+    """Report lines for one top cell and whether it passes. Every error box must lie inside a kit
+    cell instance, and each instance may show only its bare cell's rules, each at most as often."""
+    errors = loaded(text, top, bounds)
+    charged = attribute(errors, instances, allowed)
+
+    # boxes found, allowed and beyond, per rule and kit cell
+    placed = Counter(cell for cell, _ in instances)
+    per_instance = Counter((index, rule) for (rule, _), index in zip(errors, charged))
+    rows = {}
+    for cell in placed:
+        for rule, count in allowed.get(cell, {}).items():
+            rows[rule, cell] = [0, count * placed[cell], 0]
+    for (index, rule), count in per_instance.items():
+        cell = OUTSIDE if index is None else instances[index][0]
+        limit = 0 if index is None else allowed.get(cell, {}).get(rule, 0)
+        row = rows.setdefault((rule, cell), [0, 0, 0])
+        row[0] += count
+        row[2] += max(0, count - limit)
+    outside = sum(row[0] for (_, cell), row in rows.items() if cell == OUTSIDE)
+    beyond = sum(row[2] for (_, cell), row in rows.items() if cell != OUTSIDE)
+    passed = not outside and not beyond
+
+    lines = [f"{top}: {'PASS' if passed else 'FAIL'}, {len(errors)} error boxes, {outside} outside every kit cell, "
+             f"{beyond} beyond the bare counts",
+             "", f"{'rule':16} {'kit cell':26} {'instances':>9} {'found':>6} {'allowed':>7} {'beyond':>6}"]
+    for (rule, cell), (count, limit, over) in sorted(rows.items(), key=lambda item: (rule_key(item[0][0]), item[0][1])):
+        lines.append(f"{rule_key(rule):16} {cell:26} {placed[cell]:9d} {count:6d} {limit:7d} {over:6d}")
     lines += ["", "error boxes (um)"]
-    for rule, box, holder in placed:
-        where = f"in {holder[0]} at {holder[1][0]:.3f} {holder[1][1]:.3f}" if holder else "OUTSIDE every kit cell"
-        lines.append(f"{rule_key(rule):24} {box[0]:10.3f} {box[1]:10.3f} {box[2]:10.3f} {box[3]:10.3f}  {where}")
-    return lines, not outside, counts
+    for (rule, box), index in zip(errors, charged):
+        if index is None:
+            where = "OUTSIDE every kit cell"
+        else:
+            cell, outer = instances[index]
+            over = per_instance[index, rule] > allowed.get(cell, {}).get(rule, 0)
+            where = f"in {cell} at {outer[0]:.3f} {outer[1]:.3f}{', BEYOND its bare count' if over else ''}"
+        lines.append(f"{rule_key(rule):16} {box[0]:10.3f} {box[1]:10.3f} {box[2]:10.3f} {box[3]:10.3f}  {where}")
+    return lines, passed, rows
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Magic's full DRC on each built block; every error box "
-                                     "must lie inside a kit cell (npn13G2 or cmim) of the block.")
-    parser.add_argument("blocks", nargs="*", default=BLOCKS)
+    parser = argparse.ArgumentParser(description="Magic's full DRC on each listed top cell; every error box must "
+                                     "lie inside a kit cell instance, within the rules and counts of that kit "
+                                     "cell checked bare in the same run.")
+    parser.add_argument("gds", nargs="+", type=Path, help="GDS files, each with its top cell named as the file")
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
+    kit_cells = {path.stem: path.resolve() for path in sorted(PCELLS.glob("*.gds"))}
 
-    failed = False
-    for top in args.blocks:
-        gds = ROOT / "build/layout" / f"{top}.gds"
+    # KIT CELLS UNDER EACH TOP
+    failed, placements = False, {}
+    for gds in args.gds:
+        top = gds.stem
         try:
+            if top in placements:
+                raise ReportError(f"{gds} is listed twice")
             if not gds.exists():
-                raise ReportError(f"{gds.relative_to(ROOT)} is missing; run make layout")
-            instances, bounds = kit_instances(gds, top)
-            text = run_magic(gds, top, OUT)
-            lines, passed, counts = check(top, text, instances, bounds)
+                raise ReportError(f"{gds} is missing")
+            placements[top] = (gds.resolve(), *kit_instances(gds, top, kit_cells))
+        except ReportError as error:
+            print(f"magic-drc: {top}: FAIL, {error}")
+            failed = True
+
+    # BARE KIT CELLS
+    used = {}
+    for _, _, _, outlines in placements.values():
+        used.update(outlines)
+    used = dict(sorted(used.items()))
+    start = time.monotonic()
+    try:
+        allowed = bare_counts(run_magic([(kit_cells[cell], cell) for cell in used], OUT, "bare"), used) if used else {}
+    except ReportError as error:
+        print(f"magic-drc: bare kit cells: FAIL, {error}")
+        for top in placements:
+            print(f"magic-drc: {top}: FAIL, its kit cells have no bare counts")
+        return 1
+    lines = [f"{cell:26} " + (", ".join(f"{rule_key(rule)} {count}" for rule, count in sorted(allowed[cell].items()))
+                              or "none") for cell in used]
+    (OUT / "bare.rpt").write_text("\n".join(lines) + "\n")
+    print(f"magic-drc: bare kit cells: {len(used)} checked in {time.monotonic() - start:.1f} s "
+          f"({(OUT / 'bare.rpt').relative_to(ROOT)})")
+    for line in lines:
+        print(f"magic-drc:   {line}")
+
+    # TOP CELLS
+    for top, (gds, instances, bounds, _) in placements.items():
+        start = time.monotonic()
+        try:
+            text = run_magic([(gds, top)], OUT, top)
+            lines, passed, _ = check(top, text, instances, bounds, allowed)
         except ReportError as error:
             print(f"magic-drc: {top}: FAIL, {error}")
             failed = True
             continue
         (OUT / f"{top}.rpt").write_text("\n".join(lines) + "\n")
-        summary = ", ".join(f"{rule} {count} in {where}" for (rule, where), count in sorted(counts.items()))
-        print(f"magic-drc: {top}: {'PASS' if passed else 'FAIL'}, {lines[0].split(': ', 1)[1]}"
-              f"{'; ' + summary if summary else ''} ({(OUT / f'{top}.rpt').relative_to(ROOT)})")
+        print(f"magic-drc: {lines[0]}, {len(instances)} kit cell instances, {time.monotonic() - start:.1f} s "
+              f"({(OUT / f'{top}.rpt').relative_to(ROOT)})")
+        for line in lines[2:lines.index("error boxes (um)") - 1]:
+            print(f"magic-drc:   {line}")
         failed |= not passed
     return 1 if failed else 0
 
