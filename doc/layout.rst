@@ -188,29 +188,76 @@ Magic DRC
 ~~~~~~~~~
 
 Signoff's drc check runs only the KLayout deck on this kit, so ``make magic-drc`` adds Magic's full
-rules. ``layout/magic_drc.py`` runs Magic 8.3.629 in batch on each built GDS with the kit's magicrc,
-``gds readonly true``, ``drc on`` and the style drc(full). It writes the counts by rule and every
-error box to ``build/magic_drc/BLOCK.rpt`` and fails unless each box lies inside an instance of a kit
-cell of the block (the fixed npn13G2 or a cmim PCell). It also fails when Magic cannot run, loads
-another cell or prints no complete report. Its parsing and containment are tested by
-``tests/test_magic_drc.py`` on the reports in ``tests/cases/magic_drc``.
+rules. The Makefile lists the GDS of the five blocks and of the top cell ``cockcrowref``, each with
+its top cell named as the file, and ``layout/magic_drc.py`` fails on any listed file that is missing.
+Magic 8.3.629 runs in batch with the kit's magicrc, ``gds readonly true`` and the style drc(full) on
+a flat copy of each top cell. The copy is needed because Magic's ``drc listall why`` re-checks only
+the loaded cell's own shapes and the areas where its subcells interact. On a scratch top that places
+the core and the amplifier side by side, a run of this script without the flat copy listed 648 LU.d
+boxes, with boxes of the npn13G2 listed up to three times and eight npn13G2 left out, and none of the
+16 MIM.e, in 351 s. Flat, the same top gives the 272 boxes of the two blocks in 32.5 s (below).
 
-========= =========== ===================================================================
-Block     Error boxes Where
-========= =========== ===================================================================
-trim      0
-amplifier 8           MIM.e, four around each cmim (XCO and XCM)
-core      264         LU.d and LU.d1, four on the ring of each of the 64 npn13G2 (36 units and
-                      28 dummies), and MIM.e, four around each cmim (XC2A and XCV)
-========= =========== ===================================================================
+The kit's cells carry errors of their own in Magic's deck, so the check accepts those and nothing
+else:
 
-These counts are from ``make magic-drc`` after the sign-off runs above. Every box lies inside a
-kit cell, so the check passes on all three blocks. The same rules appear on
-the bare cells. Magic run the same way on ``build/layout/pcells/npn13G2.gds`` finds four LU.d and
-two CntB.h1, and on each cmim cell four MIM.e (scratch run). CntB.h1 on the npn13G2 contact bars is
-cleared in the array by Metal1 that the script adds over them. A Metal1 square of 0.1 um added to
-the core's top cell in a scratch copy gave two M1.a boxes and one M1.d box outside every kit cell,
-and the check failed.
+- Every kit cell placed under the listed top cells (the fixed npn13G2 and each PCell that
+  ``layout/pcells.py`` wrote to ``build/layout/pcells``) is checked bare, flat, by the same script in
+  one Magic session, which gives its count of error boxes per rule.
+- Each error box of a top cell is charged to the kit cell instance that holds it. Where the outlines
+  of two instances overlap, a box in both goes to the first, by cell name and place, whose bare count
+  for that rule is not yet used up.
+- A top cell passes when every box lies inside a kit cell instance and every instance shows only
+  rules of its bare cell, each at most as many times as the bare cell does.
+
+The check also fails when Magic cannot run or exits with an error, loads another cell, reads an
+outline other than the one in the GDS, or prints no complete report, when the bare run fails or
+misses a cell, and when a kit cell in a top cell differs in its shapes from the bare copy. It writes
+``build/magic_drc/bare.rpt`` and, for each top cell, ``build/magic_drc/TOP.rpt`` with the boxes found
+and allowed per rule and kit cell and then every box with its instance. Its parsing, the bare counts,
+the allowance and the choice between overlapping instances are tested by ``tests/test_magic_drc.py``
+on the reports in ``tests/cases/magic_drc``.
+
+The counts below are from ``make magic-drc`` on commit 344ab84 after ``make layout``, held to two
+cores. Magic gives these bare counts:
+
+======================== =================================================
+Kit cell                 Bare error boxes
+======================== =================================================
+npn13G2                  4 LU.d and LU.d1
+cmim, each of four sizes 4 MIM.e
+nmosHV                   2 LU.b (16/8 and 1/0.45 um), 5 (40/1 um, 4 fingers),
+                         3 (64/0.45 um, 2 fingers)
+pmosHV                   2 LU.a (one finger), 53 (the 52-finger pair)
+rppd, each of five sizes none
+======================== =================================================
+
+========= =========== ============================================================= ========
+Block     Error boxes Where                                                         Time (s)
+========= =========== ============================================================= ========
+trim      0                                                                         7.8
+amplifier 8           MIM.e, four around each cmim (XCO and XCM)                    17.9
+core      264         LU.d and LU.d1, four on the ring of each of the 64 npn13G2    11.5
+                      (36 units and 28 dummies), and MIM.e, four around each cmim
+                      (XC2A and XCV)
+========= =========== ============================================================= ========
+
+Every instance stays within its bare counts, so the three drawn blocks pass. The MOS cells' LU.a and
+LU.b errors (no tie within 20 um of the diffusion) are cleared in the blocks by their tie rings. The
+bare run of the 19 kit cells took 8.2 s, and ``make magic-drc`` with ``make layout`` took 48 s of
+wall time. The buffer, the enable logic and the top cell are not drawn yet, so ``make magic-drc``
+fails on their missing GDS, and ``make test`` stops there.
+
+Two scratch tops made with gdstk from the blocks of the same commit, in a temporary folder and not
+kept, checked the hierarchy. The one with the core and the amplifier side by side, its kit cells
+three levels down, passed with 272 boxes (256 LU.d and LU.d1, 16 MIM.e) in 32.5 s, with a bare run of 17 cells
+in 7.5 s. A copy with a 0.1 um Metal1 square in open space and a 0.1 um Metal2 square inside an
+npn13G2 failed, with two M1.a and one M1.d box outside every kit cell and two M2.a and one M2.d box
+in the npn13G2, which has neither rule bare.
+
+Run flat, the bare npn13G2 shows no CntB.h1. The two thin CntB.h1 boxes that the script of commit
+23ccbc7 reports on its contact bars without the flat copy (the cell keeps part of its shapes in a
+subcell) are gone, so the Metal1 that ``layout/draw.py`` widens over the bars in the array is not
+needed for this check. The layout was left as drawn.
 
 Planted fault
 ~~~~~~~~~~~~~

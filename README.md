@@ -102,13 +102,15 @@ bash .ci/run all     # set up, then the main job: gm/ID tables, operating points
 bash .ci/run         # set up, then the tests: make test
 ```
 
-`make test` is the test command. It runs the unit tests, then `signoff run` on each configuration
-in `signoff/`, Magic's DRC, and prints `signoff/pending`. On a clean clone of commit e90f1b7 with
-an empty HOME, `bash .ci/run` took 26.1 minutes of wall time and 47.7 CPU minutes on 2 cores (the
-run held to two of this machine's eight by `taskset -c 0,1`), and exited 0 with 237 unit tests
-passed and SIGNOFF PASS for the models configuration and for the core, amplifier and trim. The
-models configuration alone took 7.8 minutes on all eight cores, in the run of commit c4dc18a that
-the table above names.
+`make test` is the test command. It runs the unit tests, then `signoff run` on each configuration in
+`signoff/`, Magic's DRC, and prints `signoff/pending`. Magic's DRC lists the five blocks and the top
+cell, and until the buffer, the enable logic and the top cell are drawn it fails on their missing
+GDS, so `make test` stops before the pending list. On a clean clone of commit e90f1b7 with an empty
+HOME, `bash .ci/run` took 26.1 minutes of wall time and 47.7 CPU minutes on 2 cores (the run held to
+two of this machine's eight by `taskset -c 0,1`), and exited 0 with 237 unit tests passed and
+SIGNOFF PASS for the models configuration and for the core, amplifier and trim. The models
+configuration alone took 7.8 minutes on all eight cores, in the run of commit c4dc18a that the table
+above names.
 
 Longer runs are make targets outside CI: `make corners` (every bench at each corner without
 mismatch), `make crossed` (the benches at eight crossings of the specification's ranges), `make
