@@ -72,6 +72,7 @@ class Block:
         self.placed = set()
         self.spaced = set()   # nets whose channel tracks get an empty pitch on each side
         self.pin_side = {}    # port: "left" or "right" edge, left where not named
+        self.pin_channel = {}   # port: channel of its pin, the first that it reaches where not named
         self.pins = {}
         self.uses = defaultdict(int)
         for device in self.instances.values():
@@ -161,7 +162,9 @@ class Block:
         for port in self.ports:
             if port not in spans:
                 raise SystemExit(f"{self.name}: port {port} reaches no track")
-            index = spans[port][0]
+            index = self.pin_channel.get(port, spans[port][0])
+            if index not in spans[port]:
+                raise SystemExit(f"{self.name}: port {port} has no track in channel {index}")
             ty = track_y[(index, port)]
             xs = [x for (net, x, y, side, row) in channels[index] if net == port] + \
                 ([spine_x[port]] if port in spine_x else [])
@@ -620,7 +623,9 @@ def core():
     # A and B apart from their neighbours: at 0.5 um, B's tracks beside TA, MIRG and the copy sources
     # coupled 45 fF into it, which raised the ringing after enable enough to cost 0.26 us at slow_cold
     block.spaced = {"A", "B"}
+    # pins face the macro's channel: TB beside AO and ENB, TA, VC, MIRG and E2 below the npn row
     block.pin_side = {port: "right" for port in block.ports}
+    block.pin_channel = {"TA": 2, "VC": 2, "MIRG": 2, "E2": 2}
     nets = {name: block.instances[name]["nets"] for name in block.instances}
     pmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_pmos"]
     nmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_nmos"]
