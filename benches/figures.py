@@ -5,7 +5,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from tools.measure import interpolate, mean_between, phase_margin, read_wrdata, report, settle_time  # noqa: E402
+from benches.measure import interpolate, mean_between, phase_margin, read_wrdata, report, settle_time  # noqa: E402
 
 BAND = (0.3, 0.9)   # a live reference ends here, a dead one at 0 V
 TOLERANCE = 1e-3

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT))
 from model import blocks, mismatch, reference, startup  # noqa: E402
 from model.parameters import from_environment  # noqa: E402
 from model.trim import CODE_MID, compute_code, make_design  # noqa: E402
-from tools.measure import box_tc_ppm, read_wrdata, settle_time  # noqa: E402
+from benches.measure import box_tc_ppm, read_wrdata, settle_time  # noqa: E402
 
 ENABLE = 1e-6
 BAND = (0.3, 0.9)

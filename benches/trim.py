@@ -8,7 +8,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 from model.trim import CODE_MID, compute_code, make_design  # noqa: E402
 from tools.kit import signoff_runner  # noqa: E402
-from tools.measure import box_tc_ppm, read_wrdata, settle_time  # noqa: E402
+from benches.measure import box_tc_ppm, read_wrdata, settle_time  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_SUPPLY = 1.8

@@ -6,12 +6,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches.measure import interpolate, phase_margin, read_wrdata  # noqa: E402
 from model import blocks  # noqa: E402
 from model.mismatch import device_size  # noqa: E402
 from model.reference import UNIT_LENGTH, NoiseSources, Parameters, thermal_voltage, unit_counts  # noqa: E402
 from model.startup import StartupParameters  # noqa: E402
 from tools.kit import signoff_runner  # noqa: E402
-from tools.measure import interpolate, phase_margin, read_wrdata  # noqa: E402
 
 
 @dataclass(frozen=True)

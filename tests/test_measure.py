@@ -11,10 +11,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import measure  # noqa: E402
+from benches import measure  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "measure"
-MEASURE = ROOT / "tools" / "measure.py"
+MEASURE = ROOT / "benches" / "measure.py"
 FIGURE = re.compile(r"^\s*[A-Za-z_]\w*\s*=\s*[-+.\d]", re.MULTILINE)
 BAND = (0.3, 0.9)
 

@@ -15,11 +15,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches.measure import box_tc_ppm, read_wrdata  # noqa: E402
 from benches.trim import BAND, TEMPERATURES, TRIM_SUPPLY, TRIM_TEMP  # noqa: E402
 from model.trim import (BOLTZMANN, CHARGE, CODE_BITS, CODE_MAX, CODE_MID, KELVIN, attribute,  # noqa: E402
                         compute_code, law_for, make_design, read_reading, vref_at_ratio)
 from tools.kit import BLOCKS, CORNERS, KIT, ROOT, library_lines, pdk_root, run_deck  # noqa: E402
-from tools.measure import box_tc_ppm, read_wrdata  # noqa: E402
 
 TOP = "cockcrowref"
 BUDGET_CELLS = ("cockcrowref_core", "cockcrowref_amp", "cockcrowref_buffer")

@@ -9,9 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from benches.figures import TOLERANCE  # noqa: E402
+from benches.measure import parse_field, read_wrdata  # noqa: E402
 from benches.trim import TEMPERATURES  # noqa: E402
 from model.trim import CODE_MAX, TrimDesign  # noqa: E402
-from tools.measure import parse_field, read_wrdata  # noqa: E402
 
 RECORDS = ROOT / "build" / "signoff" / "cockcrowref" / "spec"
 OUT = ROOT / "doc" / "datasheet"

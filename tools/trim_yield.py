@@ -11,13 +11,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+from benches.measure import box_tc_ppm  # noqa: E402
 from model import mismatch, reference  # noqa: E402
 from model.blocks import TEMPERATURES  # noqa: E402
 from model.parameters import measure  # noqa: E402
 from model.trim import CODE_MID, compute_code, make_design  # noqa: E402
 from tools.characteristics import grid  # noqa: E402
 from tools.kit import BLOCKS, CORNERS, library_lines, run_deck  # noqa: E402
-from tools.measure import box_tc_ppm  # noqa: E402
 from tools.readme_table import head_commit  # noqa: E402
 
 SAMPLES = 1000

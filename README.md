@@ -136,10 +136,10 @@ Apart from gdstk, matplotlib and `pya`, the Python code uses the standard librar
 | Folder | Contents |
 |---|---|
 | `ip/` | one SPICE subcircuit per block: `cockcrowref` (top), `_core`, `_amp`, `_trim`, `_buffer`, `_enable`, and the top's xschem symbol |
-| `benches/` | ngspice decks, the trim command bench and the figures taken from the decks' records |
+| `benches/` | ngspice decks, the trim command bench, the figures taken from the decks' records and the measurements they use |
 | `layout/` | the gdstk script that draws the core, amplifier and trim, the PCell writer, Magic's DRC and the pictures |
 | `model/` | the model (output, noise, start-up, mismatch), its block decks, and the production trim procedure |
-| `tools/` | gm/ID tables, operating points, trim-law fit, corner runs, trim yield, datasheet plots, patch and README writers, measurements |
+| `tools/` | gm/ID tables, operating points, trim-law fit, error budget, corner runs, trim yield, datasheet plots, patch and README writers |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design notes, the model, the trim yield, the review table, failure notes and attempts on open rows |
