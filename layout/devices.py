@@ -1,7 +1,10 @@
-import re
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from ip.netlist import spice_number, subcircuits  # noqa: E402
+
 BLOCKS = ["cockcrowref_trim", "cockcrowref_amp", "cockcrowref_core"]
 PCELL = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "rppd": "rppd", "cap_cmim": "cmim"}
 
@@ -16,44 +19,26 @@ GRID = 0.005
 SHORTER_SEGMENT = {"XRT": 20.0}
 
 
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text)
-    if not match:
-        raise ValueError(f"not a number: {text}")
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
 def read_subckt(block):
-    """Ports and instances of a block's schematic, in file order."""
-    lines = []
-    for raw in (ROOT / "ip" / f"{block}.spice").read_text().splitlines():
-        raw = raw.split("$")[0].rstrip()
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        elif raw.strip() and not raw.lstrip().startswith("*"):
-            lines.append(raw.strip())
-    ports, instances = None, {}
-    for line in lines:
-        tokens = line.split()
-        if tokens[0].lower() == ".subckt":
-            ports = tokens[2:]
-        elif tokens[0][0] in "Xx":
-            names = [t for t in tokens[1:] if "=" not in t]
-            params = dict(t.split("=", 1) for t in tokens[1:] if "=" in t)
-            model = names[-1]
-            if model == "cparasitic":
-                continue
-            if model not in PCELL and model != "npn13G2":
-                raise ValueError(f"{block}: {tokens[0]} has model {model}, which the layout does not draw")
-            instances[tokens[0]] = {"model": model, "nets": names[:-1], "params": params}
-    if ports is None:
+    """Ports and drawn instances of a block's schematic, in file order."""
+    path = ROOT / "ip" / f"{block}.spice"
+    found = {cell: (ports, instances) for cell, ports, instances in subcircuits(path.read_text(), path.name)}
+    if block not in found:
         raise ValueError(f"{block}: no .subckt line")
+    ports, drawn = found[block]
+    instances = {}
+    for instance in drawn:
+        if instance.model == "cparasitic":
+            continue
+        if instance.model not in PCELL and instance.model != "npn13G2":
+            raise ValueError(f"{instance.where}: {instance.name} has model {instance.model}, which the layout does "
+                             "not draw")
+        instances[instance.name] = {"model": instance.model, "nets": list(instance.nodes), "params": instance.params}
     return ports, instances
 
 
 def um(params, key):
-    return round(number(params[key]) * 1e6, 4)
+    return round(spice_number(params[key]) * 1e6, 4)
 
 
 def segments(name, device):

@@ -3,7 +3,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from model.reference import UNIT_LENGTH, schematic_instance
+from ip.netlist import read_instance
+from model.reference import UNIT_LENGTH
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = (-20.0, -5.0, 10.0, 27.0, 45.0, 65.0, 85.0)
@@ -313,7 +314,7 @@ def moved(block, devices):
     """Instances of a block's schematic, moved onto the deck's nodes: (name, new nodes, new name) each."""
     lines = []
     for name, nodes, new_name in devices:
-        instance = schematic_instance(ROOT / "ip" / f"cockcrowref_{block}.spice", name)
+        instance = read_instance(ROOT / "ip" / f"cockcrowref_{block}.spice", name)
         if len(instance.nodes) != len(nodes.split()):
             raise ValueError(f"{instance.where}: {name} has {len(instance.nodes)} nodes, not {len(nodes.split())}")
         params = " ".join(f"{key}={value}" for key, value in instance.params.items())

@@ -2,9 +2,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from model.reference import UNIT_LENGTH, Errors, schematic_instance, thermal_voltage, vref
+from ip.netlist import read_instance, size
+from model.reference import UNIT_LENGTH, Errors, thermal_voltage, vref
 from model.trim import CODE_MID
-from tools.budget import mos_sigma, npn_sigma, read_kit_mismatch, rppd_sigma, size
+from tools.budget import mos_sigma, npn_sigma, read_kit_mismatch, rppd_sigma
 
 ROOT = Path(__file__).resolve().parent.parent
 UNIT = (1e-6, UNIT_LENGTH)     # m, the core's matched rppd unit
@@ -12,7 +13,7 @@ UNIT = (1e-6, UNIT_LENGTH)     # m, the core's matched rppd unit
 
 def device_size(block, name):
     """Drawn W and L of one instance of a block's schematic, in metres."""
-    instance = schematic_instance(ROOT / "ip" / f"cockcrowref_{block}.spice", name)
+    instance = read_instance(ROOT / "ip" / f"cockcrowref_{block}.spice", name)
     return size(instance, "w"), size(instance, "l")
 
 

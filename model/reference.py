@@ -2,8 +2,8 @@ import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+from ip.netlist import read_instance, size
 from model.trim import BOLTZMANN, CHARGE, CODE_MAX, KELVIN, check_code, thermal_voltage
-from tools.budget import parse_netlist, size
 
 ROOT = Path(__file__).resolve().parent.parent
 CURRENT_RANGE = (1e-9, 20e-6)   # A, bracket of the Q1 array current
@@ -63,22 +63,12 @@ def unit_counts(netlist=ROOT / "ip" / "cockcrowref_core.spice", unit_length=UNIT
     """R1A, R1B, R2A, R2B, R0 and R3 as whole numbers of the core's matched unit."""
     counts = {}
     for name in ("R1A", "R1B", "R2A", "R2B", "R0", "R3"):
-        units = size(schematic_instance(netlist, f"X{name}"), "l") / unit_length
+        units = size(read_instance(netlist, f"X{name}"), "l") / unit_length
         if abs(units - round(units)) > 1e-6 or round(units) < 1:
             raise ValueError(f"X{name} is {units * unit_length * 1e6:g} um, not a whole number of "
                              f"{unit_length * 1e6:g} um units")
         counts[name] = round(units)
     return counts
-
-
-def schematic_instance(netlist, name):
-    """One instance of a block's schematic, read by the error budget's netlist reader."""
-    netlist = Path(netlist)
-    for instances in parse_netlist(netlist.read_text(), netlist.name).values():
-        for instance in instances:
-            if instance.name == name:
-                return instance
-    raise ValueError(f"{netlist} has no {name}")
 
 
 # DEVICE LAWS

@@ -9,6 +9,7 @@ from unittest import mock
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from ip import netlist  # noqa: E402
 from model.trim import compute_code, make_design  # noqa: E402
 from tools import budget  # noqa: E402
 from tools.kit import library_lines, run_deck  # noqa: E402
@@ -22,71 +23,9 @@ KIT_FIGURES = budget.KitMismatch(
     rppd={"smm_rsh": 1.5, "smm_w": 0.01, "smm_l": 0.01, "w_offset": 0.006, "xw": 0.006},
     npn_area=0.1)
 
-NETLIST = """.subckt cell_core VDD VSS A B
-* Q1 ARRAY
-XQ1_1 A A VSS VSS npn13G2 Nx=1  $ unit
-XQ1_2 A A VSS VSS npn13G2 Nx=1  $ unit
-XQ2_1 B B VSS VSS npn13G2 Nx=1
-XMA A G VDD VDD sg13_hv_pmos w=4u l=4u
-+ as=1.36p ad=1.36p  $ continued
-XR1 A VSS VSS rppd w=0.5u l=599.1u
-XC1 A VSS cap_cmim w=10u l=10u
-.ends cell_core
-"""
-
 
 def instance(line, file="cell.spice", first=1, last=1):
-    return budget.parse_instance(line, file, first, last)
-
-
-# NETLIST PARSING
-
-class NumberTest(unittest.TestCase):
-    def test_suffixes(self):
-        for text, value in (("4u", 4e-6), ("2.44u", 2.44e-6), ("1meg", 1e6), ("10f", 1e-14), ("-1m", -1e-3),
-                            ("3e-9", 3e-9), ("0.5U", 0.5e-6), ("7", 7.0)):
-            self.assertAlmostEqual(budget.spice_number(text), value, delta=abs(value) * 1e-12)
-
-    def test_garbled_numbers(self):
-        for text in ("4uu", "{w}", "w", "", "1.2.3", "4 u"):
-            with self.assertRaises(ValueError):
-                budget.spice_number(text)
-
-
-class NetlistTest(unittest.TestCase):
-    def test_cells_and_continuation(self):
-        cells = budget.parse_netlist(NETLIST, "cell.spice")
-        names = [item.name for item in cells["cell_core"]]
-        self.assertEqual(names, ["XQ1_1", "XQ1_2", "XQ2_1", "XMA", "XR1", "XC1"])
-        mos = cells["cell_core"][3]
-        self.assertEqual(mos.nodes, ("A", "G", "VDD", "VDD"))
-        self.assertEqual(mos.model, "sg13_hv_pmos")
-        self.assertEqual(mos.params["ad"], "1.36p")
-        self.assertEqual((mos.first, mos.last), (6, 7))
-        self.assertEqual(cells["cell_core"][0].params, {"nx": "1"})
-
-    def test_unreadable_lines_fail(self):
-        for line in ("R1 A B 1k", ".param w=4u", "XM1 A B C sg13_hv_nmos w=4u junk", "XM1 A w=4u"):
-            with self.subTest(line=line), self.assertRaises(ValueError):
-                budget.parse_netlist(f".subckt c A B C\n{line}\n.ends c\n", "bad.spice")
-
-    def test_structure_errors_fail(self):
-        for text in (".subckt c A\nXM1 A A A A sg13_hv_nmos w=1u l=1u\n", ".ends c\n", "+ w=1u\n",
-                     "XM1 A A A A sg13_hv_nmos w=1u l=1u\n"):
-            with self.subTest(text=text), self.assertRaises(ValueError):
-                budget.parse_netlist(text, "bad.spice")
-
-    def test_size_needs_a_number(self):
-        self.assertAlmostEqual(budget.size(instance("XM1 D G S B sg13_hv_nmos w=4u l=2u"), "l"), 2e-6)
-        for line in ("XM1 D G S B sg13_hv_nmos w={2*l} l=2u", "XM1 D G S B sg13_hv_nmos l=2u",
-                     "XM1 D G S B sg13_hv_nmos w=-4u l=2u"):
-            with self.subTest(line=line), self.assertRaises(ValueError):
-                budget.size(instance(line), "w")
-
-    def test_project_netlists_read(self):
-        devices, _ = budget.budget_devices(budget.read_cells(ROOT / "ip"))
-        models = {device.instance.model for device in devices}
-        self.assertTrue({"sg13_hv_pmos", "sg13_hv_nmos", "rppd", "npn13G2"} <= models)
+    return netlist.parse_instance(line, file, first, last)
 
 
 def top_cells(extra="", core_twice=False):
@@ -108,7 +47,7 @@ XQ1_2 A A VSS VSS npn13G2 Nx=1
 XQ2_1 B B VSS VSS npn13G2 Nx=1
 .ends cockcrowref_core
 """
-    return budget.parse_netlist(text, "top.spice")
+    return netlist.parse_netlist(text, "top.spice")
 
 
 class DeviceTest(unittest.TestCase):
@@ -137,6 +76,11 @@ class DeviceTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             budget.budget_devices(cells)
 
+    def test_project_netlists_read(self):
+        devices, _ = budget.budget_devices(netlist.read_cells(ROOT / "ip"))
+        models = {device.instance.model for device in devices}
+        self.assertTrue({"sg13_hv_pmos", "sg13_hv_nmos", "rppd", "npn13G2"} <= models)
+
 
 class NetTest(unittest.TestCase):
     TEXT = """.subckt cockcrowref VDD VSS VREF
@@ -150,7 +94,7 @@ XR3 VC VSS VSS rppd w=1u l=10u
 """
 
     def test_ports_map_to_the_parent_net(self):
-        cells, ports = budget.parse_netlist(self.TEXT, "top.spice"), budget.parse_ports(self.TEXT)
+        cells, ports = netlist.parse_netlist(self.TEXT, "top.spice"), netlist.parse_ports(self.TEXT, "top.spice")
         self.assertEqual(ports["cockcrowref_core"], ["VDD", "VSS", "TA", "VC"])
         self.assertEqual(budget.net_vector(cells, ports, "xdut.xcore", "A"), "xdut.xcore.a")
         self.assertEqual(budget.net_vector(cells, ports, "xdut.xcore", "TA"), "xdut.tap")
@@ -375,10 +319,10 @@ class ShiftTest(unittest.TestCase):
         self.assertEqual(nmos[1], "VBUDGET budget_gate AO DC -0.001")
 
     def test_sizes_and_line_range(self):
-        resistor = budget.Device("p", "c", instance("XR3 VC VSS VSS rppd w=0.5u l=898u"))
+        resistor = netlist.Device("p", "c", instance("XR3 VC VSS VSS rppd w=0.5u l=898u"))
         _, (line,) = budget.edited_file(budget.Item("k", "core", "XR3", "length", 0.1, (resistor,)))
-        self.assertAlmostEqual(budget.spice_number(line.split("l=")[1]), 898e-6 * 1.01, delta=1e-15)
-        mos = budget.Device("p", "c", instance("XM1 D G S B sg13_hv_pmos w=280u l=0.7u ng=14"))
+        self.assertAlmostEqual(netlist.spice_number(line.split("l=")[1]), 898e-6 * 1.01, delta=1e-15)
+        mos = netlist.Device("p", "c", instance("XM1 D G S B sg13_hv_pmos w=280u l=0.7u ng=14"))
         _, (line,) = budget.edited_file(budget.Item("k", "amp", "XM1", "gate length", 3.0, (mos,)))
         self.assertEqual(line, "XM1 D G S B sg13_hv_pmos w=280u l=7.01e-07 ng=14")
         _, (line,) = budget.edited_file(budget.Item("k", "amp", "XM1", "gate width", 3.0, (mos,)))
@@ -388,7 +332,7 @@ class ShiftTest(unittest.TestCase):
         self.assertEqual(shifted, "a\nnew\nb\n")
 
     def test_drawn_shifts(self):
-        mos = budget.Device("xdut.xcore.xma", "cockcrowref_core", instance("XMA A G VDD VDD sg13_hv_pmos w=4u l=4u"))
+        mos = netlist.Device("xdut.xcore.xma", "cockcrowref_core", instance("XMA A G VDD VDD sg13_hv_pmos w=4u l=4u"))
         item = budget.Item("k", "core", "XMA", "current factor", 0.1, (mos,))
         self.assertAlmostEqual(budget.drawn_shift(item, [1.002], KIT_FIGURES), 0.2, delta=1e-9)
         item = budget.Item("k", "core", "XMA", "gate length", 3.0, (mos,))
@@ -397,7 +341,7 @@ class ShiftTest(unittest.TestCase):
         self.assertAlmostEqual(budget.drawn_shift(item, [4.002e-6], KIT_FIGURES), 2.0, delta=1e-6)
         item = budget.Item("k", "core", "XMA", "threshold", 1.1, (mos,))
         self.assertAlmostEqual(budget.drawn_shift(item, [-0.0012], KIT_FIGURES), -1.2, delta=1e-12)
-        resistor = budget.Device("xdut.xcore.xr1", "cockcrowref_core", instance("XR1 A B VSS rppd w=0.5u l=599.1u"))
+        resistor = netlist.Device("xdut.xcore.xr1", "cockcrowref_core", instance("XR1 A B VSS rppd w=0.5u l=599.1u"))
         item = budget.Item("k", "core", "XR1", "length", 0.1, (resistor,))
         sheet, across, along = budget.rppd_terms(KIT_FIGURES, 0.5e-6, 599.1e-6)
         self.assertAlmostEqual(budget.drawn_shift(item, [1.0, 1.0, 0.0], KIT_FIGURES), sheet - across, delta=1e-12)

@@ -5,7 +5,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools import oppoint, pdnodes  # noqa: E402
+from ip import netlist  # noqa: E402
+from tools import pdnodes  # noqa: E402
 
 NODES = ["xdut.mirg", "xdut.xamp.tail", "xdut.xbuffer.d"]
 
@@ -16,7 +17,7 @@ def log(values):
 
 class NodeListTest(unittest.TestCase):
     def setUp(self):
-        self.nodes = pdnodes.inner_nodes(oppoint.subcircuits())
+        self.nodes = pdnodes.inner_nodes(netlist.read_cells(ROOT / "ip"))
 
     def test_inner_nodes_of_every_block(self):
         for node in ("xdut.mirg", "xdut.enb", "xdut.xamp.tail", "xdut.xamp.d", "xdut.xcore.a", "xdut.xcore.sb",

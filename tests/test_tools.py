@@ -89,13 +89,6 @@ class OperatingPointTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             oppoint.table(log(vref="5.9x2e-01"), DEVICES)
 
-    def test_netlist_walk(self):
-        devices = list(oppoint.leaves(oppoint.subcircuits(), "cockcrowref", "xdut"))
-        paths = {path for path, _, _ in devices}
-        self.assertIn("xdut.xamp.xm2", paths)
-        self.assertIn("xdut.xcore.xq2_32", paths)
-        self.assertEqual(sum(1 for _, model, _ in devices if model == "npn13G2"), 36)
-
 
 # README TABLE
 

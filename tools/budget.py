@@ -17,11 +17,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches.measure import box_tc_ppm, read_wrdata  # noqa: E402
 from benches.trim import BAND, TEMPERATURES, TRIM_SUPPLY, TRIM_TEMP  # noqa: E402
+from ip.netlist import TOP, leaves, parse_netlist, read_cells, read_ports, size, spice_number  # noqa: E402
 from model.trim import (BOLTZMANN, CHARGE, CODE_BITS, CODE_MAX, CODE_MID, KELVIN, attribute,  # noqa: E402
                         compute_code, law_for, make_design, read_reading, vref_at_ratio)
 from tools.kit import BLOCKS, CORNERS, KIT, ROOT, library_lines, pdk_root, run_deck  # noqa: E402
 
-TOP = "cockcrowref"
 BUDGET_CELLS = ("cockcrowref_core", "cockcrowref_amp", "cockcrowref_buffer")
 MOS_MODELS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos"}
 NO_DC_MODELS = ("cap_cmim", "cparasitic")
@@ -53,34 +53,8 @@ BUILD = ROOT / "build" / "budget"
 DOC = ROOT / "doc" / "error_budget.rst"
 LIMITS = ROOT / "signoff" / "cockcrowref.limits.toml"
 
-SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
-          "a": 1e-18}
-VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?", re.I)
 
-
-# NETLISTS
-
-@dataclass(frozen=True)
-class Instance:
-    name: str
-    nodes: tuple
-    model: str
-    params: dict
-    file: str
-    first: int
-    last: int
-
-    @property
-    def where(self):
-        return f"{self.file} line {self.first}"
-
-
-@dataclass(frozen=True)
-class Device:
-    path: str
-    cell: str
-    instance: Instance
-
+# DEVICES
 
 @dataclass(frozen=True)
 class Item:
@@ -98,103 +72,6 @@ class Item:
     @property
     def unit(self):
         return PARAMETERS[self.parameter][1]
-
-
-def spice_number(text):
-    match = VALUE.fullmatch(text.strip())
-    if not match:
-        raise ValueError(f"{text!r} is not a number")
-    return float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
-
-
-def logical_lines(text):
-    """(first line, last line, text) of each statement, with continuations joined and comments dropped."""
-    statements = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not statements:
-                raise ValueError(f"line {number}: a continuation with nothing before it")
-            first, _, body = statements[-1]
-            statements[-1] = (first, number, f"{body} {line[1:].strip()}")
-        else:
-            statements.append((number, number, line))
-    return statements
-
-
-def parse_instance(text, file, first, last):
-    where = f"{file} line {first}"
-    positional, params = [], {}
-    for word in text.split():
-        if "=" in word:
-            name, _, value = word.partition("=")
-            if not name or not value:
-                raise ValueError(f"{where}: cannot read {word!r}")
-            params[name.lower()] = value
-        elif params:
-            raise ValueError(f"{where}: {word!r} follows the parameters")
-        else:
-            positional.append(word)
-    if len(positional) < 3:
-        raise ValueError(f"{where}: an instance needs a name, nodes and a model")
-    return Instance(positional[0], tuple(positional[1:-1]), positional[-1], params, file, first, last)
-
-
-def parse_netlist(text, file):
-    """Instances of each subcircuit in one netlist, by cell name."""
-    cells, cell = {}, None
-    for first, last, statement in logical_lines(text):
-        where = f"{file} line {first}"
-        words = statement.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if cell is not None or len(words) < 2:
-                raise ValueError(f"{where}: cannot read {statement!r}")
-            cell = words[1]
-            cells[cell] = []
-        elif keyword == ".ends":
-            if cell is None:
-                raise ValueError(f"{where}: .ends outside a subcircuit")
-            cell = None
-        elif cell is not None and keyword.startswith("x"):
-            cells[cell].append(parse_instance(statement, file, first, last))
-        else:
-            raise ValueError(f"{where}: cannot read {statement!r}")
-    if cell is not None:
-        raise ValueError(f"{file}: {cell} has no .ends")
-    return cells
-
-
-def read_cells(folder):
-    cells = {}
-    paths = sorted(Path(folder).glob(f"{TOP}*.spice"))
-    if not paths:
-        raise ValueError(f"no netlists in {folder}")
-    for path in paths:
-        for cell, instances in parse_netlist(path.read_text(), path.name).items():
-            if cell in cells:
-                raise ValueError(f"{cell} is defined twice")
-            cells[cell] = instances
-    return cells
-
-
-def parse_ports(text):
-    """Port names of each subcircuit in one netlist, by cell name."""
-    ports = {}
-    for _, _, statement in logical_lines(text):
-        words = statement.split()
-        if words[0].lower() == ".subckt":
-            ports[words[1]] = [word for word in words[2:] if "=" not in word]
-    return ports
-
-
-def read_ports(folder):
-    ports = {}
-    for path in sorted(Path(folder).glob(f"{TOP}*.spice")):
-        ports.update(parse_ports(path.read_text()))
-    return ports
 
 
 def net_vector(cells, ports, path, node):
@@ -215,17 +92,6 @@ def net_vector(cells, ports, path, node):
     if node in ports.get(TOP, []):
         raise ValueError(f"{node} is a port of {TOP}, outside the budget's reach")
     return f"xdut.{node.lower()}"
-
-
-def leaves(cells, cell, path, above=()):
-    if cell in above:
-        raise ValueError(f"{cell} contains itself")
-    for instance in cells[cell]:
-        here = f"{path}.{instance.name.lower()}"
-        if instance.model in cells:
-            yield from leaves(cells, instance.model, here, above + (cell,))
-        else:
-            yield Device(here, cell, instance)
 
 
 def budget_devices(cells):
@@ -252,21 +118,6 @@ def budget_devices(cells):
             raise ValueError(f"{device.instance.where}: {device.instance.name} is a {model}, which has no mismatch "
                              "rule in the budget")
     return devices, passive
-
-
-def size(instance, name, default=None):
-    text = instance.params.get(name)
-    if text is None:
-        if default is None:
-            raise ValueError(f"{instance.where}: {instance.name} has no {name}")
-        return default
-    try:
-        value = spice_number(text)
-    except ValueError:
-        raise ValueError(f"{instance.where}: {instance.name} {name}={text} is not a number") from None
-    if value <= 0:
-        raise ValueError(f"{instance.where}: {instance.name} {name} is not positive")
-    return value
 
 
 def group_name(names):
@@ -762,7 +613,7 @@ def commit():
         return result.stdout.strip()
 
     head = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--", "ip", "benches/fixture.sp", "model/trim.py")
+    changed = git("status", "--porcelain", "--", f"ip/{TOP}*.spice", "benches/fixture.sp", "model/trim.py")
     return f"{head} with uncommitted changes to the netlists" if changed else head
 
 
@@ -789,7 +640,8 @@ class Run:
         if self.folder.exists():
             shutil.rmtree(self.folder)
         self.folder.mkdir(parents=True)
-        shutil.copytree(ROOT / "ip", self.ip)
+        # the netlists without their reader
+        shutil.copytree(ROOT / "ip", self.ip, ignore=shutil.ignore_patterns("*.py", "__pycache__"))
         shutil.copy(ROOT / "benches" / "fixture.sp", self.fixture)
         shutil.copy(ROOT / "model" / "trim.py", self.folder / "trim.py")
         self.digest = inputs_digest(self.ip, self.fixture, self.folder / "trim.py")

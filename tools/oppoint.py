@@ -4,39 +4,10 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ip.netlist import TOP, leaves, read_cells  # noqa: E402
 from tools.kit import CORNERS, ROOT, corner_parser, model_lines, run_deck  # noqa: E402
 
 MOS_VALUES = ("ids", "vgs", "vds", "vth", "gm", "gds")
-
-
-def subcircuits():
-    """Instance lines of every cell, by cell name, from the netlists in ip/."""
-    cells = {}
-    for path in sorted((ROOT / "ip").glob("cockcrowref*.spice")):
-        name = None
-        for line in path.read_text().splitlines():
-            words = line.split("$")[0].split()
-            if not words or words[0].startswith("*"):
-                continue
-            if words[0].lower() == ".subckt":
-                name = words[1]
-                cells[name] = []
-            elif words[0].lower() == ".ends":
-                name = None
-            elif name and words[0][0] in "xX":
-                cells[name].append(words)
-    return cells
-
-
-def leaves(cells, cell, path):
-    """(path, device model, instance words) of every kit device under a cell."""
-    for words in cells[cell]:
-        model = [word for word in words[1:] if "=" not in word][-1]
-        here = f"{path}.{words[0].lower()}"
-        if model in cells:
-            yield from leaves(cells, model, here)
-        else:
-            yield here, model, words
 
 
 def deck(corner, devices):
@@ -81,8 +52,9 @@ def main(argv=None):
     parser = corner_parser("operating point of every MOS in cockcrowref", "oppoint")
     arguments = parser.parse_args(argv)
 
-    devices = list(leaves(subcircuits(), "cockcrowref", "xdut"))
     try:
+        cells = read_cells(ROOT / "ip")
+        devices = [(leaf.path, leaf.instance.model, leaf.instance) for leaf in leaves(cells, TOP, "xdut")]
         log = run_deck(arguments.out / arguments.corner, deck(arguments.corner, devices))
         text = table(log, devices)
     except (RuntimeError, KeyError, ValueError) as error:

@@ -4,9 +4,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from ip.netlist import TOP, read_cells, read_ports  # noqa: E402
 from tools.kit import CORNERS, ROOT, corner_parser, model_lines, run_deck  # noqa: E402
-from tools.budget import read_ports  # noqa: E402
-from tools.oppoint import subcircuits  # noqa: E402
 
 TOP_PORTS = ("VDD", "VSS", "EN", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5", "VREF")
 HELD = 0.05   # V, a node further than this from both rails in power-down is not held
@@ -23,17 +22,15 @@ def ports(cells):
     return names
 
 
-def inner_nodes(cells, cell="cockcrowref", path="xdut", outside=TOP_PORTS):
+def inner_nodes(cells, cell=TOP, path="xdut", outside=TOP_PORTS):
     """Every net of the hierarchy that is no port of its own cell, as ngspice names it."""
     names = ports(cells)
     nodes = []
     local = set()
-    for words in cells[cell]:
-        model = [word for word in words[1:] if "=" not in word][-1]
-        nets = [word for word in words[1:] if "=" not in word][:-1]
-        local.update(net for net in nets if net not in names[cell] and net not in outside and net != "0")
-        if model in cells:
-            nodes += inner_nodes(cells, model, f"{path}.{words[0].lower()}", ())
+    for instance in cells[cell]:
+        local.update(net for net in instance.nodes if net not in names[cell] and net not in outside and net != "0")
+        if instance.model in cells:
+            nodes += inner_nodes(cells, instance.model, f"{path}.{instance.name.lower()}", ())
     return [f"{path}.{net.lower()}" for net in sorted(local)] + nodes
 
 
@@ -82,7 +79,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        cells = subcircuits()
+        cells = read_cells(ROOT / "ip")
         nodes = inner_nodes(cells)
         log = run_deck(arguments.out / arguments.corner, deck(arguments.corner, nodes))
         rows = readings(log, nodes, CORNERS[arguments.corner][4])

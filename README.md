@@ -135,7 +135,7 @@ Apart from gdstk, matplotlib and `pya`, the Python code uses the standard librar
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit per block: `cockcrowref` (top), `_core`, `_amp`, `_trim`, `_buffer`, `_enable`, and the top's xschem symbol |
+| `ip/` | one SPICE subcircuit per block: `cockcrowref` (top), `_core`, `_amp`, `_trim`, `_buffer`, `_enable`, the top's xschem symbol, and `netlist.py`, the netlist reader that the model, the tools and the layout script share |
 | `benches/` | ngspice decks, the trim command bench, the figures taken from the decks' records and the measurements they use |
 | `layout/` | the gdstk script that draws the core, amplifier and trim, the PCell writer, Magic's DRC and the pictures |
 | `model/` | the model (output, noise, start-up, mismatch), its block decks, and the production trim procedure |
