@@ -85,7 +85,7 @@ clean:
 build:
 	mkdir -p build
 
-# drawn core, amplifier and trim: the kit's PCells one at a time, then the gdstk script
+# drawn core, amplifier, trim, buffer and enable: the kit's PCells one at a time, then the gdstk script
 PYTHON_EXE ?= /opt/eda/bin/python3
 .PHONY: layout
 layout: build

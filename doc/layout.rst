@@ -1,11 +1,12 @@
 cockcrowref layout
 ==================
 
-The core, the amplifier and the trim are drawn by one gdstk script, ``layout/draw.py``, from the
-kit's devices. ``layout/pcells.py`` first generates each distinct device once with the kit's KLayout
-PCells (library SG13_dev, one cell at a time) and copies the kit's fixed npn13G2 cell, because a
-generated npn fails the kit's DRC deck. ``make layout`` runs both and writes
-``build/layout/cockcrowref_{core,amp,trim}.gds``, each with its top cell named as the block.
+All five blocks (core, amplifier, trim, buffer and enable) are drawn by one gdstk script,
+``layout/draw.py``, from the kit's devices. ``layout/pcells.py`` first generates each distinct device
+once with the kit's KLayout PCells (library SG13_dev, one cell at a time) and copies the kit's fixed
+npn13G2 cell, because a generated npn fails the kit's DRC deck. ``make layout`` runs both and writes
+``build/layout/cockcrowref_{core,amp,trim,buffer,enable}.gds``, each with its top cell named as the
+block.
 
 The script reads device sizes and nets from the netlists in ``ip/`` each time it runs and places
 devices by instance name, so a size change needs no edit. It stops with the names of any schematic
@@ -16,9 +17,11 @@ Every block follows the same plan. Devices sit in rows, and each row has a chann
 tracks above and below it, one track for each net that the row reaches there. A terminal goes to
 the channel below on Metal2 or to the channel above on Metal4, so drops from the rows on either side
 of a channel never meet. A row can hold several groups side by side, and they share the row's two
-channels. A net with tracks in several channels is joined by a Metal2 spine beside the rows. Ports
-are labelled on their Metal3 track in the top cell. PMOS sit in n-wells inside n-tie rings, under
-one thick-oxide shape for each row, and NMOS groups sit in p-tie rings.
+channels. A net with tracks in several channels is joined by a Metal2 spine beside the rows. Each
+port's first track runs on to the block's left edge (the core's to its right edge), where its pin
+and label sit on Metal3 in the top cell, so the top cell can route to every block from a channel
+beside it. PMOS sit in n-wells inside n-tie rings, under one thick-oxide shape for each row, and NMOS
+groups sit in p-tie rings.
 
 Trim
 ----
@@ -42,9 +45,14 @@ Amplifier
 
    ``cockcrowref_amp`` as drawn by ``make layout``, pictured by ``make layout-figures`` (``klayout -zz -r layout/figure.py``).
 
-The amplifier is 87.9 x 71.9 um in two rows of about 25 um each. The upper row holds the input pair
+The amplifier is 87.9 x 74.7 um in two rows of about 25 um each. The upper row holds the input pair
 and the tail switch in one n-well, with the OUT capacitor XCO beside the well. The lower row holds
 the load, the resets, the resistors and the Miller capacitor XCM.
+
+A p-tie guard ring on VSS surrounds the pair's n-well, 0.6 um outside the well's edge, and is led to
+VSS in the channel above. It gives the current that the well couples into the substrate when the
+supply moves a short path to VSS, away from the load row below. The ring added 2.8 um to the height of
+the block. The width is set by the lower row and did not change.
 
 The input pair and its balance fingers are one shared-diffusion device of 52 fingers of
 20 x 0.7 um: 14 for XM1 (A, gate INP, drain D), 26 for XM2 (B, gate INN, drain OUT) and 12 for XM1C
@@ -86,7 +94,9 @@ height that it sets.
   The wells stand 2 um apart, above the 1.8 um that the kit asks between wells on different nets.
 - npn array. The 36 units form a 6 x 6 square with Q1's four units at its centre, inside a ring of
   28 dummies with every terminal on VSS. Each unit's base and collector are joined beside it. Q1's
-  nodes (A and VSS) run down their column on Metal2, and Q2's (B and EQ2) up on Metal4.
+  nodes (A and VSS) run down their column on Metal2, and Q2's (B and EQ2) up on Metal4. The whole
+  8 x 8 square sits inside a closed p-tie guard ring on VSS. In the built GDS its Activ merges into
+  one ring of 0.6 um around all 64 cells, contacted along every side, so it was left as drawn.
 - Driver group. Beside the array, the driver and the two reset switches sit in a p-tie ring, next
   to RDEG (one segment of 0.5 x 67.9 um between dummies), C2A and CV.
 - Degeneration. XRSA, XRSB and XRSC (14 units each) form one group of 42 units between dummies,
@@ -115,7 +125,8 @@ of rppd segments of 1 x 79.6 um at a pitch of 1.5 um, and LVS merges the chain b
 resistor. Because every segment carries its own two contact heads, the heads scale every matched
 resistor alike. The script refuses a matched length that is more than 0.5 % away from a whole
 number of segments. Other resistors are cut into the fewest segments of at most 80 um, each rounded
-to the 5 nm grid, except XRT, which is cut at 20 um to fit the height of the amplifier's lower row.
+to the 5 nm grid, except XRT, which is cut at 20 um to fit the height of the amplifier's lower row,
+and the buffer's XRST, XRST2 and XRF, which are cut at 72 um.
 
 ============== ========== ======== ============ ============ =========== ===========
 Resistor       Schematic  Segments Drawn length Drawn        Schematic   Drawn
@@ -128,6 +139,8 @@ R3             1830.8 um  23       1830.8 um    79.6 um      470.43 kohm 471.97 
 XRSA, B, C     1114.4 um  14       1114.4 um    79.6 um      286.38 kohm 287.29 kohm
 RDEG (0.5 um)  67.9 um    1        67.9 um      67.9 um      34.62 kohm  34.62 kohm
 XRT (0.5 um)   291.1 um   15       291.075 um   19.405 um    147.96 kohm 149.91 kohm
+XRST (2 um)    430.0 um   6        429.99 um    71.665 um    55.60 kohm  55.78 kohm
+XRF (0.5 um)   1945.0 um  28       1945.02 um   69.465 um    987.84 kohm 991.63 kohm
 ============== ========== ======== ============ ============ =========== ===========
 
 The values come from ngspice with the kit's rppd model at tt (res_typ, 27 C). Each drawn value is the
@@ -139,12 +152,72 @@ kept. The matched resistors are 0.30 to 0.33 % above the schematic, RDEG is equa
 contact heads, is 1.32 % above, which lowers the tail current by about as much. The ratios hold:
 R3/R1 is 23/40 in the drawing and within 0.003 % of it in the schematic, and the drawn R1/R0 is
 0.026 % above the schematic's. R0 gains 0.49 kohm, about half a trim unit, which the 27 C trim takes
-up. The trim units, XRL1 and XRL2 are drawn as single devices of the schematic's size.
+up. The trim units, XRL1 and XRL2 are drawn as single devices of the schematic's size. The buffer's
+rows come from ``build/extracted/cockcrowref_buffer.spice`` in the same way (a scratch deck under
+``build/``, not kept). XRST2 is drawn exactly as XRST, so the two tail resistors stay equal, 0.31 %
+above the schematic, and XRF is 0.38 % above it, which lengthens the tail filter's time constant by as much.
+
+Buffer
+------
+
+.. figure:: layout_buffer.png
+
+   ``cockcrowref_buffer`` as drawn by ``make layout``, pictured by ``make layout-figures`` (``klayout -zz -r layout/figure.py``).
+
+The buffer is 59.2 x 124.8 um in three rows: the resistors at the top, the PMOS in the middle and
+the NMOS at the bottom. Its resistors set its size. XRST, XRST2 and XRF hold 2690 um2 of rppd, and
+their row alone is 58.0 x 77.6 um, 61 % of the block. The PMOS row is as wide, so the resistors are
+cut to fill that width. A smaller buffer needs smaller resistors (rhigh for XRF, for example), which
+is a change to the schematic.
+
+- Resistors. XRST and XRST2 are six segments of 2 x 71.665 um each, interleaved in the mirror
+  symmetric order ``ABABABBABABA`` between two dummies, so the two tail halves share one centroid.
+  XRF follows as 28 segments of 0.5 x 69.465 um between two dummies. The bodies stand 0.3 um apart
+  (pitches of 2.3 and 0.8 um), which the kit's KLayout deck and Magic both accept; at the 0.5 um of
+  the other blocks the row would be 7 um wider than the PMOS row. Every chain has an even number of
+  segments, so it enters and leaves at the bottom, and the dummies are on VDD. The row therefore
+  reaches only the channel below it.
+- PMOS. The tail halves XMT and XMT2 stand side by side, each in an n-well of its own tied to its
+  source (ST and ST2), with the source strip joined to the ring on Metal1. The input pair follows in
+  its own n-well on TAIL. XMI (I) and XMF (F), four fingers of 20 x 1 um each, are one
+  shared-diffusion device in the order ::
+
+      I FF II FF I
+
+  Between the two end fingers, each two fingers share a drain strip. The order is mirror symmetric,
+  and both devices have their centroid at the centre. XMI owns the two end strips, so D has three drain strips against
+  OUT's two. A dummy finger of the same size closes each end, with every terminal on TAIL and its
+  gate tied to the ring on Metal1. The netlist's finger counts were kept, because four fingers each
+  give this pattern. XCF stands beside the pair with its top plate on BG. Gates go to the channel
+  above, and drains and TAIL to the channel below.
+- NMOS. The load is drawn as halves of 4/8 um in the order XMN1 XMN2 XMN2 XMN1, so the two
+  devices share one centroid, followed by XMRT and XMRD, in one p-tie ring. The four load gates are
+  joined by one Metal1 line below the row, which meets the drain strip of the first XMN1 half, so D
+  needs no track of its own below the row. The reset gates (ENB) go down, and all strips go up.
+
+The channel between the resistors and the PMOS carries VDD, ST, ST2, BIASG, BG, IN and FB, the one
+between the PMOS and the NMOS carries TAIL, D, OUT and VSS, and ENB runs alone below the block. Every
+net has tracks in one channel only, so the buffer needs no spine.
+
+Enable
+------
+
+.. figure:: layout_enable.png
+
+   ``cockcrowref_enable`` as drawn by ``make layout``, pictured by ``make layout-figures`` (``klayout -zz -r layout/figure.py``).
+
+The enable is 28.6 x 17.3 um in one row. XMU, the pull-up of MIRG, sits at the left edge in an
+n-well of its own, beside the pins. XMAW and XMAO follow in a p-tie ring with XMV and XMN, so the
+limiter and the pull-down of AO stand together next to AO's pin. XMAW's gate is joined to its drain
+(AO) on Metal1. XMV, the pull-down of VREF, comes next, and the inverter closes the row, XMN in the
+ring and XMP in a second n-well. The two n-wells are on VDD. Gates go to the channel above, and
+strips and rings to the channel below. ENB is the only net with tracks in both channels, joined by
+one spine.
 
 Results
 -------
 
-Each block has its own configuration of kind analog (``signoff/cockcrowref_{trim,amp,core}.toml``)
+Each block has its own configuration of kind analog (``signoff/cockcrowref_{trim,amp,core,buffer,enable}.toml``)
 with the three corners of the specification, its GDS, capacitance extraction and one row on the
 block alone, simulated on the extracted netlist. The figures below are from ``make layout`` and then
 ``signoff run signoff/cockcrowref_X.toml -j 2`` on each configuration, with every check passed
@@ -155,10 +228,14 @@ Block        Size (um)     Area (um2) LVS         Row, tt, slow_cold and fast_ho
 ============ ============= ========== =========== =======================================================
 trim         131.1 x 61.1  8014       69 devices, LSB step 3.109, 3.111 and 3.097 % of the mid-code
                                       8 ports     resistance, at least 2.9 %
-amplifier    87.9 x 71.9   6315       13 devices, offset from the width ratio 23.15, 19.74 and 27.37 mV,
+amplifier    87.9 x 74.7   6561       13 devices, offset from the width ratio 23.15, 19.74 and 27.37 mV,
                                       6 ports     at least 3 mV
 core         190.4 x 227.2 43269      55 devices, VC where TA equals TB 475.6, 498.2 and 447.4 mV,
                                       9 ports     within 420 to 520 mV
+buffer       59.2 x 124.8  7384       12 devices, follower error VREF - VC 0.508, 0.526 and 0.435 mV,
+                                      7 ports     within 0 to 0.82 mV
+enable       28.6 x 17.3   495        6 devices,  ENB down to 10 % of VDD 0.644, 0.732 and 0.608 ns
+                                      7 ports     after EN's edge, at most 10 ns
 ============ ============= ========== =========== =======================================================
 
 Areas are signoff's CELL.area_um2. The kit's KLayout deck finds no violation in any block (signoff's
@@ -178,6 +255,20 @@ Benches
   where OUT equals D. The offset is 23.15 mV at tt, near n VT ln(26/14), and the gain 49.5 dB there.
   The row's 3 mV is six sigma of a random offset of 0.48 mV, worked out from the kit's mismatch
   coefficients for the new pair and load in ``signoff/cockcrowref_amp.toml``.
+- ``benches/block_buffer.sp`` places the buffer in the reference. The core, the amplifier, the
+  trim at mid-code and the enable, all from their schematics, give it VC through R3 and its copy and
+  MIRG from the master, and ``bench_load`` (5 pF of MIM and two mirror gates) loads VREF. From the
+  operating point the row reads the follower error VREF - VC, 0.51 mV at tt with VC at 599.8 mV.
+  No figure is printed if VC is below 300 mV, because a reference that is off leaves no error at
+  all. The limit is derived in ``signoff/cockcrowref_buffer.toml``. The trim removes the error at
+  27 C, so only its change over temperature reaches the coefficient.
+- ``benches/block_enable.sp`` raises EN through 1 kohm with a 1 ns edge. ENB drives the gates of
+  the amplifier, core and buffer, all from their schematics, and the enable's MIRG, AO and VREF
+  outputs carry the same blocks and ``bench_load``. ENB also carries 75 fF of estimated wiring, the
+  47 fF that extraction finds on ENB inside the amplifier, core and buffer and about 25 fF of route
+  between the blocks. The row is the time from EN's source crossing
+  half of VDD to ENB falling below 10 % of VDD. Its 10 ns limit is the start-up budget's share for the
+  enable edge and the tail gate.
 - ``benches/block_core.sp`` drives AO through 1 kohm from a swept source, with the amplifier's
   schematic on the taps and the trim's at mid-code on E2. A DC sweep from the top finds the first
   point where TA equals TB. There the built-in offset no longer adds to VP, so VC falls to
@@ -220,45 +311,7 @@ on the reports in ``tests/cases/magic_drc``.
 The counts below are from ``make magic-drc`` on commit 344ab84 after ``make layout``, held to two
 cores. Magic gives these bare counts:
 
-======================== =================================================
-Kit cell                 Bare error boxes
-======================== =================================================
-npn13G2                  4 LU.d and LU.d1
-cmim, each of four sizes 4 MIM.e
-nmosHV                   2 LU.b (16/8 and 1/0.45 um), 5 (40/1 um, 4 fingers),
-                         3 (64/0.45 um, 2 fingers)
-pmosHV                   2 LU.a (one finger), 53 (the 52-finger pair)
-rppd, each of five sizes none
-======================== =================================================
-
-========= =========== ============================================================= ========
-Block     Error boxes Where                                                         Time (s)
-========= =========== ============================================================= ========
-trim      0                                                                         7.8
-amplifier 8           MIM.e, four around each cmim (XCO and XCM)                    17.9
-core      264         LU.d and LU.d1, four on the ring of each of the 64 npn13G2    11.5
-                      (36 units and 28 dummies), and MIM.e, four around each cmim
-                      (XC2A and XCV)
-========= =========== ============================================================= ========
-
-Every instance stays within its bare counts, so the three drawn blocks pass. The MOS cells' LU.a and
-LU.b errors (no tie within 20 um of the diffusion) are cleared in the blocks by their tie rings. The
-bare run of the 19 kit cells took 8.2 s, and ``make magic-drc`` with ``make layout`` took 48 s of
-wall time. The buffer, the enable logic and the top cell are not drawn yet, so ``make magic-drc``
-fails on their missing GDS, and ``make test`` stops there.
-
-Two scratch tops made with gdstk from the blocks of the same commit, in a temporary folder and not
-kept, checked the hierarchy. The one with the core and the amplifier side by side, its kit cells
-three levels down, passed with 272 boxes (256 LU.d and LU.d1, 16 MIM.e) in 32.5 s, with a bare run of 17 cells
-in 7.5 s. A copy with a 0.1 um Metal1 square in open space and a 0.1 um Metal2 square inside an
-npn13G2 failed, with two M1.a and one M1.d box outside every kit cell and two M2.a and one M2.d box
-in the npn13G2, which has neither rule bare.
-
-Run flat, the bare npn13G2 shows no CntB.h1. The two thin CntB.h1 boxes that the script of commit
-23ccbc7 reports on its contact bars without the flat copy (the cell keeps part of its shapes in a
-subcell) are gone, so the Metal1 that ``layout/draw.py`` widens over the bars in the array is not
-needed for this check. The layout was left as drawn.
-
+======================== ==========================================
 Planted fault
 ~~~~~~~~~~~~~
 

@@ -22,12 +22,7 @@ XMN2 OUT D VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u 
 
 * POWER-DOWN
 * TAIL and D are held at VSS; ST, ST2 and BG follow MIRG to VDD
-XMRT TAIL ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds TAIL at VSS
-XMRD D ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ holds D, which its diode load leaves near 0.13 V
+XMRT TAIL ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ minimum size; holds TAIL at VSS against the off tail's leakage
+XMRD D ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ minimum size; holds D, which its diode load leaves near 0.13 V
 
-* ESTIMATED WIRE LOADS
-XWTAIL TAIL VSS cparasitic c=5f  $ estimated route
-XWD D VSS cparasitic c=5f  $ estimated route
-XWOUT OUT VSS cparasitic c=20f  $ estimated route
-XWBG BG VSS cparasitic c=5f  $ estimated route
 .ends cockcrowref_buffer

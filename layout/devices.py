@@ -5,7 +5,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ip.netlist import spice_number, subcircuits  # noqa: E402
 
-BLOCKS = ["cockcrowref_trim", "cockcrowref_amp", "cockcrowref_core"]
+BLOCKS = ["cockcrowref_trim", "cockcrowref_amp", "cockcrowref_core", "cockcrowref_buffer", "cockcrowref_enable"]
 PCELL = {"sg13_hv_pmos": "pmosHV", "sg13_hv_nmos": "nmosHV", "rppd": "rppd", "cap_cmim": "cmim"}
 
 # Every matched resistor of the core is drawn from this one segment, so their ratios hold.
@@ -15,8 +15,9 @@ MATCHED = ["XR1A", "XR1B", "XR2A", "XR2B", "XR0", "XR3", "XRSA", "XRSB", "XRSC"]
 LONGEST_SEGMENT = 80.0
 GRID = 0.005
 
-# The amplifier's tail resistor is folded to the height of the load row, beside XRL1 and XRL2.
-SHORTER_SEGMENT = {"XRT": 20.0}
+# The amplifier's tail resistor is folded to the height of the load row, beside XRL1 and XRL2. The
+# buffer's resistors are cut at 72 um at most, which makes its resistor row as wide as its PMOS row.
+SHORTER_SEGMENT = {"XRT": 20.0, "XRST": 72.0, "XRST2": 72.0, "XRF": 72.0}
 
 
 def read_subckt(block):
@@ -81,10 +82,11 @@ def device_cell(name, device):
     return cell(model, mos_values(params, um(params, "w")))
 
 
-PAIR = ("XM1", "XM2", "XM1C")
+# input pairs drawn as one shared-diffusion device: the amplifier's with its balance fingers, and the buffer's
+PAIRS = {"cockcrowref_amp": ("XM1", "XM2", "XM1C"), "cockcrowref_buffer": ("XMI", "XMF")}
 
 
-def pair_cells(instances, names=PAIR):
+def pair_cells(instances, names):
     """The input pair and its balance fingers drawn as one shared-diffusion device, and one finger
     of it for the dummies."""
     params = [instances[name]["params"] for name in names]
@@ -104,20 +106,21 @@ def half_cell(device):
     return cell(device["model"], mos_values(params, round(um(params, "w") / 2, 4)))
 
 
-HALVED = {"cockcrowref_amp": ["XMN1", "XMN2"], "cockcrowref_core": ["XMA", "XMB", "XMC"]}
+HALVED = {"cockcrowref_amp": ["XMN1", "XMN2"], "cockcrowref_core": ["XMA", "XMB", "XMC"],
+          "cockcrowref_buffer": ["XMN1", "XMN2"]}
 
 
 def all_cells():
     cells = {}
     for block in BLOCKS:
         instances = read_subckt(block)[1]
-        pair = block == "cockcrowref_amp"
-        drawn_apart = HALVED.get(block, []) + (list(PAIR) if pair else [])
+        pair = PAIRS.get(block, ())
+        drawn_apart = HALVED.get(block, []) + list(pair)
         for name, device in instances.items():
             if name not in drawn_apart:
                 key, pcell = device_cell(name, device)
                 cells[key] = pcell
         if pair:
-            cells.update(pair_cells(instances))
+            cells.update(pair_cells(instances, pair))
         cells.update(half_cell(instances[name]) for name in HALVED.get(block, []))
     return cells

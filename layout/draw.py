@@ -23,6 +23,10 @@ TRACK, TRACK_PITCH = 0.39, 0.9
 STUB_SPACE = 0.55
 PIN_LENGTH = 1.0
 
+# WELLS
+WELL_MARGIN = 0.7     # n-well beyond its tie ring
+GUARD_SPACE = 0.6     # n-well edge to the substrate-tie guard ring
+
 
 def snap(value):
     return round(value / GRID) * GRID
@@ -211,33 +215,34 @@ class Row:
     def grow(self, width, height):
         self.width, self.height = max(self.width, width), max(self.height, height)
 
-    def cover(self, layer, margin=0.0, extra=()):
-        """One shape of layer over every MOS of the row (and extra boxes), so no gaps are left."""
-        outlines = self.outlines + list(extra)
+    def cover(self, layer, margin=0.0, extra=(), start=0):
+        """One shape of layer over every MOS of the row from the start'th on (and extra boxes), so no
+        gaps are left."""
+        outlines = self.outlines[start:] + list(extra)
         x0, y0 = min(o[0] for o in outlines) - margin, min(o[1] for o in outlines) - margin
         x1, y1 = max(o[2] for o in outlines) + margin, max(o[3] for o in outlines) + margin
         box(self.cell, layer, x0, y0, x1, y1)
 
 
 # MOS
-def mos(row, device, x, y, strips, gates, gate_side):
+def mos(row, device, x, y, strips, gates, gate_side, tie=None):
     """Place a MOS cell with its activ's lower left at (x, y).
 
     strips: the net of each source or drain strip, left to right; gates: (first finger, last
-    finger, net) for each group of fingers joined by one poly bar.
+    finger, net) for each group of fingers joined by one poly bar. A strip or gate whose net is None
+    gets no terminal, and such a gate is led on Metal1 to the height tie where one is given.
     """
     activ = device.largest(ACTIV)
     ox, oy = x - activ[0][0], y - activ[0][1]
     row.place(device, ox, oy)
     top, bottom = y + activ[1][1] - activ[0][1], y
-    metal = [b for b in device.layers[METAL[1]] if b[1][1] - b[0][1] > 0.3]
     fingers = device.layers[GATPOLY]
-    if len(metal) != len(strips) or len(fingers) != len(strips) - 1:
-        raise SystemExit(f"{device.cell.name}: {len(metal)} strips, {len(fingers)} fingers, {len(strips)} nets")
+    if len(strip_centres(device)) != len(strips) or len(fingers) != len(strips) - 1:
+        raise SystemExit(f"{device.cell.name}: {len(strip_centres(device))} strips, {len(fingers)} fingers, {len(strips)} nets")
     side = "up" if gate_side == "down" else "down"
-    for (corner, far), net in zip(metal, strips):
-        sx = ox + (corner[0] + far[0]) / 2
-        row.terminal(net, sx, top - 0.3 if side == "up" else bottom + 0.3, side)
+    for centre, net in zip(strip_centres(device), strips):
+        if net is not None:
+            row.terminal(net, ox + centre, top - 0.3 if side == "up" else bottom + 0.3, side)
     for first, last, net in gates:
         x0, x1 = ox + fingers[first][0][0], ox + fingers[last][1][0]
         if gate_side == "up":
@@ -249,28 +254,41 @@ def mos(row, device, x, y, strips, gates, gate_side):
         for finger in fingers[first:last + 1]:
             cx = ox + (finger[0][0] + finger[1][0]) / 2
             box(row.cell, CONT, cx - 0.08, contact - 0.08, cx + 0.08, contact + 0.08)
-        row.terminal(net, (x0 + x1) / 2, contact, gate_side)
+        if net is not None:
+            row.terminal(net, (x0 + x1) / 2, contact, gate_side)
+        elif tie is not None:
+            box(row.cell, METAL[1], x0, contact, x1, tie)
     row.grow(0, top + 0.8)
     row.outlines.append((ox + device.box[0], min(oy + device.box[1], bottom - 0.8),
                          ox + device.box[2], max(oy + device.box[3], top + 0.8)))
     return ox + device.box[2]
 
 
-def mos_nets(row, instance, x, y, gate_side, device=None):
-    """Place one schematic MOS with its own nets: sources on even strips, drains on odd."""
+def strip_centres(device):
+    """x of each source or drain strip's centre, from the cell's origin, left to right."""
+    return [(corner[0] + far[0]) / 2 for corner, far in device.layers[METAL[1]] if far[1] - corner[1] > 0.3]
+
+
+def mos_nets(row, instance, x, y, gate_side, device=None, joined=False, tied=False):
+    """Place one schematic MOS with its own nets: sources on even strips, drains on odd.
+
+    joined: the gate gets no terminal, because the caller joins it on Metal1. tied: the sources
+    get no terminal, because they are tied to the bulk's ring beside them.
+    """
     block = row.block
     block.placed.add(instance)
     nets = block.instances[instance]["nets"]
     device = device or block.device(instance)
     count = len(device.layers[GATPOLY])
-    strips = [nets[2] if i % 2 == 0 else nets[0] for i in range(count + 1)]
-    return mos(row, device, x, y, strips, [(0, count - 1, nets[1])], gate_side)
+    strips = [(None if tied else nets[2]) if i % 2 == 0 else nets[0] for i in range(count + 1)]
+    return mos(row, device, x, y, strips, [(0, count - 1, None if joined else nets[1])], gate_side)
 
 
-def dummy_mos(row, instance, x, y, net, gate_side, device=None):
+def dummy_mos(row, instance, x, y, net, gate_side, device=None, tie=None):
+    """A MOS with every terminal on net; with tie, its gate goes to that height on Metal1 instead."""
     device = device or row.block.device(instance)
     count = len(device.layers[GATPOLY])
-    return mos(row, device, x, y, [net] * (count + 1), [(0, count - 1, net)], gate_side)
+    return mos(row, device, x, y, [net] * (count + 1), [(0, count - 1, None if tie else net)], gate_side, tie)
 
 
 # TAPS
@@ -455,51 +473,88 @@ def pair_pattern(first, second, balance):
     return [0] + [owner for owner in half + [1] + half[::-1] for _ in (0, 1)] + [0]
 
 
-def amp():
-    block = Block("cockcrowref_amp")
-    nets = {name: block.instances[name]["nets"] for name in block.instances}
-    fingers = [int(block.instances[n]["params"].get("ng", "1")) for n in devices.PAIR]
-    whole, finger = (block.device(None, name) for name, _ in devices.pair_cells(block.instances))
-    pair = [nets[name] for name in devices.PAIR]
-    block.placed.update(devices.PAIR)
-    pmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_pmos" and n not in devices.PAIR]
-    nmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_nmos"]
+def interdigitated(row, names, owners, x, base, dummy_net, gate_side="down", tie=None):
+    """A pair drawn from x as one shared-diffusion device, finger by finger in the order of owners,
+    between two dummy fingers with every terminal on dummy_net (their gates led to the height tie
+    on Metal1 where one is given)."""
+    block = row.block
+    pair = [block.instances[name]["nets"] for name in names]
     if any(terminals[2:] != pair[0][2:] for terminals in pair):
-        raise SystemExit(f"{', '.join(devices.PAIR)} must share source and bulk to share diffusion")
-
-    # PMOS ROW: dummy, pair, dummy, tail and other PMOS, in a well-tie ring, then the OUT capacitor
-    row = block.row("pmos")
-    height = whole.largest(ACTIV)[1][1] - whole.largest(ACTIV)[0][1]
-    base, top = 2.6, 2.6 + height
-    x = dummy_mos(row, None, 2.4, base, "VDD", "down", finger) + 0.6
-    owners = pair_pattern(*fingers)
+        raise SystemExit(f"{', '.join(names)} must share source and bulk to share diffusion")
+    whole, finger = (block.device(None, name) for name, _ in devices.pair_cells(block.instances, names))
+    block.placed.update(names)
+    x = dummy_mos(row, None, x, base, dummy_net, gate_side, finger, tie) + 0.6
     strips = [pair[0][2] if i % 2 else pair[owners[max(i - 1, 0)]][0] for i in range(len(owners) + 1)]
     groups = [(0, 0)] + [(i, i + 1) for i in range(1, len(owners) - 1, 2)] + [(len(owners) - 1,) * 2]
-    x = mos(row, whole, x, base, strips, [(a, b, pair[owners[a]][1]) for a, b in groups], "down") + 0.6
-    x = dummy_mos(row, None, x, base, "VDD", "down", finger)
+    x = mos(row, whole, x, base, strips, [(a, b, pair[owners[a]][1]) for a, b in groups], gate_side) + 0.6
+    return dummy_mos(row, None, x, base, dummy_net, gate_side, finger, tie)
+
+
+def tied_nmos(row, order, cells, left, base=1.8, gate_side="up", join=None):
+    """NMOS in a row from left inside a substrate-tie ring on VSS; returns the ring's right edge.
+
+    Gates go to gate_side, and the strips and the ring to the other side. Gates on the net join
+    get no terminals: one Metal1 line joins their bars and meets the drain strip of the device
+    whose drain is on join (the diode).
+    """
+    start = len(row.outlines)
+    tall = max(cells[name].largest(ACTIV)[1][1] for name in order)
+    joined, diode = [], None
+    x = left + 2.0
+    for name in order:
+        nets = row.block.instances[name]["nets"]
+        device = cells[name]
+        if nets[1] == join:
+            if gate_side == "up" and device.largest(ACTIV)[1][1] != tall:
+                raise SystemExit(f"{name}: joined gates above their devices need devices of one height")
+            origin = x - device.largest(ACTIV)[0][0]
+            poly = device.layers[GATPOLY]
+            joined += [origin + poly[0][0][0], origin + poly[-1][1][0]]
+            if nets[0] == join and diode is None:
+                diode = origin + strip_centres(device)[1]
+        x = mos_nets(row, name, x, base, gate_side, device, joined=nets[1] == join) + 1.0
+    if join is not None:
+        if diode is None:
+            raise SystemExit(f"{row.block.name}: no diode on {join} to tie its joined gates to")
+        line = base - 0.4 if gate_side == "down" else base + tall + 0.4
+        box(row.cell, METAL[1], min(joined + [diode - 0.08]), line - 0.13, max(joined + [diode + 0.08]), line + 0.13)
+        box(row.cell, METAL[1], diode - 0.08, min(line, base + 0.3), diode + 0.08, max(line, base + tall - 0.3))
+    row.cover(TGO, start=start)
+    return ring(row, left, 0.0, x + 0.3, base + tall + 2.0, "VSS", "p", "down" if gate_side == "up" else "up")
+
+
+def amp():
+    block = Block("cockcrowref_amp")
+    pair = devices.PAIRS[block.name]
+    fingers = [int(block.instances[n]["params"].get("ng", "1")) for n in pair]
+    whole = block.device(None, devices.pair_cells(block.instances, pair)[0][0])
+    pmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_pmos" and n not in pair]
+    nmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_nmos"]
+
+    # PMOS ROW: dummy, pair, dummy, tail and other PMOS, in a well-tie ring inside a substrate-tie
+    # guard ring, then the OUT capacitor
+    row = block.row("pmos")
+    height = whole.largest(ACTIV)[1][1] - whole.largest(ACTIV)[0][1]
+    inset = 0.6 + GUARD_SPACE + WELL_MARGIN
+    left, base = inset, inset + 1.6
+    top = base + height
+    x = interdigitated(row, pair, pair_pattern(*fingers), left + 1.8, base, "VDD")
     for name in pmos:
         x = mos_nets(row, name, x + 0.6, base, "down")
-    x = ring(row, 0.6, base - 1.6, x + 1.0, top + 1.5, "VDD", "n", "up")
-    row.cover(NWELL, 0.7, [(0.6, base - 1.6, x, top + 1.5)])
-    row.cover(TGO, 0.7, [(0.6, base - 1.6, x, top + 1.5)])
-    mim(row, "XCO", x + 2.0, 0.0)
+    x = ring(row, left, base - 1.6, x + 1.0, top + 1.5, "VDD", "n", "up")
+    row.cover(NWELL, WELL_MARGIN, [(left, base - 1.6, x, top + 1.5)])
+    row.cover(TGO, WELL_MARGIN, [(left, base - 1.6, x, top + 1.5)])
+    x = ring(row, 0.0, 0.0, x + inset, top + 1.5 + inset, "VSS", "p", "up")
+    mim(row, "XCO", x + 1.0, 0.0)
 
     # LOWER ROW: load halves in ABBA, D and TAIL resets in a substrate-tie ring, load degeneration,
     # other resistors, other capacitors
     row = block.row("load")
-    y = 1.8
     loads = devices.HALVED[block.name]
-    halves = {name: block.device(None, devices.half_cell(block.instances[name])[0]) for name in loads}
+    cells = {name: block.device(None, devices.half_cell(block.instances[name])[0]) for name in loads}
     others = [n for n in nmos if n not in loads]
-    tall = max([block.device(n).largest(ACTIV)[1][1] for n in others] +
-               [d.largest(ACTIV)[1][1] for d in halves.values()])
-    x = 2.0
-    for name in loads + loads[::-1]:
-        x = mos_nets(row, name, x, y, "up", halves[name]) + 1.0
-    for name in others:
-        x = mos_nets(row, name, x, y, "up") + 1.0
-    row.cover(TGO)
-    x = ring(row, 0.0, 0.0, x + 0.3, y + tall + 2.0, "VSS", "p", "down") + 1.5
+    cells.update({name: block.device(name) for name in others})
+    x = tied_nmos(row, loads + loads[::-1] + others, cells, 0.0) + 1.5
     degeneration = [chain(block, ["XRL1"]), chain(block, ["XRL2"])]
     x = resistor_row(row, [None, (0, 0), (1, 0), None], degeneration, 1.2, "XRL1", "VSS", start=x) + 2.0
     for name in [n for n, d in block.instances.items() if d["model"] == "rppd" and n not in ("XRL1", "XRL2")]:
@@ -523,14 +578,15 @@ def interleave(counts):
     return [j for _, j in sorted(((i + 0.5) * total / n, j) for j, n in enumerate(counts) for i in range(n))]
 
 
-def resistors(row, pieces, dummy, start=0.0):
-    """Interleaved chains with a dummy at each end, every chain entering at the top."""
-    pitch = max(1.0, devices.um(row.block.instances[dummy]["params"], "w") + 0.5)
+def resistors(row, pieces, dummy, start=0.0, enter_top=True, pitch=None, ground="VSS"):
+    """Interleaved chains with a dummy on ground at each end, every chain entering at the top (or
+    at the bottom)."""
+    pitch = pitch or max(1.0, devices.um(row.block.instances[dummy]["params"], "w") + 0.5)
     slots, seen = [None], [0] * len(pieces)
     for j in interleave([len(piece) for piece in pieces]):
         slots.append((j, seen[j]))
         seen[j] += 1
-    return resistor_row(row, slots + [None], pieces, pitch, dummy, "VSS", enter_top=True, start=start)
+    return resistor_row(row, slots + [None], pieces, pitch, dummy, ground, enter_top=enter_top, start=start)
 
 
 def npn_array(row, block, ground, pitch=(7.1, 7.6)):
@@ -595,27 +651,39 @@ def npn_array(row, block, ground, pitch=(7.1, 7.6)):
     return ring(row, 0.0, 0.0, right + 0.6, top + 0.6, ground, "p", "down")
 
 
-def own_wells(row, order, devices_of, dummy, base, height, space=2.0):
-    """PMOS in a row, each in an n-well of its own inside a tie ring on its bulk net.
+def own_wells(row, order, devices_of, dummy, base, height, space=2.0, start=0.6, gate_side="down", tied=False):
+    """PMOS in a row from start, each in an n-well of its own inside a tie ring on its bulk net.
 
     The names in order are drawn with the cells in devices_of, between two dummies on VDD drawn
-    with the dummy cell. Every ring is as tall as the tallest device, and the wells stand space apart.
+    with the dummy cell where one is given. Every ring is as tall as the tallest device, and the
+    wells stand space apart. Gates go to gate_side and the rings to the other side. With tied, each
+    device's source strip is tied to its ring on Metal1, and the ring, which then carries source and
+    bulk, goes with the gates. Returns the last ring's right edge.
     """
     top = base + height
-    x = 0.6
-    for name in [None] + order + [None]:
+    side = "up" if gate_side == "down" else "down"
+    x = start
+    ends = [None] if dummy else []
+    for name in ends + order + ends:
         device = dummy if name is None else devices_of[name]
         left = x
         if name is None:
-            end = dummy_mos(row, None, left + 1.8, base, "VDD", "down", device)
+            end = dummy_mos(row, None, left + 1.8, base, "VDD", gate_side, device)
             bulk = "VDD"
         else:
-            end = mos_nets(row, name, left + 1.8, base, "down", device)
-            bulk = row.block.instances[name]["nets"][3]
-        right = ring(row, left, base - 1.6, end + 1.2, top + 1.5, bulk, "n", "up")
-        box(row.cell, NWELL, left - 0.7, base - 2.3, right + 0.7, top + 2.2)
-        x = right + 1.4 + space
-    row.cover(TGO, 0.7, [(0.6, base - 1.6, right, top + 1.5)])
+            nets = row.block.instances[name]["nets"]
+            bulk = nets[3]
+            end = mos_nets(row, name, left + 1.8, base, gate_side, device, tied=tied)
+            if tied:
+                if nets[2] != bulk or len(device.layers[GATPOLY]) != 1:
+                    raise SystemExit(f"{name}: only a one-finger device with its source on its bulk is tied to its ring")
+                source = left + 1.8 - device.largest(ACTIV)[0][0] + strip_centres(device)[0]
+                box(row.cell, METAL[1], left + 0.17, base + 0.3, source + 0.08, top - 0.3)
+        right = ring(row, left, base - 1.6, end + 1.2, top + 1.5, bulk, "n", gate_side if tied else side)
+        box(row.cell, NWELL, left - WELL_MARGIN, base - 2.3, right + WELL_MARGIN, top + 2.2)
+        x = right + 2 * WELL_MARGIN + space
+    row.cover(TGO, WELL_MARGIN, [(start, base - 1.6, right, top + 1.5)])
+    return right
 
 
 def core():
@@ -673,8 +741,113 @@ def core():
     block.write()
 
 
+# BUFFER
+def twin_pattern(first, second):
+    """Owner (0 first, 1 second) of each finger of two devices with the same even finger count.
+
+    One finger of the first device sits at each end. Between them, fingers go in twos that share a
+    drain strip and alternate between the second device and the first, mirror symmetric.
+    """
+    if first != second or first % 2:
+        raise SystemExit(f"fingers of {first} and {second} give no mirror-symmetric interdigitation")
+    twos = [1 - i % 2 for i in range(first - 1)]
+    return [0] + [owner for owner in twos for _ in (0, 1)] + [0]
+
+
+def spaced(block, name, space=0.3):
+    """Pitch of a resistor's segments with bodies space apart; 0.3 um passes both the kit's KLayout
+    deck and Magic, and keeps the buffer's resistor row as narrow as its transistor row."""
+    return devices.um(block.instances[name]["params"], "w") + space
+
+
+def buffer():
+    block = Block("cockcrowref_buffer")
+    pair = devices.PAIRS[block.name]
+    fingers = [int(block.instances[n]["params"].get("ng", "1")) for n in pair]
+    whole = block.device(None, devices.pair_cells(block.instances, pair)[0][0])
+    tails = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_pmos" and n not in pair]
+    nmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_nmos"]
+    rppd = [n for n, d in block.instances.items() if d["model"] == "rppd"]
+    degenerations = [n for n in rppd if block.instances[n]["nets"][0] == "VDD"]
+    well = block.instances[pair[0]]["nets"][3]
+
+    # RESISTOR ROW: the tail degenerations interleaved, then the filter resistor
+    # Every chain enters and leaves at the bottom, and the dummies sit on VDD, so the whole row
+    # meets only the channel below, which carries VDD and the tail transistors' nets.
+    row = block.row("resistors")
+    chains = [chain(block, [name]) for name in degenerations]
+    filters = [chain(block, [name]) for name in rppd if name not in degenerations]
+    if any(len(pieces) % 2 for pieces in chains + filters):
+        raise SystemExit(f"{block.name}: every resistor needs an even number of segments to leave at the bottom")
+    x = resistors(row, chains, degenerations[0], enter_top=False, pitch=spaced(block, degenerations[0]), ground="VDD") + 2.0
+    for pieces in filters:
+        slots = [None] + [(0, k) for k in range(len(pieces))] + [None]
+        x = resistor_row(row, slots, [pieces], spaced(block, pieces[0][2]), pieces[0][2], "VDD", start=x) + 2.0
+
+    # PMOS ROW: the tail halves side by side, each in a well on its source, then the pair in its
+    # well on TAIL, then XCF; gates up, drains down
+    row = block.row("pmos")
+    height = whole.largest(ACTIV)[1][1] - whole.largest(ACTIV)[0][1]
+    base = 2.6
+    top = base + height
+    cells = {name: block.device(name) for name in tails}
+    short = max(d.largest(ACTIV)[1][1] - d.largest(ACTIV)[0][1] for d in cells.values())
+    left = own_wells(row, tails, cells, None, base, short, gate_side="up", tied=True) + 2 * WELL_MARGIN + 2.0
+    x = interdigitated(row, pair, twin_pattern(*fingers), left + 1.8, base, well, "up", top + 1.2)
+    x = ring(row, left, base - 1.6, x + 1.2, top + 1.5, well, "n", "down")
+    box(row.cell, NWELL, left - WELL_MARGIN, base - 2.3, x + WELL_MARGIN, top + 2.2)
+    row.cover(TGO, WELL_MARGIN, [(left, base - 1.6, x, top + 1.5)])
+    mim(row, "XCF", x + 2.0, 0.0)
+
+    # LOAD ROW: load halves in ABBA, their gates joined to the diode, then the TAIL and D resets,
+    # in a substrate-tie ring; strips up, reset gates down
+    row = block.row("load")
+    loads = devices.HALVED[block.name]
+    cells = {name: block.device(None, devices.half_cell(block.instances[name])[0]) for name in loads}
+    others = [n for n in nmos if n not in loads]
+    cells.update({name: block.device(name) for name in others})
+    tied_nmos(row, loads + loads[::-1] + others, cells, 0.0, gate_side="down", join=block.instances[loads[0]]["nets"][1])
+
+    block.assemble()
+    block.write()
+
+
+# ENABLE
+def pmos_well(row, order, left, base, net):
+    """PMOS from left, gates up, in one n-well inside a tie ring on net led down; returns the well's right edge."""
+    cells = [row.block.device(name) for name in order]
+    tall = max(d.largest(ACTIV)[1][1] - d.largest(ACTIV)[0][1] for d in cells)
+    start = len(row.outlines)
+    x = left + WELL_MARGIN + 1.8
+    for name, cell in zip(order, cells):
+        x = mos_nets(row, name, x, base, "up", cell) + 1.0
+    right = ring(row, left + WELL_MARGIN, base - 1.6, x + 0.2, base + tall + 1.5, net, "n", "down")
+    box(row.cell, NWELL, left, base - 2.3, right + WELL_MARGIN, base + tall + 2.2)
+    row.cover(TGO, WELL_MARGIN, [(left + WELL_MARGIN, base - 1.6, right, base + tall + 1.5)], start=start)
+    return right + WELL_MARGIN
+
+
+def enable():
+    block = Block("cockcrowref_enable")
+    row = block.row("switches")
+    base = 2.6
+
+    # MIRG's pull-up by the left edge, where the pins are, then the limiter and AO's pull-down
+    # together, VREF's pull-down and the inverter
+    x = pmos_well(row, ["XMU"], 0.0, base, "VDD") + 1.0
+    names = ["XMAW", "XMAO", "XMV", "XMN"]
+    limiter = block.instances["XMAW"]["nets"][1]
+    x = tied_nmos(row, names, {name: block.device(name) for name in names}, x, base, join=limiter) + 1.0
+    pmos_well(row, ["XMP"], x, base, "VDD")
+
+    block.assemble()
+    block.write()
+
+
 if __name__ == "__main__":
     OUT.mkdir(parents=True, exist_ok=True)
     trim()
     amp()
     core()
+    buffer()
+    enable()

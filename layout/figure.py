@@ -39,5 +39,5 @@ def picture(block, size=1100):
 
 
 # klayout -zz -r layout/figure.py [-rd blocks="cockcrowref_amp"]
-for name in globals().get("blocks", "cockcrowref_trim cockcrowref_amp cockcrowref_core").split():
+for name in globals().get("blocks", "cockcrowref_trim cockcrowref_amp cockcrowref_core cockcrowref_buffer cockcrowref_enable").split():
     picture(name)

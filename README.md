@@ -137,7 +137,7 @@ Apart from gdstk, matplotlib and `pya`, the Python code uses the standard librar
 |---|---|
 | `ip/` | one SPICE subcircuit per block: `cockcrowref` (top), `_core`, `_amp`, `_trim`, `_buffer`, `_enable`, the top's xschem symbol, and `netlist.py`, the netlist reader that the model, the tools and the layout script share |
 | `benches/` | ngspice decks, the trim command bench, the figures taken from the decks' records and the measurements they use |
-| `layout/` | the gdstk script that draws the core, amplifier and trim, the PCell writer, Magic's DRC and the pictures |
+| `layout/` | the gdstk script that draws the five blocks and assembles the macro, the PCell writer, Magic's DRC and the pictures |
 | `model/` | the model (output, noise, start-up, mismatch), its block decks, and the production trim procedure |
 | `tools/` | gm/ID tables, operating points, trim-law fit, error budget, corner runs, trim yield, datasheet plots, patch and README writers |
 | `signoff/` | the configuration, the locked limits and the pending list |
