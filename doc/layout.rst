@@ -220,8 +220,9 @@ Results
 Each block has its own configuration of kind analog (``signoff/cockcrowref_{trim,amp,core,buffer,enable}.toml``)
 with the three corners of the specification, its GDS, capacitance extraction and one row on the
 block alone, simulated on the extracted netlist. The figures below are from ``make layout`` and then
-``signoff run signoff/cockcrowref_X.toml -j 2`` on each configuration, with every check passed
-(extracted layout, no mismatch) and the core's planted fault caught by LVS.
+``signoff run signoff/cockcrowref_X.toml -j 2`` on each configuration at commit 753cb9e, with every
+check passed (extracted layout, no mismatch) and the core's planted fault caught by LVS. The
+guard ring left the amplifier's offset unchanged to the last digit.
 
 ============ ============= ========== =========== =======================================================
 Block        Size (um)     Area (um2) LVS         Row, tt, slow_cold and fast_hot
@@ -234,7 +235,7 @@ core         190.4 x 227.2 43269      55 devices, VC where TA equals TB 475.6, 4
                                       9 ports     within 420 to 520 mV
 buffer       59.2 x 124.8  7384       12 devices, follower error VREF - VC 0.508, 0.526 and 0.435 mV,
                                       7 ports     within 0 to 0.82 mV
-enable       28.6 x 17.3   495        6 devices,  ENB down to 10 % of VDD 0.644, 0.732 and 0.608 ns
+enable       28.6 x 17.3   495        6 devices,  ENB down to 10 % of VDD 1.514, 1.873 and 1.328 ns
                                       7 ports     after EN's edge, at most 10 ns
 ============ ============= ========== =========== =======================================================
 
@@ -324,3 +325,5 @@ Figures
 
 The pictures in this document are generated from the GDS by ``klayout -zz -r layout/figure.py``
 after ``make layout``. Each carries a line that names the script and the GDS it came from.
+The amplifier, buffer and enable pictures are from the build of commit 753cb9e. The trim and core
+pictures are older, because their GDS came out of that build shape for shape as before.
