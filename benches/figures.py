@@ -10,6 +10,10 @@ from benches.measure import interpolate, mean_between, phase_margin, read_wrdata
 BAND = (0.3, 0.9)   # a live reference ends here, a dead one at 0 V
 TOLERANCE = 1e-3
 TAIL_THRESHOLD = 0.7   # V, |vth| of the amplifier tail at typical
+# An enabled window ends where EN leaves its high level. The power-down pulls VREF down within a
+# nanosecond, before EN at the pin is half way down, so a window cut at EN's midpoint reads the start
+# of the discharge as the final value.
+EN_HELD = 0.95
 PSRR_SPAN = (10.0, 30e6)   # Hz
 PSRR_POINTS = (("psrr_1meg_db", 1e6), ("psrr_20meg_db", 20.8e6))   # 20.8 MHz is the receiver's quench rate
 
@@ -40,7 +44,8 @@ def startup(folder, events):
     enb = [row[4] for row in rows]
     mirror = [-row[5] for row in rows]
 
-    rising, falling = edges(t, en, 0.5 * max(en))
+    rising, _ = edges(t, en, 0.5 * max(en))
+    _, falling = edges(t, en, EN_HELD * max(en))
     if len(rising) != events:
         raise ValueError(f"{len(rising)} enable edges in the record, {events} expected")
     stops = [next((edge for edge in falling if edge > start), t[-1]) for start in rising]
@@ -96,7 +101,7 @@ def powerup(folder, level):
     ramp_end = next(time for time, value in zip(t, vdd) if value >= 0.99 * top)
 
     # EN follows the supply up, then a power-down and a second enable check the state that the ramp left
-    _, falling = edges(t, en, 0.5 * max(en))
+    _, falling = edges(t, en, EN_HELD * max(en))
     if len(falling) != 1:
         raise ValueError(f"{len(falling)} falling EN edges in the record, 1 expected")
     again, _ = edges(t, en, 0.5 * max(en))

@@ -335,6 +335,18 @@ class StartupTest(FolderCase):
                     self.assertNotIn(name, found)
 
     # an ENB in phase with EN first falls when EN falls, 10 us late
+    # the power-down starts pulling VREF down while EN is still above its midpoint
+    def test_window_ends_as_en_starts_to_fall(self):
+        lines = startup_record((0.3e-6, 0.5e-6, 0.8e-6))
+        fields = lines[109].split()
+        fields[1] = f"{float(fields[1]) - 0.003:.12e}"
+        fields[5] = f"{0.6 * SWING:.12e}"
+        lines[109] = " ".join(fields)
+        write(self.folder, "startup.dat", lines)
+        found = self.figures("startup")
+        self.assertAlmostEqual(found["vref_mv"], 600.0, delta=0.1)
+        self.assertAlmostEqual(found["settle_1_us"], settle_expected(0.3e-6, 0.600), delta=0.01)
+
     def test_enb_in_phase_refused(self):
         write(self.folder, "startup.dat", startup_record((0.3e-6, 0.5e-6, 0.8e-6), inverted=False))
         self.assertRefused("startup")
@@ -397,6 +409,19 @@ class PowerupTest(FolderCase):
         self.assertRefused("powerup", "--level", "1.619")
         (Path(self.folder) / "powerup.dat").unlink()
         self.assertRefused("powerup", "--level", "1.619")
+
+    # the power-down starts pulling VREF down while EN is still above its midpoint
+    def test_window_ends_as_en_starts_to_fall(self):
+        lines = powerup_record()
+        last = round(22.5e-6 / 50e-9) - 1
+        fields = lines[last].split()
+        fields[1] = f"{float(fields[1]) - 0.003:.12e}"
+        fields[5] = f"{0.6 * SWING:.12e}"
+        lines[last] = " ".join(fields)
+        write(self.folder, "powerup.dat", lines)
+        found = self.figures("powerup", "--level", "1.619")
+        self.assertAlmostEqual(found["vref_mv"], 600.0, delta=0.1)
+        self.assertAlmostEqual(found["reenable_mv"], 0.0, delta=0.01)
 
     # a reference already within 1 mV when the supply crosses the level settles in 0 us
     def test_settled_before_crossing(self):
