@@ -87,10 +87,14 @@ build:
 
 # drawn core, amplifier, trim, buffer and enable: the kit's PCells one at a time, then the gdstk script
 PYTHON_EXE ?= /opt/eda/bin/python3
-.PHONY: layout
-layout: build
+.PHONY: blocks layout
+blocks: build
 	$(PYTHON_EXE) layout/pcells.py
 	build/venv/bin/python layout/draw.py
+
+# the macro assembled from the five blocks, with its LEF abstract
+layout: blocks
+	build/venv/bin/python layout/top.py
 signoff: layout
 
 # the layout pictures in doc/, from the built GDS
