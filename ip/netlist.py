@@ -94,8 +94,9 @@ def size(instance, name, default=None):
 
 # SUBCIRCUITS
 
-def subcircuits(text, file):
-    """(cell, ports, instances) of each subcircuit in one netlist, in file order."""
+def subcircuits(text, file, skip=""):
+    """(cell, ports, instances) of each subcircuit in one netlist, in file order. Element lines whose
+    first letter is in skip (such as "cr" for an extracted netlist's parasitics) are passed over."""
     found, open_cell = [], None
     for first, last, statement in logical_lines(text):
         where = f"{file} line {first}"
@@ -114,6 +115,9 @@ def subcircuits(text, file):
             if len(words) > 1 and words[1] != open_cell[0]:
                 raise ValueError(f"{where}: .ends {words[1]} closes {open_cell[0]}")
             open_cell = None
+        elif keyword[0] in skip.lower() and not keyword.startswith("."):
+            if open_cell is None:
+                raise ValueError(f"{where}: {words[0]} stands outside a subcircuit")
         elif keyword.startswith("x"):
             if open_cell is None:
                 raise ValueError(f"{where}: {words[0]} stands outside a subcircuit")

@@ -139,6 +139,21 @@ class BrokenNetlistTest(unittest.TestCase):
 
 # THE PROJECT'S NETLISTS
 
+# an extracted netlist adds its parasitics as C and R lines, which only a reader told to skip them passes over
+class ExtractedTest(unittest.TestCase):
+    def test_parasitics_skipped(self):
+        text = (CASES.parent / "limiter" / "extracted.spice").read_text()
+        cells = {cell: instances for cell, _, instances in netlist.subcircuits(text, "extracted.spice", skip="cr")}
+        self.assertEqual([instance.name for instance in cells["cockcrowref_enable"]], [f"X{n}" for n in range(6)])
+        self.assertEqual(len(cells["cockcrowref_trim"]), 1)
+        with self.assertRaisesRegex(ValueError, "extracted.spice line 9: cannot read 'C0 AO VSS 1.27f'"):
+            netlist.subcircuits(text, "extracted.spice")
+
+    def test_skipped_line_outside_a_subcircuit_fails(self):
+        with self.assertRaisesRegex(ValueError, "C9 stands outside a subcircuit"):
+            netlist.subcircuits("C9 a b 1f\n.subckt a x\n.ends a\n", "loose.spice", skip="c")
+
+
 class ProjectTest(unittest.TestCase):
     def test_netlist_walk(self):
         devices = list(netlist.leaves(netlist.read_cells(ROOT / "ip"), "cockcrowref", "xdut"))
