@@ -523,13 +523,30 @@ def tied_nmos(row, order, cells, left, base=1.8, gate_side="up", join=None):
     return ring(row, left, 0.0, x + 0.3, base + tall + 2.0, "VSS", "p", "down" if gate_side == "up" else "up")
 
 
-def amp():
-    block = Block("cockcrowref_amp")
+def shared_pair(block):
+    """A block's input pair, the finger count of each device, and the one cell that draws them all."""
     pair = devices.PAIRS[block.name]
     fingers = [int(block.instances[n]["params"].get("ng", "1")) for n in pair]
-    whole = block.device(None, devices.pair_cells(block.instances, pair)[0][0])
-    pmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_pmos" and n not in pair]
-    nmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_nmos"]
+    return pair, fingers, block.device(None, devices.pair_cells(block.instances, pair)[0][0])
+
+
+def of_model(block, model, leave=()):
+    return [n for n, d in block.instances.items() if d["model"] == model and n not in leave]
+
+
+def load_order(block, nmos):
+    """A load's halves in ABBA, then the block's other NMOS, with the cell that draws each."""
+    loads = devices.HALVED[block.name]
+    cells = {name: block.device(None, devices.half_cell(block.instances[name])[0]) for name in loads}
+    others = [n for n in nmos if n not in loads]
+    cells.update({name: block.device(name) for name in others})
+    return loads + loads[::-1] + others, cells
+
+
+def amp():
+    block = Block("cockcrowref_amp")
+    pair, fingers, whole = shared_pair(block)
+    pmos, nmos = of_model(block, "sg13_hv_pmos", pair), of_model(block, "sg13_hv_nmos")
 
     # PMOS ROW: dummy, pair, dummy, tail and other PMOS, in a well-tie ring inside a substrate-tie
     # guard ring, then the OUT capacitor
@@ -550,11 +567,8 @@ def amp():
     # LOWER ROW: load halves in ABBA, D and TAIL resets in a substrate-tie ring, load degeneration,
     # other resistors, other capacitors
     row = block.row("load")
-    loads = devices.HALVED[block.name]
-    cells = {name: block.device(None, devices.half_cell(block.instances[name])[0]) for name in loads}
-    others = [n for n in nmos if n not in loads]
-    cells.update({name: block.device(name) for name in others})
-    x = tied_nmos(row, loads + loads[::-1] + others, cells, 0.0) + 1.5
+    order, cells = load_order(block, nmos)
+    x = tied_nmos(row, order, cells, 0.0) + 1.5
     degeneration = [chain(block, ["XRL1"]), chain(block, ["XRL2"])]
     x = resistor_row(row, [None, (0, 0), (1, 0), None], degeneration, 1.2, "XRL1", "VSS", start=x) + 2.0
     for name in [n for n, d in block.instances.items() if d["model"] == "rppd" and n not in ("XRL1", "XRL2")]:
@@ -762,12 +776,8 @@ def spaced(block, name, space=0.3):
 
 def buffer():
     block = Block("cockcrowref_buffer")
-    pair = devices.PAIRS[block.name]
-    fingers = [int(block.instances[n]["params"].get("ng", "1")) for n in pair]
-    whole = block.device(None, devices.pair_cells(block.instances, pair)[0][0])
-    tails = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_pmos" and n not in pair]
-    nmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_nmos"]
-    rppd = [n for n, d in block.instances.items() if d["model"] == "rppd"]
+    pair, fingers, whole = shared_pair(block)
+    tails, nmos, rppd = of_model(block, "sg13_hv_pmos", pair), of_model(block, "sg13_hv_nmos"), of_model(block, "rppd")
     degenerations = [n for n in rppd if block.instances[n]["nets"][0] == "VDD"]
     well = block.instances[pair[0]]["nets"][3]
 
@@ -802,11 +812,8 @@ def buffer():
     # LOAD ROW: load halves in ABBA, their gates joined to the diode, then the TAIL and D resets,
     # in a substrate-tie ring; strips up, reset gates down
     row = block.row("load")
-    loads = devices.HALVED[block.name]
-    cells = {name: block.device(None, devices.half_cell(block.instances[name])[0]) for name in loads}
-    others = [n for n in nmos if n not in loads]
-    cells.update({name: block.device(name) for name in others})
-    tied_nmos(row, loads + loads[::-1] + others, cells, 0.0, gate_side="down", join=block.instances[loads[0]]["nets"][1])
+    order, cells = load_order(block, nmos)
+    tied_nmos(row, order, cells, 0.0, gate_side="down", join=block.instances[order[0]]["nets"][1])
 
     block.assemble()
     block.write()

@@ -33,11 +33,12 @@ def picture(block, size=1100):
     scale = size / max(frame.width(), frame.height())
     width, height = max(300, round(frame.width() * scale)), round(frame.height() * scale)
     view.zoom_box(frame)
-    path = ROOT / "doc" / f"layout_{block.rsplit('_', 1)[-1]}.png"
+    path = ROOT / "doc" / f"layout_{block.rsplit('_', 1)[-1] if '_' in block else 'macro'}.png"
     view.save_image(str(path), width, height)
     print(f"figure: {path.relative_to(ROOT)}, {width} x {height} pixels")
 
 
 # klayout -zz -r layout/figure.py [-rd blocks="cockcrowref_amp"]
-for name in globals().get("blocks", "cockcrowref_trim cockcrowref_amp cockcrowref_core cockcrowref_buffer cockcrowref_enable").split():
+for name in globals().get("blocks", "cockcrowref_trim cockcrowref_amp cockcrowref_core cockcrowref_buffer cockcrowref_enable "
+                          "cockcrowref").split():
     picture(name)

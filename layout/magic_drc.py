@@ -14,6 +14,7 @@ MAGICRC = KIT / "libs.tech/magic/ihp-sg13g2.magicrc"
 PCELLS = ROOT / "build/layout/pcells"
 OUT = ROOT / "build/magic_drc"
 TIMEOUT = 1800
+BOUNDARY_LAYER = 189
 
 # Magic reads the kit's cells after 'gds readonly true', which keeps their layers as drawn.
 # Each top cell is flattened into a new cell before the check. Magic's listall re-checks only the
@@ -221,12 +222,21 @@ def kit_instances(gds, top, kit_cells):
         if copy is None or geometry(copy) != geometry(cells[name]):
             raise ReportError(f"{name} in {gds.name} differs from {kit_cells[name].name}, so its bare count does not apply")
         outlines[name] = outline(copy)
-    return found, outline(cells[top]), outlines
+    return found, drawn_outline(cells[top]), outlines
 
 
 def outline(cell):
     (x0, y0), (x1, y1) = cell.bounding_box()
     return (x0, y0, x1, y1)
+
+
+def drawn_outline(cell):
+    """Outline of a cell's shapes without its prBoundary, which Magic leaves out of its box."""
+    boxes = [polygon.bounding_box() for polygon in cell.get_polygons() if polygon.layer != BOUNDARY_LAYER]
+    if not boxes:
+        raise ReportError(f"{cell.name} holds no shapes")
+    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes),
+            max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
 
 
 # RUN

@@ -12,6 +12,7 @@ from ip.netlist import TOP, read_cells, read_ports
 from draw import ACTIV, CONT, METAL, OUT, PAD, PSD, STUB, box, frange, snap, stack
 
 PIN_TYPE, TEXT_TYPE = 2, 25
+BOUNDARY = (189, 4)   # prBoundary, the outline that the LEF gives
 
 # FLOORPLAN
 # Every side of the macro has, from the outside in: a strip that only pin tabs cross, the VSS ring on
@@ -297,6 +298,8 @@ def assemble():
         box(top, METAL[metal], x, 0.0, x + RING, reach)
         box(top, pin_layer(metal), x, 0.0, x + RING, EDGE)
         label(top, net, metal, x + RING / 2, EDGE / 2)
+
+    box(top, BOUNDARY, 0.0, 0.0, width, height)
 
     if set(ports) != set(BOTTOM_PINS) | set(supply_pins):
         raise SystemExit(f"top: the macro's ports {ports} are not the pins drawn")

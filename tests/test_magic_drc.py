@@ -249,10 +249,15 @@ class Polygon:
     def __init__(self, layer, points):
         self.layer, self.datatype, self.points = layer, 0, Points(points)
 
+    def bounding_box(self):
+        xs, ys = [x for x, _ in self.points], [y for _, y in self.points]
+        return (min(xs), min(ys)), (max(xs), max(ys))
+
 
 class Cell:
-    def __init__(self, polygons):
+    def __init__(self, polygons, name="scratch"):
         self.polygons = polygons
+        self.name = name
 
     def get_polygons(self):
         return self.polygons
@@ -271,6 +276,21 @@ class GeometryTest(unittest.TestCase):
         moved = [[0, 0], [1.01, 0], [1.01, 1], [0, 1]]
         self.assertNotEqual(magic_drc.geometry(Cell([Polygon(8, square)])), magic_drc.geometry(Cell([Polygon(8, moved)])))
         self.assertNotEqual(magic_drc.geometry(Cell([Polygon(8, square)])), magic_drc.geometry(Cell([Polygon(10, square)])))
+
+
+# the macro's prBoundary is wider than its shapes, and Magic's box leaves it out
+class OutlineTest(unittest.TestCase):
+    def test_boundary_left_out(self):
+        shapes = [Polygon(8, [[1, 0], [5, 0], [5, 2], [1, 2]]), Polygon(10, [[2, -1], [3, -1], [3, 1], [2, 1]])]
+        boundary = Polygon(magic_drc.BOUNDARY_LAYER, [[0, -2], [7, -2], [7, 3], [0, 3]])
+        for polygons in (shapes + [boundary], [boundary] + shapes):
+            with self.subTest(first=polygons[0].layer):
+                self.assertEqual(magic_drc.drawn_outline(Cell(polygons)), (1, -1, 5, 2))
+
+    def test_boundary_alone_fails(self):
+        boundary = Polygon(magic_drc.BOUNDARY_LAYER, [[0, 0], [7, 0], [7, 3], [0, 3]])
+        with self.assertRaises(magic_drc.ReportError):
+            magic_drc.drawn_outline(Cell([boundary]))
 
 
 # RUNNING MAGIC
