@@ -135,6 +135,33 @@ class ReadmeTableTest(unittest.TestCase):
         self.assertIn("extracted layouts of amp, core and trim (capacitance only), with buffer and enable as", text)
         self.assertIn("| % |  |  | not measured | not measured |", text)
 
+    def test_every_block_extracted(self):
+        (self.folder / "table.md").write_text(TABLE)
+        for cell in ("core", "amp", "trim", "buffer", "enable"):
+            (self.netlists / f"cockcrowref_{cell}.spice").write_text("")
+        text = self.section()
+        self.assertIn("extracted layouts of amp, buffer, core, enable and trim (capacitance only).", text)
+        self.assertNotIn("schematic netlists", text)
+
+    # the macro's run holds one netlist, the whole macro extracted flat
+    def test_whole_macro(self):
+        (self.folder / "table.md").write_text(TABLE.replace("missed on the schematic", "met"))
+        (self.netlists / "cockcrowref.spice").write_text("")
+        text = readme_table.section(self.folder / "table.md", self.folder / "report.json", "abc1234", self.netlists,
+                                    config="cockcrowref_macro",
+                                    markers=(readme_table.MACRO_BEGIN, readme_table.MACRO_END))
+        self.assertTrue(text.startswith(readme_table.MACRO_BEGIN) and text.endswith(readme_table.MACRO_END))
+        self.assertIn("`signoff run signoff/cockcrowref_macro.toml`", text)
+        self.assertIn("whole macro's layout, extracted flat", text)
+        self.assertIn("| 36.858 to 51.774 | extracted macro | met |", text)
+
+    def test_missing_section_refused(self):
+        with self.assertRaises(ValueError):
+            readme_table.replace_between("no markers here", (readme_table.MACRO_BEGIN, readme_table.MACRO_END), "x")
+        text = f"a {readme_table.MACRO_BEGIN} old {readme_table.MACRO_END} b"
+        self.assertEqual(readme_table.replace_between(text, (readme_table.MACRO_BEGIN, readme_table.MACRO_END), "new"),
+                         "a new b")
+
     def test_model_rows_named_by_bench(self):
         (self.folder / "table.md").write_text(TABLE.replace("|  | % |  |  |  | not measured |",
                                                             "| 9.2 | % | tt | 9.2 | 9.2 | met on the schematic |"))

@@ -11,6 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results: written by tools/readme_table.py -->"
 END = "<!-- end of results -->"
+MACRO_BEGIN = "<!-- macro results: written by tools/readme_table.py -->"
+MACRO_END = "<!-- end of macro results -->"
+TOP = "cockcrowref"
 
 
 def source(status):
@@ -32,7 +35,7 @@ def netlists(folder):
 
 
 def short(cells):
-    names = [cell.replace("cockcrowref_", "") for cell in cells]
+    names = ["macro" if cell == TOP else cell.replace("cockcrowref_", "") for cell in cells]
     return " and ".join([", ".join(names[:-1]), names[-1]] if len(names) > 1 else names)
 
 
@@ -87,7 +90,7 @@ def head_commit():
 
 # README SECTION
 
-def section(table_path, report_path, commit, netlist_folder, row_benches=None):
+def section(table_path, report_path, commit, netlist_folder, row_benches=None, config=TOP, markers=(BEGIN, END)):
     table = table_rows(table_path)
     verdict, stamp = run_verdict(report_path)
     extracted, schematic = netlists(netlist_folder)
@@ -101,24 +104,40 @@ def section(table_path, report_path, commit, netlist_folder, row_benches=None):
         row, limit, worst, unit, where, least, greatest, status = cells
         spread = f"{least} to {greatest}" if least and greatest else ""
         origin = source(status)
-        if mixed and origin == "schematic":
+        # a run with no schematic cell words a figure only met or missed
+        if origin == "not measured" and worst:
+            origin = "schematic" if schematic or not extracted else "extracted"
+        if mixed and origin in ("schematic", "extracted"):
             origin, status = mixed, status.replace(" on the schematic", "")
         if row_benches is not None and row_benches[index] == "model" and origin != "not measured":
             origin = "model" + (f", blocks of {mixed}" if mixed else "")
         rows.append(f"| {row} | {limit} | {worst} | {unit} | {where} | {spread} | {origin} | {status} |")
-    if extracted:
+    if extracted == [TOP] and not schematic:
+        cells = "Every figure is from the whole macro's layout, extracted flat (capacitance only)."
+    elif extracted and schematic:
         cells = (f"Every transistor figure is from the extracted layouts of {short(extracted)} (capacitance only), "
-                 f"with {short(schematic) or 'no other cell'} as schematic netlists.")
+                 f"with {short(schematic)} as schematic netlists.")
+    elif extracted:
+        cells = f"Every transistor figure is from the extracted layouts of {short(extracted)} (capacitance only)."
     else:
         cells = "Every transistor figure is from the schematic netlists, since no block is drawn yet."
-    head = (f"Figures from `signoff run signoff/cockcrowref.toml` on {stamp}, commit {commit}, "
+    head = (f"Figures from `signoff run signoff/{config}.toml` on {stamp}, commit {commit}, "
             f"verdict {verdict}. {cells}")
-    return "\n".join([BEGIN, "", head, "", *rows, "", END])
+    return "\n".join([markers[0], "", head, "", *rows, "", markers[1]])
+
+
+def replace_between(text, markers, new):
+    pattern = re.compile(re.escape(markers[0]) + ".*?" + re.escape(markers[1]), re.S)
+    if not pattern.search(text):
+        raise ValueError(f"README.md has no section {markers[0]}")
+    return pattern.sub(lambda _: new, text)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="table of results in README.md from the last signoff run")
+    parser = argparse.ArgumentParser(description="tables of results in README.md from the last signoff runs of the "
+                                     "models configuration and of the macro's")
     parser.add_argument("--run", type=Path, default=ROOT / "build" / "signoff" / "cockcrowref")
+    parser.add_argument("--macro-run", type=Path, default=ROOT / "build" / "signoff" / "cockcrowref_macro")
     arguments = parser.parse_args(argv)
     try:
         commit = head_commit()
@@ -126,12 +145,11 @@ def main(argv=None):
                               (ROOT / "signoff" / "cockcrowref.toml").read_text())
         text = section(arguments.run / "spec" / "table.md", arguments.run / "report.json", commit,
                        arguments.run / "netlists", row_benches)
+        macro = section(arguments.macro_run / "spec" / "table.md", arguments.macro_run / "report.json", commit,
+                        arguments.macro_run / "netlists", config="cockcrowref_macro", markers=(MACRO_BEGIN, MACRO_END))
         readme = ROOT / "README.md"
-        old = readme.read_text()
-        pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
-        if not pattern.search(old):
-            raise ValueError("README.md has no results section")
-        readme.write_text(pattern.sub(lambda _: text, old))
+        readme.write_text(replace_between(replace_between(readme.read_text(), (BEGIN, END), text),
+                                          (MACRO_BEGIN, MACRO_END), macro))
     except (OSError, ValueError, subprocess.CalledProcessError, json.JSONDecodeError, tomllib.TOMLDecodeError) as error:
         print(f"readme_table: {error}", file=sys.stderr)
         return 1
