@@ -9,8 +9,8 @@ In power-down it draws under 1 nA and holds VREF at VSS.
 
 The core is a current-mode bandgap with a 1:8 npn13G2 pair. It needs no start-up circuit, because
 the error amplifier's input pair is built 26:14 in width, so the zero-current state is not an
-equilibrium. The core, the amplifier and the trim resistor are drawn; the buffer and the enable
-logic are placed from their schematics.
+equilibrium. The whole macro is drawn, 363.0 x 244.8 um with every pin on its lower edge, and comes
+with a LEF abstract and an xschem symbol.
 
 Pins
 ----
@@ -51,9 +51,9 @@ Characteristics
 Every row of the specification and of the project's own goals, with its minimum, typical and
 maximum over the three corners (tt
 at 1.8 V and 27 C, slow_cold at 1.62 V and -20 C, fast_hot at 1.98 V and 85 C) and the 20
-mismatch samples at each where the row asks for them. "Extracted" figures are from the drawn core,
-amplifier and trim as extracted by Magic (capacitance only), with the buffer and enable as
-schematics. "Model" figures are from the Python model, whose parameters come from block
+mismatch samples at each where the row asks for them. "Extracted" figures are from the five drawn
+blocks, each extracted by Magic (capacitance only). The wiring between the blocks is judged apart, on
+the whole macro extracted flat (start-up and PSRR, below). "Model" figures are from the Python model, whose parameters come from block
 simulations of the same netlists. The power-down current is read at 85 C at each corner's process
 and supply.
 
@@ -105,6 +105,22 @@ limiter rows are the design's own, printed because a bias-mirror load sees the p
 the supply ramp and the recovery from a supply dip are met and gate like the specification's rows.
 The overshoot after enable and after a supply dip is not met (design notes, overshoot and supply
 dip).
+
+Whole macro
+-----------
+
+The rows above take each block from its own extracted layout. The wiring between the blocks is judged
+on the whole macro extracted flat (capacitance only), at the three corners without mismatch, by the
+macro's own configuration against the specification's limits (its run is the one that the README
+names):
+
+=========================================================== =========== ====== ========= ======== =====
+Parameter                                                   Limit       tt     slow_cold fast_hot Unit
+=========================================================== =========== ====== ========= ======== =====
+Start-up after enable, to within 1 mV of the final value    at most 3   1.789  2.475     1.399    us
+Start-up after the 10 us supply ramp reaches 1.62 V         at most 3   1.920  1.157     2.570    us
+PSRR at 1 kHz                                               at least 40 66.32  55.69     59.47    dB
+=========================================================== =========== ====== ========= ======== =====
 
 Wake-up as the radio sees it
 ----------------------------
@@ -180,28 +196,43 @@ run that the characteristics table names, and are committed beside this note.
 Layout
 ------
 
+.. figure:: layout_macro.png
+
+   The macro, 363.0 x 244.8 um (``make layout-figures``).
+
+The macro's outline is 363.04 x 244.81 um, 88,876 um2, with every pin on its lower edge. Its views are
+the GDS written by ``make layout``, the LEF abstract ``ip/cockcrowref.lef``, the xschem symbol
+``ip/cockcrowref.sym`` and the netlist ``ip/cockcrowref.spice``. The LEF obstructs Metal1 to
+TopMetal1 over the whole macro, so TopMetal2 is free to route over it.
+
+============ ======= =============================================
+Pin          Layer   Centre on the lower edge, from the left (um)
+============ ======= =============================================
+VSS          Metal4  12.3, 3 um wide
+VDD          Metal5  18.3, 3 um wide
+VREF         Metal2  215.22
+EN           Metal2  216.11
+TRIM5..TRIM0 Metal2  217.00 to 221.45, 0.89 um apart
+============ ======= =============================================
+
+The core stands on the left. The enable, the amplifier, the buffer and the trim form a column on
+the right, and every net between blocks runs in one channel between the two. VSS and VDD run in
+rings around the blocks and in trunks in the channel, and one p-tie ring on VSS is the only
+substrate tie. The layout notes describe the floorplan.
+
 ================ ================== ============
 Block            Size (um)          Area (um2)
 ================ ================== ============
 Core             190.4 x 227.2      43269
-Amplifier        87.9 x 71.9        6320
-Trim             131.1 x 61.1       8010
+Amplifier        87.9 x 74.7        6561
+Trim             131.1 x 61.1       8014
+Buffer           59.2 x 124.8       7384
+Enable           28.6 x 17.3        495
 ================ ================== ============
 
-The layout notes describe the floorplan. The npn array is common-centroid with Q1's four units at
-its centre, and every matched resistor of the core is drawn from one 1 x 79.6 um unit.
-
-.. figure:: layout_core.png
-
-   Core layout (``make layout-figures``).
-
-.. figure:: layout_amp.png
-
-   Amplifier layout.
-
-.. figure:: layout_trim.png
-
-   Trim resistor layout.
+The npn array is common-centroid with Q1's four units at its centre inside a p-tie guard ring, the
+amplifier's pair has a guard ring of its own, and every matched resistor of the core is drawn from
+one 1 x 79.6 um unit.
 
 Model
 -----

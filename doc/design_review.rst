@@ -150,8 +150,8 @@ this step.
      - model bench: 7.1 % at tt; the buffer fault reads 3.66 / 4.81 / 3.27 us in the model and is caught (full run)
    * - The whole macro does not fit 70,000 um2, and the leaf rows never see the wiring between blocks
      - serious
-     - not built in this step; the buffer and enable are still schematics, and the top cell, its configuration and its area are the next step
-     - not built yet; the leaf configurations run as before
+     - the buffer and the enable are drawn and signed off on their own; a floorplan sketch set the macro at 363.0 x 244.8 um (88,876 um2, 11 % over the estimate, because the trim's 131 um sets the column's width), with the buffer turned a quarter to fit the core's height; p-tie guard rings around the npn array and the amplifier's pair; the macro's own configuration runs start-up after enable, start-up after the ramp and PSRR at 1 kHz on the whole macro extracted flat at the three corners, with its DRC, LVS and LEF check; the models configuration simulates all five blocks extracted
+     - macro run (the README names it): start-up 1.40 to 2.48 us after enable and 1.16 to 2.57 us after the ramp, PSRR at 1 kHz 55.7 dB at worst, DRC, LVS and the LEF check passed; full run: the new draws put one slow_cold sample at 2.603 us against the 2.55 us margin row (failure note, start-up margin after the buffer and the enable were drawn)
    * - After enable AO winds up about 0.3 V while A and B charge, MIRG dips 0.1 to 0.3 V, and the copies give 1.4 to 1.8 times their final current; VC peaks 0.8 to 1.0 V and VREF 195 to 271 mV above its final value
      - serious
      - three attempts met 30 mV at the cost of a locked row at the crossings or of 3 us at slow_cold (attempts note); the limiter and the buffer's filtered half cut it at slow_cold and fast_hot; not met

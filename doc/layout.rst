@@ -23,6 +23,98 @@ and label sit on Metal3 in the top cell, so the top cell can route to every bloc
 beside it. PMOS sit in n-wells inside n-tie rings, under one thick-oxide shape for each row, and NMOS
 groups sit in p-tie rings.
 
+Macro
+-----
+
+.. figure:: layout_macro.png
+
+   ``cockcrowref`` as assembled by ``make layout``, pictured by ``make layout-figures``.
+
+``layout/top.py`` assembles the macro ``cockcrowref`` from the five drawn blocks and writes
+``build/layout/cockcrowref.gds`` and its LEF abstract ``build/layout/cockcrowref.lef``. It reads
+each block's GDS, finds the pins on its edge, and takes the macro net of every block port from the
+instance lines of ``ip/cockcrowref.spice``, so the GDS always matches the schematic top.
+
+Floorplan
+~~~~~~~~~
+
+The floorplan was sketched from the drawn blocks' sizes before the script was written, and it sets
+the macro's area. The core is the largest block and has all of its pins on its right edge, so it
+stands on the left. The other four blocks form a column on the right with their pins on their left
+edges, and every net between blocks runs in one vertical channel between the two. ::
+
+    <------------------------------ 363.0 um ------------------------------>
+    +-----------------------------------------------------------------------+  ^
+    |  VSS ring (Metal4) over the substrate tie, VDD ring (Metal5) inside   |  |
+    |  +-------------------------+ +---------+ +-------------------------+  |  |
+    |  | core 190.4 x 227.2      | | channel | | enable 28.6 x 17.3      |  |  |
+    |  |                         | | 21.9 um | | amplifier 87.9 x 74.7   |  |  |
+    |  | mirror row              | |         | | risers 8.1 um           |  | 244.8 um
+    |  | npn array, driver row   | | 17      | | buffer, turned,         |  |  |
+    |  | resistor row            | | tracks  | |   124.8 x 59.2          |  |  |
+    |  |                         | |         | | trim 131.1 x 61.1       |  |  |
+    |  +-------------------------+ +---------+ +-------------------------+  |  |
+    +--VSS-VDD--------------------- VREF EN TRIM5..TRIM0 -------------------+  v
+
+- Width: 8.8 um of rings on each side, the core's 190.4 um, 1 um, the channel's 21.9 um, 1 um and the
+  trim's 131.1 um, which is the widest block of the column.
+- Height: the core's 227.2 um and 8.8 um of rings above and below. The column (the enable, the
+  amplifier, the buffer's risers, the turned buffer and the trim, with 2 um gaps) leaves 2.9 um of it
+  spare.
+- Area: 363.0 x 244.8 um, 88,876 um2. The plan's estimate was about 80,000 um2. The sketch came out
+  11 % larger because the trim, 131 um long, sets the column's width, and the rings and the channel
+  take 17.6 um and 23.9 um of the width.
+
+The buffer is 59.2 x 124.8 um, set by its 1 Mohm filter resistor and its two 55 kohm tail resistors.
+Upright it would make the column 57 um taller than the core, so it is placed a quarter turn
+clockwise, with its pins facing up. Each of its pins continues up on Metal3 past the block's edge,
+drops to Metal2 and rises to a Metal3 track of its own above the buffer, which runs left into the
+channel.
+
+Supplies and substrate
+~~~~~~~~~~~~~~~~~~~~~~
+
+VSS runs in a 3 um ring on Metal4 1 um inside the macro's edge, and VDD in a 3 um ring on Metal5
+inside it. A 2 um trunk of each runs the length of the channel on Metal2 and joins its ring at the
+top and at the bottom through two via stacks. Every block takes VDD and VSS from the trunks at its own
+pins, so the supplies reach the blocks between them as well as around them. One p-tie ring, under
+the VSS ring and joined to it every 20 um, is the macro's only substrate tie. Every tie inside the
+blocks (the guard rings of the npn array and of the amplifier's pair, and the NMOS rings) is on VSS
+as well, so the substrate is one net. TopMetal1 carries only the MIM top plates inside the blocks,
+and TopMetal2 is not used, so the radio can route over the macro on TopMetal2.
+
+Channel
+~~~~~~~
+
+The channel holds one Metal2 track for each net, from left to right VSS, TA, TB, AO, ENB, E2, VC,
+MIRG, VDD, VREF, EN and TRIM5 to TRIM0. Each pin reaches its track by a Metal3 stub, and a track runs
+only between the pins that it joins. The script refuses a floorplan in which stubs of two nets come
+within 0.3 um of each other. TA and TB keep an empty pitch on each side, as A and B do in the core.
+They lie between the VSS trunk and AO, at least 4.9 um from MIRG and 5.8 um from the VDD trunk, and
+cross the other tracks only at right angles on their stubs. The longest routes between blocks are
+MIRG (116 um, from the core's channel below the npn row up to the enable), ENB (101 um) and TA
+(78 um, from below the npn row up to the amplifier's inputs). TB and AO leave the core above the npn
+row, beside the amplifier's pins, and run 24 um and 14 um.
+
+Pins and abstract
+~~~~~~~~~~~~~~~~~
+
+============ ======= ========================================================
+Pin          Layer   Place on the lower edge
+============ ======= ========================================================
+VSS          Metal4  3 um tab from the VSS ring, x = 10.8 um
+VDD          Metal5  3 um tab from the VDD ring, x = 16.8 um
+VREF         Metal2  end of its channel track
+EN           Metal2  end of its channel track
+TRIM5..TRIM0 Metal2  ends of their channel tracks, 0.89 um apart
+============ ======= ========================================================
+
+Every pin is a shape on its metal's pin layer with a label in the top cell, at the lower edge. The
+macro's outline is drawn on prBoundary. The LEF abstract gives the outline, each pin on its metal,
+and an obstruction on Metal1 to TopMetal1 over the whole macro above the 1 um strip at the lower edge
+that only the pin tabs cross. It is committed as ``ip/cockcrowref.lef``, and the macro's sign-off
+checks that it equals the one that the script writes and that it is true of the GDS.
+
 Trim
 ----
 
@@ -220,9 +312,10 @@ Results
 Each block has its own configuration of kind analog (``signoff/cockcrowref_{trim,amp,core,buffer,enable}.toml``)
 with the three corners of the specification, its GDS, capacitance extraction and one row on the
 block alone, simulated on the extracted netlist. The figures below are from ``make layout`` and then
-``signoff run signoff/cockcrowref_X.toml -j 2`` on each configuration at commit 753cb9e, with every
-check passed (extracted layout, no mismatch) and the core's planted fault caught by LVS. The
-guard ring left the amplifier's offset unchanged to the last digit.
+``signoff run`` on each configuration, in the sign-off run that the README names, with every check
+passed (extracted layout, no mismatch) and the core's planted fault caught by LVS. The guard ring left
+the amplifier's offset unchanged to the last digit. The macro's own configuration,
+``signoff/cockcrowref_macro.toml``, is in the last row.
 
 ============ ============= ========== =========== =======================================================
 Block        Size (um)     Area (um2) LVS         Row, tt, slow_cold and fast_hot
@@ -237,11 +330,17 @@ buffer       59.2 x 124.8  7384       12 devices, follower error VREF - VC 0.508
                                       7 ports     within 0 to 0.82 mV
 enable       28.6 x 17.3   495        6 devices,  ENB down to 10 % of VDD 1.514, 1.873 and 1.328 ns
                                       7 ports     after EN's edge, at most 10 ns
+macro        363.0 x 244.8 88876      every block start-up after enable 1.789, 2.475 and 1.399 us; after
+                                      and 10 ports the ramp 1.920, 1.157 and 2.570 us (at most 3); PSRR
+                                                  at 1 kHz 66.3, 55.7 and 59.5 dB (at least 40)
 ============ ============= ========== =========== =======================================================
 
 Areas are signoff's CELL.area_um2. The kit's KLayout deck finds no violation in any block (signoff's
 drc check, in which density and antenna rules are not run). In LVS the dummies drop out, because
-every terminal of each is on one net.
+every terminal of each is on one net. The macro's area is its prBoundary outline. Its LVS matches the
+whole macro, extracted flat, against ``ip/cockcrowref.spice`` with the five blocks' schematics, its lef
+check finds the committed abstract true of the GDS, and its rebuilt check finds it equal to the one
+that the script writes.
 
 Benches
 ~~~~~~~
@@ -309,21 +408,67 @@ and allowed per rule and kit cell and then every box with its instance. Its pars
 the allowance and the choice between overlapping instances are tested by ``tests/test_magic_drc.py``
 on the reports in ``tests/cases/magic_drc``.
 
-The counts below are from ``make magic-drc`` on commit 344ab84 after ``make layout``, held to two
-cores. Magic gives these bare counts:
+The counts below are from ``make magic-drc`` after ``make layout`` on the build that the README's
+sign-off run names (29 kit cells checked bare in 8.1 s). Magic gives these bare counts:
 
-======================== ==========================================
+======================== ==================================================
+Kit cell                 Bare error boxes
+======================== ==================================================
+npn13G2                  4 LU.d and LU.d1
+cmim                     4 MIM.e on each of the four smaller sizes, none on
+                         the buffer's 15 x 15 um XCF
+nmosHV                   2 LU.b (one finger), 5 (40/1 um, 4 fingers),
+                         3 (64/0.45 um, 2 fingers)
+pmosHV                   2 LU.a (one finger), 9 (the buffer's 8-finger pair),
+                         53 (the amplifier's 52-finger pair)
+rppd, each of seven sizes none
+======================== ==================================================
+
+========= =========== ============================================================= ========
+Top cell  Error boxes Where                                                         Time (s)
+========= =========== ============================================================= ========
+trim      0                                                                         7.5
+amplifier 8           MIM.e, four around each cmim (XCO and XCM)                    18.5
+core      264         LU.d and LU.d1, four on the ring of each of the 64 npn13G2    10.3
+                      (36 units and 28 dummies), and MIM.e, four around each cmim
+                      (XC2A and XCV)
+buffer    0                                                                         4.9
+enable    0                                                                         1.6
+macro     272         the core's 264 and the amplifier's 8, in 408 kit cell         50.1
+                      instances
+========= =========== ============================================================= ========
+
+Every instance stays within its bare counts, so the five blocks and the macro pass. The MOS cells'
+LU.a and LU.b errors (no tie within 20 um of the diffusion) are cleared in the blocks by their tie
+rings. In the macro no error lies outside a kit cell, so the assembly, the channel, the rings and the
+substrate tie add none, and the blocks' kit cells show nothing beyond their counts when placed
+together. The macro's prBoundary is left out of the outline that the script compares with Magic's,
+because Magic's box does not include it.
+
+Two scratch tops made with gdstk from the blocks of commit 344ab84, in a temporary folder and not
+kept, checked the hierarchy before the macro existed. The one with the core and the amplifier side by
+side passed with 272 boxes in 32.5 s. A copy with a 0.1 um Metal1 square in open space and a 0.1 um
+Metal2 square inside an npn13G2 failed, with two M1.a and one M1.d box outside every kit cell and two
+M2.a and one M2.d box in the npn13G2, which has neither rule bare.
+
+Run flat, the bare npn13G2 shows no CntB.h1. The two thin CntB.h1 boxes that the script of commit
+23ccbc7 reports on its contact bars without the flat copy (the cell keeps part of its shapes in a
+subcell) are gone, so the Metal1 that ``layout/draw.py`` widens over the bars in the array is not
+needed for this check. The layout was left as drawn.
+
 Planted fault
 ~~~~~~~~~~~~~
 
 ``tests/faults/q1_unit_on_q2.patch`` makes the script take the first place of the centre square from
 Q2's list, so one of Q1's places is wired as a Q2 unit. The core's configuration lists it with
-``build = "make layout"``, and LVS refuses the layout (Q1 with 3 units and Q2 with 33).
+``build = "make blocks"``, which redraws the five blocks without the macro, and LVS refuses the layout
+(Q1 with 3 units and Q2 with 33).
 
 Figures
 ~~~~~~~
 
 The pictures in this document are generated from the GDS by ``klayout -zz -r layout/figure.py``
-after ``make layout``. Each carries a line that names the script and the GDS it came from.
-The amplifier, buffer and enable pictures are from the build of commit 753cb9e. The trim and core
-pictures are older, because their GDS came out of that build shape for shape as before.
+after ``make layout``. Each carries a line that names the script and the GDS it came from. The
+macro's picture is from the build that the README's sign-off run names, and the amplifier's, the
+buffer's and the enable's from the build with the amplifier's guard ring. The trim and core pictures
+are older, because their GDS have come out of every later build shape for shape as before.

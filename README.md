@@ -6,13 +6,16 @@ be within 1 mV of its final value 3 us after EN rises. It runs from 1.62 to 1.98
 and drives 5 pF of bias-mirror gates. The core is a Banba current-mode bandgap with a 1:8 npn13G2
 pair. It has no start-up injector: the error amplifier's input pair is built 26:14 in width, so the
 zero-current state is not an equilibrium. A 6-bit trim of the PTAT resistor at 27 C sets the output.
-The core, the amplifier and the trim are drawn, and every transistor row is judged on their
-extracted layouts. A limiter on the amplifier's output keeps it from winding up, so VREF peaks less
-than 30 mV above its final value on the supply ramp, and the buffer's speed brings it within 1 mV
-2.5 us after enable at worst; after enable it still peaks 131 to 241 mV above its final value. A
-Python model of the output, its noise and its start-up takes its parameters from block simulations at
-each corner and is held to the transistors. The radio's designers should
-start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
+The whole macro is drawn: the five blocks are assembled in one cell of 363.0 x 244.8 um with every
+pin on its lower edge, handed over with a LEF abstract and an xschem symbol. Every transistor row is
+judged on the extracted blocks, and start-up and supply rejection on the whole extracted macro as
+well, so the wiring between the blocks is judged too. A limiter on the amplifier's output keeps it
+from winding up, so VREF peaks less than 30 mV above its final value on the supply ramp, and the
+buffer's speed brings it within 1 mV 2.60 us after enable at worst, inside the specification's 3 us
+but one mismatch sample past the project's own 2.55 us margin (signoff/pending); after enable it
+still peaks 129 to 242 mV above its final value. A Python model of the output, its noise and its start-up takes its
+parameters from block simulations at each corner and is held to the transistors. The radio's
+designers should start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
   EN --1k--> enable --ENB--> amplifier tail switch + 150k       power-down: MIRG to VDD;
@@ -39,6 +42,16 @@ start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 | EN | input | high enables; low is power-down with VREF at VSS |
 | TRIM5..TRIM0 | input | static trim code, 1 shorts that segment, code 32 is mid-code |
 | VREF | output | 600 mV after trim, into 5 pF |
+
+![The macro as drawn](doc/layout_macro.png)
+
+| Macro | |
+|---|---|
+| Outline | 363.04 x 244.81 um, 88,876 um2 (prBoundary) |
+| Pins | lower edge: VSS on Metal4 and VDD on Metal5 (3 um tabs of the supply rings), VREF, EN and TRIM5..TRIM0 on Metal2 |
+| Obstructions | Metal1 to TopMetal1 over the whole outline; TopMetal2 free |
+| Views | GDS from `make layout`, LEF abstract `ip/cockcrowref.lef`, xschem symbol `ip/cockcrowref.sym`, netlist `ip/cockcrowref.spice` |
+| Floorplan | core on the left, enable, amplifier, buffer and trim in a column on the right, one routing channel between them (doc/layout.rst) |
 
 ## Results
 
@@ -84,11 +97,19 @@ Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-20, commit c4dc18
 
 <!-- end of results -->
 
+The macro's own configuration, `signoff/cockcrowref_macro.toml`, runs start-up after enable, start-up
+after the ramp and PSRR at 1 kHz on the whole macro extracted flat, at the three corners without
+mismatch, so the wiring between the blocks is held to the specification's limits. It also checks the
+macro's DRC, LVS and LEF abstract.
+
+<!-- macro results: written by tools/readme_table.py -->
+<!-- end of macro results -->
+
 Outside the specification's three corners, `make crossed` runs the benches once without mismatch at
 eight crossings of its ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, MOS against passives,
 sf and fs). Every block works at each and every locked row is met; the start-up after the supply ramp
 at the 1.98 V crossings, 2.963 us at most, has the least margin (doc/design.rst, crossed corners).
-After enable VREF still peaks 131 to 241 mV above its final value, which the project's stretch row of
+After enable VREF still peaks 129 to 242 mV above its final value, which the project's stretch row of
 30 mV does not accept; the attempts note (doc/attempts.rst) records why.
 
 ## Running it
@@ -103,14 +124,11 @@ bash .ci/run         # set up, then the tests: make test
 ```
 
 `make test` is the test command. It runs the unit tests, then `signoff run` on each configuration in
-`signoff/`, Magic's DRC, and prints `signoff/pending`. Magic's DRC lists the five blocks and the top
-cell, and until the buffer, the enable logic and the top cell are drawn it fails on their missing
-GDS, so `make test` stops before the pending list. On a clean clone of commit e90f1b7 with an empty
-HOME, `bash .ci/run` took 26.1 minutes of wall time and 47.7 CPU minutes on 2 cores (the run held to
-two of this machine's eight by `taskset -c 0,1`), and exited 0 with 237 unit tests passed and
-SIGNOFF PASS for the models configuration and for the core, amplifier and trim. The models
-configuration alone took 7.8 minutes on all eight cores, in the run of commit c4dc18a that the table
-above names.
+`signoff/` (the models configuration, the macro's and one for each drawn block), Magic's DRC on the
+five blocks and the macro, and prints `signoff/pending`. On a clean clone of commit e90f1b7, before the
+buffer, the enable and the macro were drawn, with an empty HOME, `bash .ci/run` took 26.1 minutes of
+wall time and 47.7 CPU minutes on 2 cores (the run held to two of this machine's eight by `taskset -c
+0,1`).
 
 Longer runs are make targets outside CI: `make corners` (every bench at each corner without
 mismatch), `make crossed` (the benches at eight crossings of the specification's ranges), `make
@@ -137,9 +155,9 @@ Apart from gdstk, matplotlib and `pya`, the Python code uses the standard librar
 |---|---|
 | `ip/` | one SPICE subcircuit per block: `cockcrowref` (top), `_core`, `_amp`, `_trim`, `_buffer`, `_enable`, the top's xschem symbol, and `netlist.py`, the netlist reader that the model, the tools and the layout script share |
 | `benches/` | ngspice decks, the trim command bench, the figures taken from the decks' records and the measurements they use |
-| `layout/` | the gdstk script that draws the five blocks and assembles the macro, the PCell writer, Magic's DRC and the pictures |
+| `layout/` | the gdstk scripts that draw the five blocks and assemble the macro with its LEF abstract, the PCell writer, Magic's DRC and the pictures |
 | `model/` | the model (output, noise, start-up, mismatch), its block decks, and the production trim procedure |
 | `tools/` | gm/ID tables, operating points, trim-law fit, error budget, corner runs, trim yield, datasheet plots, patch and README writers |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations (the models configuration, the macro's and one for each drawn block), the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design notes, the model, the trim yield, the review table, failure notes and attempts on open rows |
