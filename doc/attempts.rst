@@ -11,8 +11,8 @@ seeds of ``signoff run``), at each corner. This is the method of the mismatch ch
 netlists it agreed with the trim bench's transient readings to within a few ppm/C (for example
 79.3 against 79.4 ppm/C on the worst sample at slow_cold). "Scratch bench" marks a ``signoff sim``
 of the named bench on such a copy, "first-cut run" the sign-off run of commit 9caceaf, and "full run"
-the sign-off run that the README names. Every figure is from the schematic netlists unless it says
-extracted, and the full run's are all extracted.
+the sign-off run of commit c4dc18a. Every figure is from the schematic netlists unless it says
+extracted, and the full run's are all extracted (core, amplifier and trim).
 
 Coefficient after trim (tc_trimmed)
 -----------------------------------
@@ -110,8 +110,8 @@ enable (overshoot_enable), on the supply ramp (overshoot_supply) and after a sup
 2.55 us (startup_enable_margin), and PSRR of at least 20 dB from 10 Hz to 30 MHz (psrr_worst).
 "Scratch" marks a copy of the extracted netlists of commit 1fd7d80 (the drawn core, amplifier and
 trim, as signoff extracts them) with the change edited in, simulated with the sign-off decks at the
-three corners without mismatch; the copies were not kept. "Full run" is the sign-off run that the
-README names (20 samples at each corner).
+three corners without mismatch; the copies were not kept. "Full run" is the sign-off run of commit
+c4dc18a (20 samples at each corner).
 
 Overshoot after enable (overshoot_enable)
 -----------------------------------------

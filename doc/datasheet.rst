@@ -59,41 +59,41 @@ and supply.
 
 .. characteristics: written by tools/characteristics.py from the last sign-off run
 
-Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit c4dc18a, verdict PASS.
+Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit 9a7d29e, verdict OPEN.
 
 ========================================================================================== ============================= ========= =========== ======== ======= ========= ==================
 Parameter                                                                                  Limit                         Min       Typ         Max      Unit    Source    Status
 ========================================================================================== ============================= ========= =========== ======== ======= ========= ==================
-Start-up after enable, to within 1 mV of the final value                                   at most 3                     1.362     1.749 *     2.497    us      extracted met
-Start-up after enable, stretch goal                                                        at most 1.5                   1.362     1.749 *     2.497    us      extracted missed (stretch)
-Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value       at most 3                     1.117     1.897 *     2.556    us      extracted met
-Start-up after the supply ramp, stretch goal                                               at most 1.5                   1.117     1.897 *     2.556    us      extracted missed (stretch)
+Start-up after enable, to within 1 mV of the final value                                   at most 3                     1.366     1.754 *     2.603    us      extracted met
+Start-up after enable, stretch goal                                                        at most 1.5                   1.366     1.754 *     2.603    us      extracted missed (stretch)
+Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value       at most 3                     1.13      1.905 *     2.56     us      extracted met
+Start-up after the supply ramp, stretch goal                                               at most 1.5                   1.13      1.905 *     2.56     us      extracted missed (stretch)
 Output at mid-code after enable, typical corner without mismatch                           at least 560, at most 640     600.3     600.3       600.3    mV      extracted met
-Output at mid-code after enable, every corner with mismatch                                at least 560, at most 640     583       600.9 *     613.4    mV      extracted met
-Output after trim, 27 C, 1.8 V                                                             at least 598.2, at most 601.8 599.3     599.9 *     600.7    mV      extracted met
-Coefficient after trim, box method over -20 to 85 C                                        at most 80                    4.999     17.98 *     55.99    ppm/C   extracted met
-Coefficient after trim, stretch goal                                                       at most 40                    4.999     17.98 *     55.99    ppm/C   extracted missed (stretch)
-Output at mid-code before trim, 27 C, 1.8 V (spread reported)                              no limit                      586.2     600.9 *     615      mV      extracted measured (stretch)
-PSRR at 1 kHz                                                                              at least 40                   49.12     64.35 *     69.48    dB      extracted met
-Enabled supply current, typical                                                            at most 20                    18.61     18.61       18.61    uA      extracted met
-Power-down current at 85 C                                                                 at most 100                   0.344     0.4058 *    0.5503   nA      extracted met
+Output at mid-code after enable, every corner with mismatch                                at least 560, at most 640     587       601.3 *     611.8    mV      extracted met
+Output after trim, 27 C, 1.8 V                                                             at least 598.2, at most 601.8 599.2     599.8 *     600.8    mV      extracted met
+Coefficient after trim, box method over -20 to 85 C                                        at most 80                    5.17      12.05 *     49.14    ppm/C   extracted met
+Coefficient after trim, stretch goal                                                       at most 40                    5.17      12.05 *     49.14    ppm/C   extracted missed (stretch)
+Output at mid-code before trim, 27 C, 1.8 V (spread reported)                              no limit                      590       601.3 *     612.7    mV      extracted measured (stretch)
+PSRR at 1 kHz                                                                              at least 40                   47.76     63.2 *      70.79    dB      extracted met
+Enabled supply current, typical                                                            at most 20                    18.59     18.59       18.59    uA      extracted met
+Power-down current at 85 C                                                                 at most 100                   0.3432    0.4052 *    0.5449   nA      extracted met
 Output noise density at 10 kHz from .noise, typical                                        at most 1.5                   0.5154    0.5154      0.5154   uV/rtHz extracted met
-Phase margin of the core loop                                                              at least 45                   52.22     59.59       63.64    deg     extracted met
-Phase margin of the output buffer with its 5 pF load                                       at least 45                   73.72     73.72       76.59    deg     extracted met
-Model start-up time against the transistors, typical                                       at most 15                    7.092     7.092       7.092    %       model     met
-Peak of VREF above its final value after enable                                            at most 30                    131.8     238.1 *     241.4    mV      extracted missed (stretch)
-Peak of VREF above its final value on the supply ramp                                      at most 30                    15.25     20.03 *     25.56    mV      extracted met
-Start-up after enable with 15 % margin on the specification's 3 us                         at most 2.55                  1.362     1.749 *     2.497    us      extracted met
+Phase margin of the core loop                                                              at least 45                   53.86     60.7        64.35    deg     extracted met
+Phase margin of the output buffer with its 5 pF load                                       at least 45                   73.92     74.03       76.76    deg     extracted met
+Model start-up time against the transistors, typical                                       at most 15                    6.542     6.542       6.542    %       model     met
+Peak of VREF above its final value after enable                                            at most 30                    128.9     240.2 *     242.3    mV      extracted missed (stretch)
+Peak of VREF above its final value on the supply ramp                                      at most 30                    16.7      21.01 *     27.14    mV      extracted met
+Start-up after enable with 15 % margin on the specification's 3 us                         at most 2.55                  1.366     1.754 *     2.603    us      extracted missed
 Anti-windup limiter's current in the settled state at -20 C                                at most 1                     3.433e-11 3.535e-06   0.1678   nA      extracted met
 Anti-windup limiter's current in the settled state at 85 C                                 at most 1                     1.782e-06 1.782e-06   0.009697 nA      extracted met
-VREF moved by the limiter's settled current at -20 C                                       at most 100                   0.007564  0.01015     24.42    uV      extracted met
-VREF moved by the limiter's settled current at 85 C                                        at most 100                   0.01604   0.01604     1.396    uV      extracted met
-Start-up after enable from the model's stages, to within 1 mV of the final value           at most 3                     1.822     1.869       2.139    us      model     met
-Peak radio mirror current after enable over its settled value (reported)                   no limit                      4.712     16.7 *      35.53            extracted measured (stretch)
-Peak of VREF above its final value after a 2 us supply dip to 1.2 V                        at most 30                    36.44     42.84 *     399      mV      extracted missed (stretch)
-Recovery from the supply dip, from the supply being back to within 1 mV of the final value at most 3                     1.293     1.319 *     2.197    us      extracted met
-Output after the supply dip against the output before it                                   at most 1                     0.0001589 0.0002159 * 0.001514 mV      extracted met
-Least PSRR from 10 Hz to 30 MHz                                                            at least 20                   -5.45     -4.676 *    -3.326   dB      extracted missed (stretch)
+VREF moved by the limiter's settled current at -20 C                                       at most 100                   0.00814   0.032       24.42    uV      extracted met
+VREF moved by the limiter's settled current at 85 C                                        at most 100                   0.02285   0.04415     1.418    uV      extracted met
+Start-up after enable from the model's stages, to within 1 mV of the final value           at most 3                     1.805     1.866       2.149    us      model     met
+Peak radio mirror current after enable over its settled value (reported)                   no limit                      4.832     16.7 *      30.69            extracted measured (stretch)
+Peak of VREF above its final value after a 2 us supply dip to 1.2 V                        at most 30                    40.7      46.31 *     405.5    mV      extracted missed (stretch)
+Recovery from the supply dip, from the supply being back to within 1 mV of the final value at most 3                     1.3       1.311 *     2.088    us      extracted met
+Output after the supply dip against the output before it                                   at most 1                     9.249e-05 0.0001356 * 0.001264 mV      extracted met
+Least PSRR from 10 Hz to 30 MHz                                                            at least 20                   -5.405    -4.564 *    -3.253   dB      extracted missed (stretch)
 ========================================================================================== ============================= ========= =========== ======== ======= ========= ==================
 
 A starred typical value is the median of the 20 mismatch samples at tt, where the run has no tt point without mismatch.
@@ -132,15 +132,15 @@ settled current, over the 20 mismatch samples at each corner (full run, extracte
 =========== ================================== ========================================
 Corner      VREF above its final value (mV)    Mirror current at the peak / settled
 =========== ================================== ========================================
-tt          235 to 241                         15 to 19
-slow_cold   132 to 151                         19 to 36
-fast_hot    187 to 193                         4.7 to 5.2
+tt          238 to 242                         15 to 19
+slow_cold   129 to 145                         20 to 31
+fast_hot    191 to 197                         4.8 to 5.3
 =========== ================================== ========================================
 
-A mirror biased from VREF draws that burst at every wake-up. On the supply ramp the peak is 15 to
-26 mV. After a dip of the supply to 1.2 V for 2 us VREF recovers within 2.2 us of the supply's
-return, and peaks up to 399 mV above its final value at fast_hot. The supply rejection falls to
-about -5 dB near 1 MHz, at the core loop's crossover, and is 32 to 34 dB at 20.8 MHz (curve below).
+A mirror biased from VREF draws that burst at every wake-up. On the supply ramp the peak is 17 to
+27 mV. After a dip of the supply to 1.2 V for 2 us VREF recovers within 2.1 us of the supply's
+return, and peaks up to 406 mV above its final value at fast_hot. The supply rejection falls to
+about -5 dB near 1 MHz, at the core loop's crossover, and is 32 to 35 dB at 20.8 MHz (curve below).
 
 Trim at test
 ------------
@@ -203,7 +203,8 @@ Layout
 The macro's outline is 363.04 x 244.81 um, 88,876 um2, with every pin on its lower edge. Its views are
 the GDS written by ``make layout``, the LEF abstract ``ip/cockcrowref.lef``, the xschem symbol
 ``ip/cockcrowref.sym`` and the netlist ``ip/cockcrowref.spice``. The LEF obstructs Metal1 to
-TopMetal1 over the whole macro, so TopMetal2 is free to route over it.
+TopMetal1 over the whole macro but the 1 um strip along its lower edge that only the pin tabs cross,
+so TopMetal2 is free to route over it.
 
 ============ ======= =============================================
 Pin          Layer   Centre on the lower edge, from the left (um)

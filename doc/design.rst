@@ -14,8 +14,10 @@ degenerated NMOS driver whose drain feeds a small diode-connected master, so AO 
 the degeneration drop above ground at every supply. Every MOS is sg13_hv.
 
 Figures below name the run that made them. "Schematic" means the netlists in ``ip/``, and
-"extracted" means the drawn core, amplifier and trim from their layouts with the buffer and enable
-as schematics, which is what ``signoff run signoff/cockcrowref.toml`` judges.
+"extracted" means the drawn blocks from their layouts. Up to the sign-off run of commit c4dc18a,
+which "full run" names below, those were the core, the amplifier and the trim, with the buffer and
+the enable as schematics; since commit 9a7d29e ``signoff run signoff/cockcrowref.toml`` takes all five
+blocks from their layouts (the layout notes).
 
 Departures from the architecture
 --------------------------------
@@ -479,6 +481,7 @@ The Python model (the model note) follows the start-up sequence above as four st
 switch, AO's slew at the wide side's share of the tail, VREF's rise with one buffer tail half at once
 and the other behind its filter, and the loop's settling from VC's burst with AO at its upper limit),
 and the output, its coefficient and its noise from the core's equations, each with parameters from
-block simulations at the corner. On the run that the README names it reads the start-up 7.1 % long at
-tt, and the output at mid-code within 0.2 mV of the whole reference at the three corners.
+block simulations at the corner. On the sign-off run of 9a7d29e, with all five blocks extracted, it
+reads the start-up 6.5 % long at tt, and the output at mid-code within 0.2 mV of the whole reference
+at the three corners.
 

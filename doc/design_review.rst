@@ -5,9 +5,9 @@ The architecture (cockcrowref architecture) was reviewed before design by review
 the specification and the architecture. The first cut was then reviewed from the waveforms and
 netlists of its sign-off run, and the second table keeps those findings. Each row gives the failing
 case, what was done, and the run that shows it now. "Full run" is ``signoff run
-signoff/cockcrowref.toml`` with 20 mismatch samples at each corner on the extracted core, amplifier
-and trim (the README names its date and commit), and "corners" is ``make corners``, every bench at
-each corner without mismatch.
+signoff/cockcrowref.toml`` of commit c4dc18a, with 20 mismatch samples at each corner on the
+extracted core, amplifier and trim, and "corners" is ``make corners``, every bench at each corner
+without mismatch. Row 13 of the last review names its own runs.
 
 Review of the plan
 ------------------
@@ -121,7 +121,7 @@ Review of the next step: a clean wake-up
 With the specification met, the plan's next step (a wake-up without overshoot, and the whole macro
 drawn) was reviewed again with the netlists and the measured figures, and the waveforms of the full
 run were read at tt and slow_cold. The first five rows are that review's findings, the others what
-the waveforms showed. "Full run" here is the sign-off run that the README names, on the design of
+the waveforms showed. "Full run" here is the sign-off run of commit c4dc18a, on the design of
 this step.
 
 .. list-table::
@@ -151,7 +151,7 @@ this step.
    * - The whole macro does not fit 70,000 um2, and the leaf rows never see the wiring between blocks
      - serious
      - the buffer and the enable are drawn and signed off on their own; a floorplan sketch set the macro at 363.0 x 244.8 um (88,876 um2, 11 % over the estimate, because the trim's 131 um sets the column's width), with the buffer turned a quarter to fit the core's height; p-tie guard rings around the npn array and the amplifier's pair; the macro's own configuration runs start-up after enable, start-up after the ramp and PSRR at 1 kHz on the whole macro extracted flat at the three corners, with its DRC, LVS and LEF check; the models configuration simulates all five blocks extracted
-     - macro run (the README names it): start-up 1.40 to 2.48 us after enable and 1.16 to 2.57 us after the ramp, PSRR at 1 kHz 55.7 dB at worst, DRC, LVS and the LEF check passed; full run: the new draws put one slow_cold sample at 2.603 us against the 2.55 us margin row (failure note, start-up margin after the buffer and the enable were drawn)
+     - ``signoff run signoff/cockcrowref_macro.toml`` of commit 9a7d29e: start-up 1.40 to 2.48 us after enable and 1.16 to 2.57 us after the ramp, PSRR at 1 kHz 55.7 dB at worst, DRC, LVS and the LEF check passed; ``signoff run signoff/cockcrowref.toml`` of the same commit, all five blocks extracted: every locked row met, and the new draws put one slow_cold sample at 2.603 us against the 2.55 us margin row (failure note, start-up margin after the buffer and the enable were drawn)
    * - After enable AO winds up about 0.3 V while A and B charge, MIRG dips 0.1 to 0.3 V, and the copies give 1.4 to 1.8 times their final current; VC peaks 0.8 to 1.0 V and VREF 195 to 271 mV above its final value
      - serious
      - three attempts met 30 mV at the cost of a locked row at the crossings or of 3 us at slow_cold (attempts note); the limiter and the buffer's filtered half cut it at slow_cold and fast_hot; not met

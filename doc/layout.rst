@@ -312,7 +312,7 @@ Results
 Each block has its own configuration of kind analog (``signoff/cockcrowref_{trim,amp,core,buffer,enable}.toml``)
 with the three corners of the specification, its GDS, capacitance extraction and one row on the
 block alone, simulated on the extracted netlist. The figures below are from ``make layout`` and then
-``signoff run`` on each configuration, in the sign-off run that the README names, with every check
+``signoff run`` on each configuration, in the CI run of commit 9a7d29e, with every check
 passed (extracted layout, no mismatch) and the core's planted fault caught by LVS. The guard ring left
 the amplifier's offset unchanged to the last digit. The macro's own configuration,
 ``signoff/cockcrowref_macro.toml``, is in the last row.
@@ -408,8 +408,8 @@ and allowed per rule and kit cell and then every box with its instance. Its pars
 the allowance and the choice between overlapping instances are tested by ``tests/test_magic_drc.py``
 on the reports in ``tests/cases/magic_drc``.
 
-The counts below are from ``make magic-drc`` after ``make layout`` on the build that the README's
-sign-off run names (29 kit cells checked bare in 8.1 s). Magic gives these bare counts:
+The counts and times below are from ``make magic-drc`` in the CI run of commit 9a7d29e on two cores
+(29 kit cells checked bare in 6.8 s). Magic gives these bare counts:
 
 ======================== ==================================================
 Kit cell                 Bare error boxes
@@ -427,14 +427,14 @@ rppd, each of seven sizes none
 ========= =========== ============================================================= ========
 Top cell  Error boxes Where                                                         Time (s)
 ========= =========== ============================================================= ========
-trim      0                                                                         7.5
-amplifier 8           MIM.e, four around each cmim (XCO and XCM)                    18.5
-core      264         LU.d and LU.d1, four on the ring of each of the 64 npn13G2    10.3
+trim      0                                                                         5.7
+amplifier 8           MIM.e, four around each cmim (XCO and XCM)                    15.0
+core      264         LU.d and LU.d1, four on the ring of each of the 64 npn13G2    6.9
                       (36 units and 28 dummies), and MIM.e, four around each cmim
                       (XC2A and XCV)
-buffer    0                                                                         4.9
-enable    0                                                                         1.6
-macro     272         the core's 264 and the amplifier's 8, in 408 kit cell         50.1
+buffer    0                                                                         5.2
+enable    0                                                                         2.0
+macro     272         the core's 264 and the amplifier's 8, in 408 kit cell         51.0
                       instances
 ========= =========== ============================================================= ========
 
@@ -469,6 +469,6 @@ Figures
 
 The pictures in this document are generated from the GDS by ``klayout -zz -r layout/figure.py``
 after ``make layout``. Each carries a line that names the script and the GDS it came from. The
-macro's picture is from the build that the README's sign-off run names, and the amplifier's, the
+macro's picture is from the build of commit 9a7d29e, and the amplifier's, the
 buffer's and the enable's from the build with the amplifier's guard ring. The trim and core pictures
 are older, because their GDS have come out of every later build shape for shape as before.

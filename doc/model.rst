@@ -6,7 +6,7 @@ density, and the start-up after enable, each from equations whose parameters com
 simulations at the corner in hand. It also holds the production trim procedure (``model/trim.py``),
 which the trim bench uses as well. The model bench (``benches/model.py``, bench ``model`` of the
 sign-off configuration) runs the block simulations through the netlists that signoff hands it, so
-the core, amplifier and trim are the extracted layouts and the buffer and enable the schematics. In
+all five blocks are the extracted layouts. In
 the same command it runs the whole reference's start-up and operating points and prints the
 model's figures next to the transistors'.
 
@@ -124,22 +124,22 @@ Agreement with the transistors
 The model bench runs the whole reference from a settled power-down with EN through 1 kohm (the
 startup bench's first enable), and operating points at nine codes at the corner's temperature and
 at seven temperatures at mid-code and at the code that the model's trim picks. Figures from the
-sign-off run that the README names (extracted core, amplifier and trim, no mismatch):
+sign-off run that the README names (all five blocks extracted, no mismatch):
 
 .. agreement: written by tools/characteristics.py from the last sign-off run
 
-Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit c4dc18a, verdict PASS.
+Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit 9a7d29e, verdict OPEN.
 
 ======================================= ================= ================= ==================
 Figure, model / transistors             tt                slow_cold         fast_hot
 ======================================= ================= ================= ==================
-Start-up after enable (us)              1.8692 / 1.7454   2.1395 / 2.4297   1.8224 / 1.3633
-AO first at its working level (us)      0.14392 / 0.16317 0.20521 / 0.30709 0.10076 / 0.094843
-VREF first at its final value (us)      0.76937 / 0.81317 1.0095 / 1.2671   0.65324 / 0.61097
-VREF at mid-code (mV)                   600.19 / 600.32   603.09 / 603.24   596.52 / 596.65
-Box coefficient at mid-code (ppm/C)     6.1213 / 5.7747   31.015 / 32.013   25.149 / 25.33
-Coefficient at the model's code (ppm/C) 6.1213 / 5.7747   8.4793 / 8.2883   12.206 / 12.853
-Start-up error (%)                      +7.1              -11.9             +33.7
+Start-up after enable (us)              1.8663 / 1.7517   2.1487 / 2.4447   1.8053 / 1.3675
+AO first at its working level (us)      0.14356 / 0.17295 0.20508 / 0.31747 0.10042 / 0.094847
+VREF first at its final value (us)      0.77328 / 0.81278 1.0146 / 1.2675   0.6568 / 0.60124
+VREF at mid-code (mV)                   600.21 / 600.34   603.11 / 603.25   596.54 / 596.67
+Box coefficient at mid-code (ppm/C)     6.121 / 5.7587    31.014 / 32.059   25.149 / 25.297
+Coefficient at the model's code (ppm/C) 6.121 / 5.7587    8.4792 / 8.3039   12.206 / 12.805
+Start-up error (%)                      +6.5              -12.1             +32.0
 Noise at 10 kHz, model (uV/rtHz)        0.522             0.509             0.539
 Untrimmed spread, model, 3 sigma (mV)   15.8              16.0              15.7
 ======================================= ================= ================= ==================
@@ -147,12 +147,12 @@ Untrimmed spread, model, 3 sigma (mV)   15.8              16.0              15.7
 .. end of agreement
 
 The locked row holds the start-up error at tt to 15 %, and the project row model_startup holds the
-model's own start-up to 3 us at every corner. The model reads the start-up 7.1 % long at tt, 11.9 %
-short at slow_cold and 33.7 % long at fast_hot. Its stages are a simplification of what the
+model's own start-up to 3 us at every corner. The model reads the start-up 6.5 % long at tt, 12.1 %
+short at slow_cold and 32.0 % long at fast_hot. Its stages are a simplification of what the
 transistors do:
 
-- At slow_cold AO reaches its working level 0.10 us later than the common-mode step predicts, and
-  VREF first reaches its final value 0.26 us later than the rise stage gives, because the buffer's
+- At slow_cold AO reaches its working level 0.11 us later than the common-mode step predicts, and
+  VREF first reaches its final value 0.25 us later than the rise stage gives, because the buffer's
   tail carries less than its final current while MIRG is still falling.
 - The transistors' burst ends before VREF arrives and then decays while VREF settles, where the model
   counts the loop's whole settling from VREF's arrival. At fast_hot the core deck's VC at AO's upper
@@ -189,6 +189,7 @@ Planted fault
 The fault buffer_tail_resistor draws the degeneration of both halves of the buffer's tail ten times
 too long, 550 kohm for 55 kohm, as if the second line had been copied from a mistyped first. The
 buffer block's tail current falls to a small part of its value, the model's rise stage grows, and the
-model's start-up after enable reads 3.66 / 4.81 / 3.27 us at tt / slow_cold / fast_hot, so the row
-model_startup fails. The transistors agree: under the fault they read 3.38 / 4.42 / 2.72 us
-(``signoff sim`` of the model bench on a patched copy, extracted core, amplifier and trim).
+model's start-up after enable reads 3.71 / 4.86 / 3.32 us at tt / slow_cold / fast_hot, so the row
+model_startup fails. The transistors agree: under the fault they read 3.32 / 4.33 / 2.23 us (the
+model bench in the fault's run within the sign-off run that the README names, with the fault's
+buffer drawn and extracted).

@@ -2,7 +2,7 @@ Start-up margin after the buffer and the enable were drawn
 ==========================================================
 
 With all five blocks simulated from their extracted layouts, the models configuration read 2.603 us
-after enable at slow_cold sample 3, against the project's 2.55 us row. The other 59 samples read
+after enable at slow_cold sample 3, against the project's 2.55 us row (sign-off run of 9a7d29e). The other 59 samples read
 1.366 to 2.494 us, and the specification's 3 us row is met.
 
 Cause: the extracted buffer and enable replace two schematics, so the devices come in another order

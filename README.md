@@ -49,7 +49,7 @@ designers should start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst
 |---|---|
 | Outline | 363.04 x 244.81 um, 88,876 um2 (prBoundary) |
 | Pins | lower edge: VSS on Metal4 and VDD on Metal5 (3 um tabs of the supply rings), VREF, EN and TRIM5..TRIM0 on Metal2 |
-| Obstructions | Metal1 to TopMetal1 over the whole outline; TopMetal2 free |
+| Obstructions | Metal1 to TopMetal1 over the whole outline but the 1 um strip along the lower edge that only the pin tabs cross; TopMetal2 free |
 | Views | GDS from `make layout`, LEF abstract `ip/cockcrowref.lef`, xschem symbol `ip/cockcrowref.sym`, netlist `ip/cockcrowref.spice` |
 | Floorplan | core on the left, enable, amplifier, buffer and trim in a column on the right, one routing channel between them (doc/layout.rst) |
 
@@ -60,40 +60,40 @@ on every corner and mismatch sample; the open rows and parts not yet built are i
 
 <!-- results: written by tools/readme_table.py -->
 
-Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-20, commit c4dc18a, verdict PASS. Every transistor figure is from the extracted layouts of amp, core and trim (capacitance only), with buffer and enable as schematic netlists.
+Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-20, commit 9a7d29e, verdict OPEN. Every transistor figure is from the extracted layouts of amp, buffer, core, enable and trim (capacitance only).
 
 | Row | Limit | Worst | Unit | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up after enable, to within 1 mV of the final value | at most 3 | 2.4973 | us | slow_cold sample 1 | 1.3621 to 2.4973 | extracted amp, core and trim | met |
-| Start-up after enable, stretch goal | at most 1.5 | 2.4973 | us | slow_cold sample 1 | 1.3621 to 2.4973 | extracted amp, core and trim | missed (stretch) |
-| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value | at most 3 | 2.5559 | us | fast_hot sample 20 | 1.1169 to 2.5559 | extracted amp, core and trim | met |
-| Start-up after the supply ramp, stretch goal | at most 1.5 | 2.5559 | us | fast_hot sample 20 | 1.1169 to 2.5559 | extracted amp, core and trim | missed (stretch) |
-| Output at mid-code after enable, typical corner without mismatch | at least 560, at most 640 | 600.32 | mV | tt | 600.32 to 600.32 | extracted amp, core and trim | met |
-| Output at mid-code after enable, every corner with mismatch | at least 560, at most 640 | 582.97 | mV | fast_hot sample 16 | 582.97 to 613.36 | extracted amp, core and trim | met |
-| Output after trim, 27 C, 1.8 V | at least 598.2, at most 601.8 | 600.7 | mV | slow_cold sample 8 | 599.32 to 600.7 | extracted amp, core and trim | met |
-| Coefficient after trim, box method over -20 to 85 C | at most 80 | 55.994 | ppm/C | fast_hot sample 1 | 4.999 to 55.994 | extracted amp, core and trim | met |
-| Coefficient after trim, stretch goal | at most 40 | 55.994 | ppm/C | fast_hot sample 1 | 4.999 to 55.994 | extracted amp, core and trim | missed (stretch) |
-| Output at mid-code before trim, 27 C, 1.8 V (spread reported) | no limit | 610.92 | mV | tt sample 1 | 586.16 to 615.02 | extracted amp, core and trim | measured (stretch) |
-| PSRR at 1 kHz | at least 40 | 49.121 | dB | slow_cold sample 9 | 49.121 to 69.478 | extracted amp, core and trim | met |
-| Enabled supply current, typical | at most 20 | 18.608 | uA | tt | 18.608 to 18.608 | extracted amp, core and trim | met |
-| Power-down current at 85 C | at most 100 | 0.55033 | nA | fast_hot temp=85 sample 5 | 0.34403 to 0.55033 | extracted amp, core and trim | met |
-| Output noise density at 10 kHz from .noise, typical | at most 1.5 | 0.5154 | uV/rtHz | tt | 0.5154 to 0.5154 | extracted amp, core and trim | met |
-| Phase margin of the core loop | at least 45 | 52.223 | deg | fast_hot | 52.223 to 63.64 | extracted amp, core and trim | met |
-| Phase margin of the output buffer with its 5 pF load | at least 45 | 73.715 | deg | tt | 73.715 to 76.59 | extracted amp, core and trim | met |
-| Model start-up time against the transistors, typical | at most 15 | 7.0918 | % | tt | 7.0918 to 7.0918 | model, blocks of extracted amp, core and trim | met |
-| Peak of VREF above its final value after enable | at most 30 | 241.4 | mV | tt sample 12 | 131.8 to 241.4 | extracted amp, core and trim | missed (stretch) |
-| Peak of VREF above its final value on the supply ramp | at most 30 | 25.558 | mV | fast_hot sample 3 | 15.248 to 25.558 | extracted amp, core and trim | met |
-| Start-up after enable with 15 % margin on the specification's 3 us | at most 2.55 | 2.4973 | us | slow_cold sample 1 | 1.3621 to 2.4973 | extracted amp, core and trim | met |
-| Anti-windup limiter's current in the settled state at -20 C | at most 1 | 0.16783 | nA | slow_cold | 3.433e-11 to 0.16783 | extracted amp, core and trim | met |
-| Anti-windup limiter's current in the settled state at 85 C | at most 1 | 0.0096967 | nA | slow_cold | 1.7821e-06 to 0.0096967 | extracted amp, core and trim | met |
-| VREF moved by the limiter's settled current at -20 C | at most 100 | 24.419 | uV | slow_cold | 0.0075641 to 24.419 | extracted amp, core and trim | met |
-| VREF moved by the limiter's settled current at 85 C | at most 100 | 1.3961 | uV | slow_cold | 0.016043 to 1.3961 | extracted amp, core and trim | met |
-| Start-up after enable from the model's stages, to within 1 mV of the final value | at most 3 | 2.1395 | us | slow_cold | 1.8224 to 2.1395 | model, blocks of extracted amp, core and trim | met |
-| Peak radio mirror current after enable over its settled value (reported) | no limit | 14.744 |  | tt sample 1 | 4.712 to 35.531 | extracted amp, core and trim | measured (stretch) |
-| Peak of VREF above its final value after a 2 us supply dip to 1.2 V | at most 30 | 398.96 | mV | fast_hot sample 4 | 36.44 to 398.96 | extracted amp, core and trim | missed (stretch) |
-| Recovery from the supply dip, from the supply being back to within 1 mV of the final value | at most 3 | 2.1971 | us | fast_hot sample 16 | 1.2932 to 2.1971 | extracted amp, core and trim | met |
-| Output after the supply dip against the output before it | at most 1 | 0.0015136 | mV | slow_cold sample 19 | 0.00015888 to 0.0015136 | extracted amp, core and trim | met |
-| Least PSRR from 10 Hz to 30 MHz | at least 20 | -5.4502 | dB | fast_hot sample 4 | -5.4502 to -3.3263 | extracted amp, core and trim | missed (stretch) |
+| Start-up after enable, to within 1 mV of the final value | at most 3 | 2.6026 | us | slow_cold sample 3 | 1.3658 to 2.6026 | extracted amp, buffer, core, enable and trim | met |
+| Start-up after enable, stretch goal | at most 1.5 | 2.6026 | us | slow_cold sample 3 | 1.3658 to 2.6026 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value | at most 3 | 2.5603 | us | fast_hot sample 18 | 1.13 to 2.5603 | extracted amp, buffer, core, enable and trim | met |
+| Start-up after the supply ramp, stretch goal | at most 1.5 | 2.5603 | us | fast_hot sample 18 | 1.13 to 2.5603 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| Output at mid-code after enable, typical corner without mismatch | at least 560, at most 640 | 600.34 | mV | tt | 600.34 to 600.34 | extracted amp, buffer, core, enable and trim | met |
+| Output at mid-code after enable, every corner with mismatch | at least 560, at most 640 | 587.03 | mV | fast_hot sample 16 | 587.03 to 611.76 | extracted amp, buffer, core, enable and trim | met |
+| Output after trim, 27 C, 1.8 V | at least 598.2, at most 601.8 | 600.84 | mV | fast_hot sample 3 | 599.22 to 600.84 | extracted amp, buffer, core, enable and trim | met |
+| Coefficient after trim, box method over -20 to 85 C | at most 80 | 49.139 | ppm/C | fast_hot sample 19 | 5.17 to 49.139 | extracted amp, buffer, core, enable and trim | met |
+| Coefficient after trim, stretch goal | at most 40 | 49.139 | ppm/C | fast_hot sample 19 | 5.17 to 49.139 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| Output at mid-code before trim, 27 C, 1.8 V (spread reported) | no limit | 603.5 | mV | tt sample 1 | 589.96 to 612.66 | extracted amp, buffer, core, enable and trim | measured (stretch) |
+| PSRR at 1 kHz | at least 40 | 47.761 | dB | slow_cold sample 18 | 47.761 to 70.792 | extracted amp, buffer, core, enable and trim | met |
+| Enabled supply current, typical | at most 20 | 18.592 | uA | tt | 18.592 to 18.592 | extracted amp, buffer, core, enable and trim | met |
+| Power-down current at 85 C | at most 100 | 0.54489 | nA | fast_hot temp=85 sample 13 | 0.34318 to 0.54489 | extracted amp, buffer, core, enable and trim | met |
+| Output noise density at 10 kHz from .noise, typical | at most 1.5 | 0.51537 | uV/rtHz | tt | 0.51537 to 0.51537 | extracted amp, buffer, core, enable and trim | met |
+| Phase margin of the core loop | at least 45 | 53.86 | deg | fast_hot | 53.86 to 64.355 | extracted amp, buffer, core, enable and trim | met |
+| Phase margin of the output buffer with its 5 pF load | at least 45 | 73.924 | deg | fast_hot | 73.924 to 76.755 | extracted amp, buffer, core, enable and trim | met |
+| Model start-up time against the transistors, typical | at most 15 | 6.5424 | % | tt | 6.5424 to 6.5424 | model, blocks of extracted amp, buffer, core, enable and trim | met |
+| Peak of VREF above its final value after enable | at most 30 | 242.28 | mV | tt sample 2 | 128.95 to 242.28 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| Peak of VREF above its final value on the supply ramp | at most 30 | 27.144 | mV | fast_hot sample 10 | 16.702 to 27.144 | extracted amp, buffer, core, enable and trim | met |
+| Start-up after enable with 15 % margin on the specification's 3 us | at most 2.55 | 2.6026 | us | slow_cold sample 3 | 1.3658 to 2.6026 | extracted amp, buffer, core, enable and trim | missed |
+| Anti-windup limiter's current in the settled state at -20 C | at most 1 | 0.16783 | nA | slow_cold | 3.4331e-11 to 0.16783 | extracted amp, buffer, core, enable and trim | met |
+| Anti-windup limiter's current in the settled state at 85 C | at most 1 | 0.0096966 | nA | slow_cold | 1.7821e-06 to 0.0096966 | extracted amp, buffer, core, enable and trim | met |
+| VREF moved by the limiter's settled current at -20 C | at most 100 | 24.42 | uV | slow_cold | 0.0081398 to 24.42 | extracted amp, buffer, core, enable and trim | met |
+| VREF moved by the limiter's settled current at 85 C | at most 100 | 1.418 | uV | slow_cold | 0.022852 to 1.418 | extracted amp, buffer, core, enable and trim | met |
+| Start-up after enable from the model's stages, to within 1 mV of the final value | at most 3 | 2.1487 | us | slow_cold | 1.8053 to 2.1487 | model, blocks of extracted amp, buffer, core, enable and trim | met |
+| Peak radio mirror current after enable over its settled value (reported) | no limit | 16.212 |  | tt sample 1 | 4.8325 to 30.691 | extracted amp, buffer, core, enable and trim | measured (stretch) |
+| Peak of VREF above its final value after a 2 us supply dip to 1.2 V | at most 30 | 405.53 | mV | fast_hot sample 3 | 40.7 to 405.53 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| Recovery from the supply dip, from the supply being back to within 1 mV of the final value | at most 3 | 2.088 | us | fast_hot sample 16 | 1.3001 to 2.088 | extracted amp, buffer, core, enable and trim | met |
+| Output after the supply dip against the output before it | at most 1 | 0.0012642 | mV | slow_cold sample 14 | 9.249e-05 to 0.0012642 | extracted amp, buffer, core, enable and trim | met |
+| Least PSRR from 10 Hz to 30 MHz | at least 20 | -5.4051 | dB | fast_hot sample 13 | -5.4051 to -3.2528 | extracted amp, buffer, core, enable and trim | missed (stretch) |
 
 <!-- end of results -->
 
@@ -103,6 +103,15 @@ mismatch, so the wiring between the blocks is held to the specification's limits
 macro's DRC, LVS and LEF abstract.
 
 <!-- macro results: written by tools/readme_table.py -->
+
+Figures from `signoff run signoff/cockcrowref_macro.toml` on 2026-12-20, commit 9a7d29e, verdict PASS. Every figure is from the whole macro's layout, extracted flat (capacitance only).
+
+| Row | Limit | Worst | Unit | Where | Range | Source | Status |
+|---|---|---|---|---|---|---|---|
+| Start-up after enable, to within 1 mV of the final value, whole extracted macro | at most 3 | 2.4751 | us | slow_cold | 1.3995 to 2.4751 | extracted macro | met |
+| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value, whole extracted macro | at most 3 | 2.5697 | us | fast_hot | 1.1569 to 2.5697 | extracted macro | met |
+| PSRR at 1 kHz, whole extracted macro | at least 40 | 55.689 | dB | slow_cold | 55.689 to 66.319 | extracted macro | met |
+
 <!-- end of macro results -->
 
 Outside the specification's three corners, `make crossed` runs the benches once without mismatch at
@@ -125,10 +134,16 @@ bash .ci/run         # set up, then the tests: make test
 
 `make test` is the test command. It runs the unit tests, then `signoff run` on each configuration in
 `signoff/` (the models configuration, the macro's and one for each drawn block), Magic's DRC on the
-five blocks and the macro, and prints `signoff/pending`. On a clean clone of commit e90f1b7, before the
-buffer, the enable and the macro were drawn, with an empty HOME, `bash .ci/run` took 26.1 minutes of
-wall time and 47.7 CPU minutes on 2 cores (the run held to two of this machine's eight by `taskset -c
-0,1`).
+five blocks and the macro, and prints `signoff/pending`. On a clean clone of commit 9a7d29e with an
+empty HOME, `bash .ci/run` took 60.1 minutes of wall time and 109.9 CPU minutes on 2 cores (the run
+held to two of this machine's eight by `taskset -c 0,1`), and exited 0 with 292 unit tests passed,
+SIGNOFF PASS for the macro and the five blocks, SIGNOFF OPEN for the models configuration (its one
+missed row, the 2.55 us start-up margin, is on the pending list) and Magic's DRC passed. The tables
+above are from that run. That is twice the 30 minutes that CI aims at. The models configuration
+took 46.5 minutes of it and its two planted faults 6.7 more, because each transient of the whole
+reference now runs on five extracted blocks: the startup deck at slow_cold without mismatch takes
+36.8 s of CPU time with the buffer and the enable extracted against 25.7 s with them as schematics.
+Before they were drawn, on commit e90f1b7, the same CI took 26.1 minutes and 47.7 CPU minutes.
 
 Longer runs are make targets outside CI: `make corners` (every bench at each corner without
 mismatch), `make crossed` (the benches at eight crossings of the specification's ranges), `make
@@ -153,7 +168,7 @@ Apart from gdstk, matplotlib and `pya`, the Python code uses the standard librar
 
 | Folder | Contents |
 |---|---|
-| `ip/` | one SPICE subcircuit per block: `cockcrowref` (top), `_core`, `_amp`, `_trim`, `_buffer`, `_enable`, the top's xschem symbol, and `netlist.py`, the netlist reader that the model, the tools and the layout script share |
+| `ip/` | one SPICE subcircuit per block: `cockcrowref` (top), `_core`, `_amp`, `_trim`, `_buffer`, `_enable`, the macro's xschem symbol and LEF abstract, and `netlist.py`, the netlist reader that the model, the tools and the layout script share |
 | `benches/` | ngspice decks, the trim command bench, the figures taken from the decks' records and the measurements they use |
 | `layout/` | the gdstk scripts that draw the five blocks and assemble the macro with its LEF abstract, the PCell writer, Magic's DRC and the pictures |
 | `model/` | the model (output, noise, start-up, mismatch), its block decks, and the production trim procedure |
