@@ -144,7 +144,7 @@ def route_channel(top, placed, tracks, bottom_pins, ends):
     reach = defaultdict(list)
     stubs = []
     for block in placed:
-        risers = sorted({block.nets[port] for port in block.nets}) if block.turned else []
+        risers = sorted(set(block.nets.values())) if block.turned else []
         for port, net in block.nets.items():
             edge, x, y = block.pin(port)
             if net not in tracks:
@@ -155,21 +155,20 @@ def route_channel(top, placed, tracks, bottom_pins, ends):
                 box(top, METAL[3], x - PAD / 2, y - PIN_REACH, x + PAD / 2, foot + PAD / 2)
                 stack(top, x, foot, 2, 3)
                 box(top, METAL[2], x - STUB / 2, foot, x + STUB / 2, level)
+                stack(top, x, level, 2, 3)
                 stubs.append((net, (tx - PAD / 2, level - PAD / 2, x + PAD / 2, level + PAD / 2)))
-                stubs.append((net + "/riser", (x, level, x, level)))
                 reach[net].append(level)
                 continue
             x0, x1 = sorted((x, tx + (PAD / 2 if edge == "right" else -PAD / 2)))
             stubs.append((net, (x0, y - PAD / 2, x1, y + PAD / 2)))
             reach[net].append(y)
-    drawn = [(net, rect) for net, rect in stubs if not net.endswith("/riser")]
-    for (net_a, a), (net_b, b) in ((s, t) for i, s in enumerate(drawn) for t in drawn[i + 1:]):
+    for (net_a, a), (net_b, b) in ((s, t) for i, s in enumerate(stubs) for t in stubs[i + 1:]):
         if net_a != net_b and overlaps(a, b):
             raise SystemExit(f"top: Metal3 stubs of {net_a} and {net_b} meet near y = {a[1]:.2f} um; move a block")
 
     # stubs of one net that nearly meet are joined over the track and share one via
     vias = defaultdict(list)
-    for net, rect in sorted(drawn, key=lambda stub: (stub[0], stub[1][1])):
+    for net, rect in sorted(stubs, key=lambda stub: (stub[0], stub[1][1])):
         box(top, METAL[3], *rect)
         tx, _ = tracks[net]
         y = (rect[1] + rect[3]) / 2
@@ -178,9 +177,6 @@ def route_channel(top, placed, tracks, bottom_pins, ends):
             continue
         vias[net].append(y)
         stack(top, tx, y, 2, 3)
-    for net, rect in stubs:
-        if net.endswith("/riser"):
-            stack(top, rect[0], rect[1], 2, 3)
     for net in bottom_pins:
         reach[net].append(0.0)
     for net, extra in ends.items():
