@@ -77,7 +77,6 @@ class Block:
         self.spaced = set()   # nets whose channel tracks get an empty pitch on each side
         self.pin_side = {}    # port: "left" or "right" edge, left where not named
         self.pin_channel = {}   # port: channel of its pin, the first that it reaches where not named
-        self.pins = {}
         self.uses = defaultdict(int)
         for device in self.instances.values():
             for net in device["nets"]:
@@ -180,7 +179,6 @@ class Block:
                 edge, inner = right, right - PIN_LENGTH
             box(self.top, (METAL[3][0], 2), edge, ty - TRACK / 2, inner, ty + TRACK / 2)
             self.top.add(gdstk.Label(port, (snap((edge + inner) / 2), snap(ty)), layer=METAL[3][0], texttype=25))
-            self.pins[port] = (edge, snap(ty))
 
     def write(self):
         missing = sorted(set(self.instances) - self.placed)
@@ -237,10 +235,11 @@ def mos(row, device, x, y, strips, gates, gate_side, tie=None):
     row.place(device, ox, oy)
     top, bottom = y + activ[1][1] - activ[0][1], y
     fingers = device.layers[GATPOLY]
-    if len(strip_centres(device)) != len(strips) or len(fingers) != len(strips) - 1:
-        raise SystemExit(f"{device.cell.name}: {len(strip_centres(device))} strips, {len(fingers)} fingers, {len(strips)} nets")
+    centres = strip_centres(device)
+    if len(centres) != len(strips) or len(fingers) != len(strips) - 1:
+        raise SystemExit(f"{device.cell.name}: {len(centres)} strips, {len(fingers)} fingers, {len(strips)} nets")
     side = "up" if gate_side == "down" else "down"
-    for centre, net in zip(strip_centres(device), strips):
+    for centre, net in zip(centres, strips):
         if net is not None:
             row.terminal(net, ox + centre, top - 0.3 if side == "up" else bottom + 0.3, side)
     for first, last, net in gates:
@@ -435,8 +434,7 @@ def mim(row, instance, x, y):
 # TRIM
 def trim():
     block = Block("cockcrowref_trim")
-    resistors = [name for name, d in block.instances.items() if d["model"] == "rppd"]
-    switches = [name for name, d in block.instances.items() if d["model"] == "sg13_hv_nmos"]
+    resistors, switches = of_model(block, "rppd"), of_model(block, "sg13_hv_nmos")
 
     # UNITS: one row in chain order from TOP
     units = chain(block, resistors)
@@ -531,6 +529,7 @@ def shared_pair(block):
 
 
 def of_model(block, model, leave=()):
+    """The block's instances of one model, in netlist order, but those in leave."""
     return [n for n, d in block.instances.items() if d["model"] == model and n not in leave]
 
 
@@ -571,11 +570,11 @@ def amp():
     x = tied_nmos(row, order, cells, 0.0) + 1.5
     degeneration = [chain(block, ["XRL1"]), chain(block, ["XRL2"])]
     x = resistor_row(row, [None, (0, 0), (1, 0), None], degeneration, 1.2, "XRL1", "VSS", start=x) + 2.0
-    for name in [n for n, d in block.instances.items() if d["model"] == "rppd" and n not in ("XRL1", "XRL2")]:
+    for name in of_model(block, "rppd", ("XRL1", "XRL2")):
         pieces = chain(block, [name])
         slots = [None] + [(0, k) for k in range(len(pieces))] + [None]
         x = resistor_row(row, slots, [pieces], 1.0, name, "VSS", start=x) + 2.0
-    for name in [n for n, d in block.instances.items() if d["model"] == "cap_cmim" and n != "XCO"]:
+    for name in of_model(block, "cap_cmim", ("XCO",)):
         x = mim(row, name, x, 0.0) + 2.0
 
     block.assemble()
@@ -609,7 +608,7 @@ def npn_array(row, block, ground, pitch=(7.1, 7.6)):
     Each unit's joined base and collector, and its emitter, reach a line of their net that runs
     along its column: the centre group's lines go down on Metal2, the outer group's up on Metal4.
     """
-    units = [n for n, d in block.instances.items() if d["model"] == "npn13G2"]
+    units = of_model(block, "npn13G2")
     block.placed.update(units)
     groups = defaultdict(list)
     for name in units:
@@ -709,9 +708,7 @@ def core():
     block.pin_side = {port: "right" for port in block.ports}
     block.pin_channel = {"TA": 2, "VC": 2, "MIRG": 2, "E2": 2}
     nets = {name: block.instances[name]["nets"] for name in block.instances}
-    pmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_pmos"]
-    nmos = [n for n, d in block.instances.items() if d["model"] == "sg13_hv_nmos"]
-    mims = [n for n, d in block.instances.items() if d["model"] == "cap_cmim"]
+    pmos, nmos, mims = of_model(block, "sg13_hv_pmos"), of_model(block, "sg13_hv_nmos"), of_model(block, "cap_cmim")
 
     # MIRROR ROW: halves of the copies about the master, each in its own well, dummies at the ends
     row = block.row("mirror")
