@@ -18,7 +18,7 @@ Xamp vdd 0 ta tb ao enb cockcrowref_amp
 Xcore vdd 0 ao mirg ta tb vc e2 enb cockcrowref_core
 Xtrim e2 0 t0 t1 t2 t3 t4 t5 cockcrowref_trim
 
-XDUT vdd 0 vc vref vref mirg enb cockcrowref_buffer
+XDUT vdd 0 vc vref vref mirg en enb cockcrowref_buffer
 XLOAD vref rail bench_load
 
 * estimated wiring: the core's extracted wiring of VC (65 fF) and MIRG (98 fF), which its schematic
@@ -37,7 +37,7 @@ if vc_mv < 300
   echo "operating point is off: vc $&vc_mv mV"
 else
   let error_mv = 1e3*(v(vref)-v(vc))
-  let tail_vsd = v(xdut.st)-v(xdut.tail)
+  let tail_vsd = v(xdut.st)-v(xdut.si)
   print error_mv vc_mv tail_vsd
 end
 .endc

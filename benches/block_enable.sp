@@ -20,7 +20,7 @@ XDUT vdd 0 en enb mirg ao vref cockcrowref_enable
 Xamp vdd 0 ta tb ao enb cockcrowref_amp
 Xcore vdd 0 ao mirg ta tb vc e2 enb cockcrowref_core
 Xtrim e2 0 t0 t1 t2 t3 t4 t5 cockcrowref_trim
-Xbuffer vdd 0 vc vref vref mirg enb cockcrowref_buffer
+Xbuffer vdd 0 vc vref vref mirg en enb cockcrowref_buffer
 XLOAD vref rail bench_load
 
 * estimated wiring: each net's extracted wiring inside the other blocks, which their schematics leave

@@ -13,7 +13,7 @@ VCORE aoc aoa dc 0 ac 0
 ICORE 0 aoa dc 0 ac 0
 Xcore vdd 0 aoc mirg ta tb vc e2 enb cockcrowref_core
 Xtrim e2 0 t0 t1 t2 t3 t4 t5 cockcrowref_trim
-Xbuffer vdd 0 vc vref fb mirg enb cockcrowref_buffer
+Xbuffer vdd 0 vc vref fb mirg en enb cockcrowref_buffer
 VBUF fb vref dc 0 ac 0
 IBUF 0 vref dc 0 ac 0
 XLOAD vref rail bench_load
