@@ -202,3 +202,62 @@ design of this step                                      -3.3 to -5.5 dB over 60
 
 The design notes (supply rejection) give what sets the dip. No change that keeps the locked rows was
 found to reach 20 dB; the row stays a stretch row.
+
+Attempts of the second wake-up design
+=====================================
+
+"Scratch" here marks a copy of the netlists with the change edited in, simulated with a copy of the
+startup deck that saves the inner nodes, at the three corners without mismatch. The core, the trim and
+the enable were taken from their layouts as signoff extracts them at commit 2c72291 and the buffer from
+its edited schematic. The amplifier came from its layout for changes 1 to 3 of the first table and from
+its schematic for the rest. The copies were not kept. Figures are tt / slow_cold /
+fast_hot. On that netlist the design before this step reads 236 / 135 / 191 mV above the final value
+after enable and settles in 1.74 / 2.44 / 1.36 us.
+
+Overshoot after enable (overshoot_enable)
+-----------------------------------------
+
+======================================================== ==================================================
+Change                                                   Overshoot; start-up after enable
+======================================================== ==================================================
+1. a switch in series with the buffer's tail, its gate   46 / 38 / 50 mV; 2.98 / 3.87 / 2.18 us: while VREF
+   falling from VDD with ENB through 3 Mohm and 0.34 pF  slewed, its well (the pair's common source) lifted
+   (scratch)                                             VC by about 45 mV through the gate on VC
+2. the pair degenerated with 200 kohm in each source,    0 / 11 / 0 mV; 2.26 / 2.53 / 2.15 us: at the release
+   shorted by switches on SS, common well on the tail    the well fell 0.4 V and pulled VC 25 mV low at
+   (scratch)                                             fast_hot
+3. tail halves into the two sources, 400 kohm between    4.6 / 82 / 5.3 mV; 2.18 / 2.59 / 2.13 us
+   them, well at its midpoint (scratch)
+4. as 3, each device in a well on its own source, SS     8.0 / 92 / 1.1 mV; 1.87 / 2.58 / 1.83 us
+   from 2 Mohm and 0.49 pF (scratch)
+5. as 4 with 0.73 pF (taken)                             0.3 / 48 / 0.6 mV; 2.17 / 2.64 / 2.05 us (scratch);
+                                                         0.5 to 12 mV and 2.02 to 2.67 us over 60 samples of
+                                                         the schematic
+6. as 4 with 0.94 pF (scratch)                           0.2 / 34 / 0.3 mV; 2.56 / 2.82 / 2.40 us
+======================================================== ==================================================
+
+Faster recovery at slow_cold (startup_enable_margin)
+----------------------------------------------------
+
+With the soft start of change 5, the start-up after enable at slow_cold waits for VC itself, which
+comes within 1 mV of its final value 2.43 to 2.47 us after enable on the scratch netlists. These
+changes were tried on it, each with the soft start in place:
+
+======================================================== ==================================================
+Change                                                   VC within 1 mV at slow_cold; VREF
+======================================================== ==================================================
+none (soft start of change 3)                            2.43 us; 2.59 us
+1. amplifier tail 110 kohm for 150 kohm, 1.36 times the  2.43 us; 2.58 us
+   current (scratch)
+2. C_AO 50 fF for 0.1 pF (scratch)                       2.43 us; 2.58 us
+3. both (scratch)                                        2.41 us; 2.56 us
+4. C2A 0.7 pF for 0.45 pF, core from its schematic       2.76 us against 2.40 us on the same netlist
+   (scratch)
+5. a second limiter from AO to MIRG, 20/0.5 um, switched 2.45 us; 2.59 us, and 93 mV of overshoot
+   out by an NMOS on SS once released (scratch)
+======================================================== ==================================================
+
+None moved the recovery, because it is not set by the amplifier's speed. Once B has passed its final
+value, TB lags B through the divider and the pair's gate capacitance, and VC's excess falls with B's
+own time constant (design notes, start-up sequence). The row stays in the pending list with the
+sign-off run's figure.

@@ -41,8 +41,8 @@ given in its section below:
 - A 52 fF MIM from VDD to VC makes up part of the copies' shortfall while the supply ramps.
 - An NMOS diode from AO to MIRG in the enable block limits AO's wind-up once the driver is in
   triode.
-- The buffer's tail is two halves on MIRG, the second behind a low-pass referred to VDD, and its
-  pair is 80/1 um.
+- The buffer's tail is two halves on MIRG, one into each source of its 80/1 um pair, and a soft
+  start timed from ENB degenerates the pair with 400 kohm for the first microseconds after enable.
 
 Sizing method
 -------------
@@ -109,12 +109,16 @@ Buffer, trim and enable
 Device                      Size                           Bias (tt)    Reason
 =========================== ============================== ============ =========================
 Buffer tail halves XMT,      4/2 um with 55 kohm each       3.37 uA      together 6.7 uA for the
-XMT2, gates MIRG and BG                                    each         ramp's recovery
-Tail filter XRF, XCF        1 Mohm, 0.34 pF to VDD                      0.38 to 0.54 us, slows
-                                                                        VREF's first slew
-Buffer pair                 80/1 um, 4 fingers             3.37 uA      bulk at source, 0.5 mV
+XMT2, gates on MIRG                                        each         ramp's recovery
+Buffer pair XMI, XMF        80/1 um, 4 fingers, each in    3.37 uA      0.5 mV; own wells keep
+                            a well on its own source                    the sources off VC
+Soft-start degeneration     2 x 200 kohm between SI, SF                 VREF a low-pass of VC
+XRDI, XRDF                                                              after enable
+Release switch XMSW         10/0.45 um, gate SS            on           about 2 kohm released
+Soft-start timer XRF, XCF   2 Mohm from ENB, 0.73 pF                    SS falls with ENB
+XMSR (SS reset)             1/0.45 um, gate EN             off          re-arms in power-down
 Buffer load                 8/8 um                         3.37 uA      64 um2 for matching
-Buffer resets               1/0.45 um, TAIL and D          off
+Buffer resets               1/0.45 um, MID and D           off
 Limiter XMAW, AO to MIRG    4/2 um NMOS diode              0.17 nA at   off when settled
                                                            slow_cold
 Trim unit                   rppd 1/3.58 um                              990 ohm, 0.5 % of R0
@@ -128,8 +132,8 @@ Current budget at typical (schematic, ``make oppoint``): copies 3.83 uA, driver 
 amplifier tail 4.07 uA, buffer tail 6.74 uA, 18.69 uA in all against 20 uA (18.61 uA on the
 extracted layout, full run). The buffer's tail grew from 4.18 uA for the recovery at the end of the
 supply ramp (supply ramp, below). At slow_cold its halves have only 0.12 V across them and run in
-triode, with 5.6 uA in all. The filter's time constant is the buffer deck's reading (model note),
-which includes the resistor's own capacitance.
+triode, with 5.6 uA in all. The soft start adds no current. Its timer's time constant is the buffer
+deck's reading (model note), which includes the resistor's own capacitance.
 
 Matching and the trimmed coefficient
 ------------------------------------
@@ -223,20 +227,70 @@ Two changes were taken:
   0.4 ppm/C against the trimmed coefficient. A wider limiter leaked enough to cost PSRR at 1 kHz
   (failure note). The limiter holds the overshoot on the supply ramp to 15 to 26 mV over 60 samples
   (full run), where it was 63 to 87 mV, and the row overshoot_supply is met and binding.
-- The buffer's tail in two halves, the second behind 1 Mohm and 0.34 pF to VDD, and its pair halved
-  to 80/1 um. VREF starts its slew at half the tail and reaches VC a little later in the burst, and
-  the pair's gate capacitance, through which the tail's rise pushes charge into VC, is halved. The
-  two halves together carry 6.7 uA at tt, against 4.2 uA before, which shortens the settling after
-  enable and the recovery at the end of the supply ramp.
+The buffer's tail was split in two halves in the same step, for a faster recovery at the end of the
+supply ramp. The second half first sat behind a low-pass on its gate, which slowed VREF's first slew
+but did not keep it under 30 mV (attempts note).
 
-VREF still peaks 131 to 241 mV above its final value after enable (full run). The burst is needed to
-charge B, and VC sees it because the VC copy shares MIRG with the A and B copies. Holding VREF back
-until the burst is over meets 30 mV (attempts note) but takes the start-up at slow_cold to 2.8 us and
-the start-up after the ramp at the 1.98 V crossings past 3 us, and a lead on the B-side divider meets
-it at the cost of a slow doublet and of the crossings as well (failure notes). The row stays a
-stretch row. The startup bench prints the radio mirrors' peak current over their settled current
-beside the overshoot (mirror_peak_ratio): 15 to 19 at tt, 19 to 36 at slow_cold and 4.7 to 5.2 at
-fast_hot (full run), where it was 5.2 to 76.
+Start-up sequence
+~~~~~~~~~~~~~~~~~
+
+Waveforms of VC, AO, MIRG, B, the taps, SS and VREF after enable were read at the three corners from
+scratch copies of the startup deck (extracted core, trim and enable, schematic amplifier and buffer,
+no mismatch). The sequence is the same at every corner and its pace is not:
+
+========================================= ========= ========= =========
+Event, time after EN                      slow_cold tt        fast_hot
+========================================= ========= ========= =========
+AO reaches the driver, VC starts          0.35 us   0.22 us   0.15 us
+B at its final value                      0.91 us   0.50 us   0.33 us
+VC at its peak                            1.27 us   0.63 us   0.43 us
+VC's excess at its peak                   112 mV    281 mV    216 mV
+VC within 30 mV of its final value        1.97 us   1.24 us   0.93 us
+VC within 1 mV                            2.47 us   1.70 us   2.12 us
+MIRG's lowest against its final value     -84 mV    -242 mV   -363 mV
+========================================= ========= ========= =========
+
+While A and B charge, AO stands at the limiter's level (MIRG plus a threshold) and the copies carry
+1.25 times their final current at slow_cold and up to 1.6 times at tt. VC, with only R3 and CV on it,
+follows that current at once. At fast_hot VC comes back within 30 mV early, and the last millivolt
+waits for the release of the soft start (below), whose move of the pair's sources reaches VC through
+the input device's overlap capacitance. Once B has passed its final value the amplifier turns, but it sees
+the overshoot late: TB lags B through the divider's 193 kohm and the pair's gate capacitance, and at
+slow_cold TB still stood 23 mV below 0.625 B 1.2 us after enable. VC's excess then falls with B's
+own time constant, the npn array's substrate capacitance and C2A on about 200 kohm (0.25 us at
+slow_cold). The amplifier's tail current and C_AO do not set this recovery: a tail of 1.36 times the
+current and half of C_AO moved VC's settling at slow_cold from 2.43 to 2.41 us (attempts note).
+
+The design notes once said that B's 32 units of substrate capacitance set the burst. Grouping the
+units into multi-emitter devices cut that capacitance from 0.69 to 0.04 pF in a scratch copy and moved
+the overshoot only from 142 to 136 mV, so the burst is set by the copies' excess current while AO is
+held at the limiter, and B's capacitance sets how long the recovery takes.
+
+Soft start of the buffer
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+VREF must reach its final value only after VC's excess has fallen under 30 mV, which takes 1.97 us at
+slow_cold and 1.24 us at tt. A buffer that merely slews more slowly does not do it. With a slow
+slew the pair's input device is off and its source and well rise with VREF, and the well's
+capacitance to the gate (about 0.1 pF) lifts VC by C R3 dVREF/dt, 45 mV at tt for a slew of
+0.8 V/us. VREF then overshoots by that lift even when VC's own excess is gone (attempts note).
+
+The soft start keeps the buffer linear instead. The tail halves feed the pair's two sources SI and SF,
+and 400 kohm between them degenerates the pair, so after enable VREF follows VC as a first-order
+low-pass of about 2 us into 5 pF, and VC's burst reaches VREF faded. Each device of the pair sits in a
+well on its own source, so neither well moves against the gate on VC. The switch XMSW shorts the
+400 kohm as its gate SS falls. SS is ENB through 2 Mohm with 0.73 pF to VSS, reset to VDD through
+XMSR while EN is low, so the switch starts to conduct about 1 us after enable and carries the whole
+tail from about 1.5 us on. It holds no state from the core: at enable it runs from ENB alone, and
+through a supply dip or a ramp EN stays high, SS stays at VSS and the buffer stays at full speed.
+
+With the soft start VREF peaks 0 to 12 mV above its final value after enable over the schematic's 60
+samples, and the radio mirrors' peak current falls to 1.0 to 1.5 times their settled current, where
+it was 4.7 to 36 times. Start-up after enable is then set by the release at tt and fast_hot and by
+VC's own recovery at slow_cold, 2.02 to 2.47 us at tt and fast_hot and 2.59 to 2.67 us at slow_cold
+on the schematic, so the 2.55 us margin row is missed at slow_cold (pending list). The release cannot
+come earlier without bringing VREF to VC while its excess at slow_cold is still above 30 mV: with SS's
+capacitor at 0.49 pF VREF peaked 92 mV above its final value at slow_cold.
 
 Supply ramp
 ~~~~~~~~~~~

@@ -21,7 +21,7 @@ class NodeListTest(unittest.TestCase):
 
     def test_inner_nodes_of_every_block(self):
         for node in ("xdut.mirg", "xdut.enb", "xdut.xamp.tail", "xdut.xamp.d", "xdut.xcore.a", "xdut.xcore.sb",
-                     "xdut.xbuffer.tail", "xdut.xtrim.s5_31"):
+                     "xdut.xbuffer.si", "xdut.xbuffer.ss", "xdut.xtrim.s5_31"):
             self.assertIn(node, self.nodes)
 
     def test_ports_are_not_inner_nodes(self):
