@@ -16,8 +16,9 @@ LONGEST_SEGMENT = 80.0
 GRID = 0.005
 
 # The amplifier's tail resistor is folded to the height of the load row, beside XRL1 and XRL2. The
-# buffer's resistors are cut at 72 um at most, which makes its resistor row as wide as its PMOS row.
-SHORTER_SEGMENT = {"XRT": 20.0, "XRST": 72.0, "XRST2": 72.0, "XRF": 72.0}
+# buffer's resistors are cut to 65 um at most, so its resistor row is no wider than its PMOS row
+# and the soft-start and degeneration resistors share one segment; each takes an even count.
+SHORTER_SEGMENT = {"XRT": 20.0, "XRST": 60.0, "XRST2": 60.0, "XRF": 65.0, "XRDI": 65.0, "XRDF": 65.0}
 
 
 def read_subckt(block):
@@ -82,8 +83,8 @@ def device_cell(name, device):
     return cell(model, mos_values(params, um(params, "w")))
 
 
-# input pairs drawn as one shared-diffusion device: the amplifier's with its balance fingers, and the buffer's
-PAIRS = {"cockcrowref_amp": ("XM1", "XM2", "XM1C"), "cockcrowref_buffer": ("XMI", "XMF")}
+# input pairs drawn as one shared-diffusion device: the amplifier's with its balance fingers
+PAIRS = {"cockcrowref_amp": ("XM1", "XM2", "XM1C")}
 
 
 def pair_cells(instances, names):
@@ -101,13 +102,17 @@ def pair_cells(instances, names):
 
 
 def half_cell(device):
-    """One of the two halves, side by side in parallel, that a matched MOS is drawn as."""
+    """One of the two halves, side by side in parallel, that a matched MOS is drawn as. A device of
+    an even finger count gives each half half its fingers, so the finger width is kept."""
     params = device["params"]
-    return cell(device["model"], mos_values(params, round(um(params, "w") / 2, 4)))
+    values = mos_values(params, round(um(params, "w") / 2, 4))
+    if values["ng"] % 2 == 0:
+        values["ng"] //= 2
+    return cell(device["model"], values)
 
 
 HALVED = {"cockcrowref_amp": ["XMN1", "XMN2"], "cockcrowref_core": ["XMA", "XMB", "XMC"],
-          "cockcrowref_buffer": ["XMN1", "XMN2"]}
+          "cockcrowref_buffer": ["XMN1", "XMN2", "XMI", "XMF"]}
 
 
 def all_cells():

@@ -535,7 +535,7 @@ def of_model(block, model, leave=()):
 
 def load_order(block, nmos):
     """A load's halves in ABBA, then the block's other NMOS, with the cell that draws each."""
-    loads = devices.HALVED[block.name]
+    loads = [name for name in devices.HALVED[block.name] if name in nmos]
     cells = {name: block.device(None, devices.half_cell(block.instances[name])[0]) for name in loads}
     others = [n for n in nmos if n not in loads]
     cells.update({name: block.device(name) for name in others})
@@ -753,64 +753,70 @@ def core():
 
 
 # BUFFER
-def twin_pattern(first, second):
-    """Owner (0 first, 1 second) of each finger of two devices with the same even finger count.
-
-    One finger of the first device sits at each end. Between them, fingers go in twos that share a
-    drain strip and alternate between the second device and the first, mirror symmetric.
-    """
-    if first != second or first % 2:
-        raise SystemExit(f"fingers of {first} and {second} give no mirror-symmetric interdigitation")
-    twos = [1 - i % 2 for i in range(first - 1)]
-    return [0] + [owner for owner in twos for _ in (0, 1)] + [0]
-
-
 def spaced(block, name, space=0.3):
     """Pitch of a resistor's segments with bodies space apart; 0.3 um passes both the kit's KLayout
     deck and Magic, and keeps the buffer's resistor row as narrow as its transistor row."""
     return devices.um(block.instances[name]["params"], "w") + space
 
 
+def next_well(right):
+    """Start of the next own_wells group after a ring whose right edge is right."""
+    return right + 2 * WELL_MARGIN + 2.0
+
+
 def buffer():
     block = Block("cockcrowref_buffer")
-    pair, fingers, whole = shared_pair(block)
-    tails, nmos, rppd = of_model(block, "sg13_hv_pmos", pair), of_model(block, "sg13_hv_nmos"), of_model(block, "rppd")
-    degenerations = [n for n in rppd if block.instances[n]["nets"][0] == "VDD"]
-    well = block.instances[pair[0]]["nets"][3]
+    nets = {name: block.instances[name]["nets"] for name in block.instances}
+    pmos, nmos, rppd = of_model(block, "sg13_hv_pmos"), of_model(block, "sg13_hv_nmos"), of_model(block, "rppd")
+    pair = [name for name in devices.HALVED[block.name] if name in pmos]
+    sources = {nets[name][2] for name in pair}
+    tails = [name for name in pmos if name not in pair and nets[name][0] in sources and nets[name][2] not in sources]
+    switch = [name for name in pmos if {nets[name][0], nets[name][2]} == sources]
+    reset = [name for name in pmos if name not in pair + tails + switch]
+    tail_resistors = [name for name in rppd if nets[name][0] == "VDD"]
+    degeneration = [name for name in rppd if set(nets[name][:2]) & sources]
+    filters = [name for name in rppd if name not in tail_resistors + degeneration]
 
-    # RESISTOR ROW: the tail degenerations interleaved, then the filter resistor
-    # Every chain enters and leaves at the bottom, and the dummies sit on VDD, so the whole row
-    # meets only the channel below, which carries VDD and the tail transistors' nets.
+    # RESISTOR ROW: the tail degenerations interleaved, the pair's degeneration interleaved, then the
+    # soft-start resistor; dummies on VDD
+    # The pair's degeneration leaves at the top, where only SI, MID and SF run; the others leave at the
+    # bottom, next to the transistors that they feed.
     row = block.row("resistors")
-    chains = [chain(block, [name]) for name in degenerations]
-    filters = [chain(block, [name]) for name in rppd if name not in degenerations]
-    if any(len(pieces) % 2 for pieces in chains + filters):
-        raise SystemExit(f"{block.name}: every resistor needs an even number of segments to leave at the bottom")
-    x = resistors(row, chains, degenerations[0], enter_top=False, pitch=spaced(block, degenerations[0]), ground="VDD") + 2.0
-    for pieces in filters:
-        slots = [None] + [(0, k) for k in range(len(pieces))] + [None]
-        x = resistor_row(row, slots, [pieces], spaced(block, pieces[0][2]), pieces[0][2], "VDD", start=x) + 2.0
+    groups = [[chain(block, [name]) for name in names] for names in (tail_resistors, degeneration)]
+    groups += [[chain(block, [name])] for name in filters]
+    if any(len(pieces) % 2 for group in groups for pieces in group):
+        raise SystemExit(f"{block.name}: every resistor needs an even number of segments to leave on one side")
+    x = 0.0
+    for group in groups:
+        dummy = group[0][0][2]
+        top = group is groups[1]
+        x = resistors(row, group, dummy, start=x, enter_top=top, pitch=spaced(block, dummy), ground="VDD") + 2.0
 
-    # PMOS ROW: the tail halves side by side, each in a well on its source, then the pair in its
-    # well on TAIL, then XCF; gates up, drains down
+    # PMOS ROW: the tail halves about the pair's halves in ABBA, every device in a well of its own on
+    # its source, then the switch, the soft-start reset and XCF; gates up but the reset's
     row = block.row("pmos")
-    height = whole.largest(ACTIV)[1][1] - whole.largest(ACTIV)[0][1]
     base = 2.6
-    top = base + height
-    cells = {name: block.device(name) for name in tails}
-    short = max(d.largest(ACTIV)[1][1] - d.largest(ACTIV)[0][1] for d in cells.values())
-    left = own_wells(row, tails, cells, None, base, short, gate_side="up", tied=True) + 2 * WELL_MARGIN + 2.0
-    x = interdigitated(row, pair, twin_pattern(*fingers), left + 1.8, base, well, "up", top + 1.2)
-    x = ring(row, left, base - 1.6, x + 1.2, top + 1.5, well, "n", "down")
-    box(row.cell, NWELL, left - WELL_MARGIN, base - 2.3, x + WELL_MARGIN, top + 2.2)
-    row.cover(TGO, WELL_MARGIN, [(left, base - 1.6, x, top + 1.5)])
-    mim(row, "XCF", x + 2.0, 0.0)
+    halves = {name: block.device(None, devices.half_cell(block.instances[name])[0]) for name in pair}
+    cells = {name: block.device(name) for name in tails + switch + reset}
 
-    # LOAD ROW: load halves in ABBA, their gates joined to the diode, then the TAIL and D resets,
+    def height(names, table):
+        return max(table[n].largest(ACTIV)[1][1] - table[n].largest(ACTIV)[0][1] for n in names)
+
+    right = own_wells(row, tails[:1], cells, None, base, height(tails, cells), gate_side="up", tied=True)
+    right = own_wells(row, pair + pair[::-1], halves, None, base, height(pair, halves), start=next_well(right),
+                      gate_side="up")
+    right = own_wells(row, tails[1:], cells, None, base, height(tails, cells), start=next_well(right),
+                      gate_side="up", tied=True)
+    right = own_wells(row, switch, cells, None, base, height(switch, cells), start=next_well(right), gate_side="up")
+    right = own_wells(row, reset, cells, None, base, height(reset, cells), start=next_well(right))
+    for name in of_model(block, "cap_cmim"):
+        right = mim(row, name, right + WELL_MARGIN + 2.0, 0.0)
+
+    # LOAD ROW: load halves in ABBA, their gates joined to the diode, then the MID and D resets,
     # in a substrate-tie ring; strips up, reset gates down
     row = block.row("load")
     order, cells = load_order(block, nmos)
-    tied_nmos(row, order, cells, 0.0, gate_side="down", join=block.instances[order[0]]["nets"][1])
+    tied_nmos(row, order, cells, 0.0, gate_side="down", join=nets[order[0]][1])
 
     block.assemble()
     block.write()
