@@ -256,18 +256,20 @@ def assemble():
     if blocks:
         raise SystemExit(f"top: {', '.join(blocks)} has no place in the floorplan")
 
-    # outline: the core's height, the channel's width and the widest block of the column
+    # outline: the taller of the core and the column, the channel's width and the widest block of the column
+    enable, amp, buffer, trim = column
     channel_x0 = INSET + core.width + STUB_GAP
     tracks, channel_x1 = track_positions(channel_x0)
     column_left = snap(channel_x1 + STUB_GAP)
     width = snap(column_left + max(block.width for block in column) + INSET)
-    height = snap(INSET + core.height + INSET)
+    stacked = sum(block.height for block in column) + 2 * COLUMN_GAP + riser_height(buffer)
+    # rounded up to the next 10 nm, so the column check below never fails on a float's last digit
+    height = math.ceil((INSET + max(core.height, stacked) + INSET) / 0.01 + 1e-6) * 0.01
     upper = height - INSET
     core.place(top, INSET, upper)
 
     # column: the enable at the top, the amplifier, the buffer turned under its risers, and the trim
-    # at the bottom, level with the core's lower edge
-    enable, amp, buffer, trim = column
+    # at the bottom
     enable.place(top, column_left, upper)
     amp.place(top, column_left, enable.outline[1] - COLUMN_GAP)
     buffer.place(top, column_left, amp.outline[1] - riser_height(buffer))
