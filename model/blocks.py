@@ -269,7 +269,10 @@ AMP_NAMES = ("offset_mv", "gain_db", "ao_high_v", "tail_current", "slew_current"
 
 # BUFFER, LOAD AND ONE COPY
 
-BUFFER = """* cockcrowref model: buffer tail current, offset and noise, the load's capacitance, one copy's noise
+SOFT_HZ = 1e4               # soft-start readings, well below SS's corner
+SWITCH_VDS = 0.01           # V, across the switch alone while its gate is swept
+
+BUFFER = """* cockcrowref model: buffer tail current, offset, noise and soft start, the load, one copy's noise
 
 VSUP sup 0 {{vdd}}
 XSUP sup vdd bench_supply
@@ -277,9 +280,11 @@ VRAIL rail 0 {{vdd}}
 VIBUF vdd ibuf 0
 VIN in 0 {vc_op} ac 0
 VBIAS mirg 0 {mirg_op} ac 1
-VENB enb_source 0 0
+VEN en_source 0 {{vdd}}
+XEN en_source en bench_pin
+VENB enb_source 0 0 ac 0
 XENB enb_source enb bench_pin
-XDUT ibuf 0 in out out mirg enb cockcrowref_buffer
+XDUT ibuf 0 in out out mirg en enb cockcrowref_buffer
 XLOAD out rail bench_load
 
 * the load alone, biased at the output level
@@ -291,23 +296,68 @@ VCOPYD copyd 0 {vc_op}
 HSENSE sense 0 VCOPYD 1
 {copy}
 
+* SOFT START
+* EN held low keeps SS at VDD, so this pair works through its degeneration; its output is held at the input's
+* level and the current into it read
+XSUPSOFT sup vddsoft bench_supply
+VINSOFT insoft 0 {vc_op} ac 0
+VOUTSOFT outsoft 0 {vc_op}
+VENSOFT ensoft 0 0
+VENBSOFT enbsoft_source 0 0
+XENBSOFT enbsoft_source enbsoft bench_pin
+XSOFT vddsoft 0 insoft outsoft outsoft mirg ensoft enbsoft cockcrowref_buffer
+
+* the same with EN high, at full speed
+XSUPFULL sup vddfull bench_supply
+VINFULL infull 0 {vc_op} ac 0
+VOUTFULL outfull 0 {vc_op}
+VENFULL enfull_source 0 {{vdd}}
+XENFULL enfull_source enfull bench_pin
+VENBFULL enbfull_source 0 0
+XENBFULL enbfull_source enbfull bench_pin
+XFULL vddfull 0 infull outfull outfull mirg enfull enbfull cockcrowref_buffer
+
+* the switch alone, moved to the pair's source level after the operating point
+VSWS sws 0 {vc_op}
+VSWD swd 0 {vc_op}
+VSWG swg 0 {{vdd}}
+{switch}
+
 .control
 set num_threads=1
 op
 {echo_op}
+let source_level = v(xsoft.sf)
+let drain_level = v(xsoft.sf) - {switch_vds}
+set source_level = $&source_level
+set drain_level = $&drain_level
 ac lin 1 {probe_low} {probe_low}
 {echo_ac}
-ac lin 1 {probe_filter} {probe_filter}
-{echo_filter}
 option sparse
 alter VIN acmag = 1
 noise v(out) VIN lin 1 {noise_hz} {noise_hz}
 {echo_buffer_noise}
 noise v(sense) VBIAS lin 1 {noise_hz} {noise_hz}
 {echo_copy_noise}
+alter VIN acmag = 0
+alter VBIAS acmag = 0
+alter VCL acmag = 0
+alter VENB acmag = 1
+alter VINSOFT acmag = 1
+alter VINFULL acmag = 1
+ac lin 1 {soft_hz} {soft_hz}
+{echo_soft}
+let conducts = {switch_vds} * full_gm / 2
+set conducts = $&conducts
+alter VSWS dc = $source_level
+alter VSWD dc = $drain_level
+dc VSWG {supply} 0 -0.002
+let excess = i(vswd) - $conducts
+meas dc release when excess=0 cross=1
+{echo_release}
 """
 BUFFER_NAMES = ("buffer_current", "buffer_offset", "load_capacitance", "copy_gm", "buffer_noise", "copy_current",
-                "copy_noise", "filter_tau")
+                "copy_noise", "soft_tau", "soft_gm", "full_gm", "release_v")
 
 
 def moved(block, devices):
@@ -327,19 +377,23 @@ def copy_lines():
     return moved("core", (("XMC", "copyd mirg sc sc", "XMC"), ("XRSC", "vdd sc 0", "XRSC")))
 
 
-def buffer_deck(header, netlist, vc_op, mirg_op):
+def buffer_deck(header, netlist, supply, vc_op, mirg_op):
+    """The readings at the working point, then the soft start's: SS's time constant from its phase against ENB,
+    the transconductance with the switch open and at full speed, and the gate level at which the switch alone,
+    its source at the pair's source level, conducts half the full transconductance."""
+    switch = moved("buffer", (("XMSW", "swd swg sws sws", "XMSWL"),))
     echo_op = (echo("buffer_current", "i(vibuf)") + echo("buffer_offset", "v(out)-v(in)")
                + echo("copy_current", "i(vcopyd)"))
     echo_ac = (echo("load_capacitance", f"abs(imag(i(vcl)))/(2*pi*{PROBE_HZ})")
                + echo("copy_gm", "abs(i(vcopyd))"))
-    # the tail gate's low-pass is read well below its corner, where its phase is -2 pi f tau
-    filter_hz = PROBE_HZ / 10
-    echo_filter = echo("filter_tau", f"-imag(v(xdut.bg)/v(mirg))/real(v(xdut.bg)/v(mirg))/(2*pi*{filter_hz})")
-    return deck(header, netlist, BUFFER, vc_op=vc_op, mirg_op=mirg_op, copy=copy_lines(),
-                echo_op=echo_op, echo_ac=echo_ac, probe_low=PROBE_HZ, probe_filter=filter_hz, echo_filter=echo_filter,
-                noise_hz=NOISE_HZ,
-                echo_buffer_noise=echo("buffer_noise", "inoise_spectrum"),
-                echo_copy_noise=echo("copy_noise", "onoise_spectrum"))
+    # SS's RC is read well below its corner, where its phase is -2 pi f tau
+    echo_soft = (echo("soft_tau", f"-imag(v(xdut.ss)/v(enb))/real(v(xdut.ss)/v(enb))/(2*pi*{SOFT_HZ})")
+                 + echo("soft_gm", "abs(real(i(voutsoft)))") + echo("full_gm", "abs(real(i(voutfull)))"))
+    return deck(header, netlist, BUFFER, supply=supply, vc_op=vc_op, mirg_op=mirg_op, copy=copy_lines(),
+                switch=switch, switch_vds=SWITCH_VDS, echo_op=echo_op, echo_ac=echo_ac, probe_low=PROBE_HZ,
+                noise_hz=NOISE_HZ, echo_buffer_noise=echo("buffer_noise", "inoise_spectrum"),
+                echo_copy_noise=echo("copy_noise", "onoise_spectrum"), soft_hz=SOFT_HZ, echo_soft=echo_soft,
+                echo_release=echo("release_v", "release"))
 
 
 # LOAD AND PAIR TRANSCONDUCTANCE
@@ -445,7 +499,7 @@ class Decks:
         return amp_deck(self.header, self.netlist, self.supply, a_level, ao_op)
 
     def buffer(self, vc_op, mirg_op):
-        return buffer_deck(self.header, self.netlist, vc_op, mirg_op)
+        return buffer_deck(self.header, self.netlist, self.supply, vc_op, mirg_op)
 
     def transconductances(self, amp_tail, buffer_tail):
         return gm_deck(self.header, self.netlist, amp_tail, buffer_tail)

@@ -119,9 +119,9 @@ def measure(run, folder, header, netlist, supply, corner_temp):
     noise = NoiseSources(amp_at_b=amp["amp_noise_b"], copy=buffer["copy_noise"], buffer=buffer["buffer_noise"])
     capacitance = sum(amp[f"cao_{index}"] for index in range(len(blocks.AMP_STATE))) / len(blocks.AMP_STATE)
     startup = StartupParameters(tail_delay=enable["tail_delay"], ao_op=here["ao_op"], ao_capacitance=capacitance,
-                                slew_current=amp["slew_current"],
-                                buffer_current=buffer["buffer_current"],
-                                load_capacitance=buffer["load_capacitance"], filter_tau=buffer["filter_tau"],
+                                slew_current=amp["slew_current"], load_capacitance=buffer["load_capacitance"],
+                                soft_tau=buffer["soft_tau"], soft_gm=buffer["soft_gm"], full_gm=buffer["full_gm"],
+                                release_v=buffer["release_v"], supply=supply,
                                 unity_hz=unity, margin_deg=margin, burst=excess,
                                 vref=here["vc_op"] + buffer["buffer_offset"])
     # the pair's slope factor from its built-in offset, n VT ln(W2/W1)
@@ -139,7 +139,9 @@ def measure(run, folder, header, netlist, supply, corner_temp):
                "core_pm_deg": margin, "amp_tail_enable_ua": amp["tail_current"] * 1e6,
                "ao_capacitance_pf": capacitance * 1e12,
                "buffer_current_ua": buffer["buffer_current"] * 1e6,
-               "load_pf": buffer["load_capacitance"] * 1e12, "buffer_filter_us": buffer["filter_tau"] * 1e6,
+               "load_pf": buffer["load_capacitance"] * 1e12, "soft_tau_us": buffer["soft_tau"] * 1e6,
+               "soft_gm_us": buffer["soft_gm"] * 1e6, "full_gm_us": buffer["full_gm"] * 1e6,
+               "release_v": buffer["release_v"],
                "ao_op_v": here["ao_op"], "ao_high_v": amp["ao_high_v"], "limiter_on_v": enable["limiter_on_v"],
                "burst_mv": excess * 1e3,
                "block_vc_mv": here["vc_op"] * 1e3, "amp_offset_at_balance_mv": offset * 1e3}

@@ -11,9 +11,12 @@ class StartupParameters:
     ao_op: float             # V, AO at the working point
     ao_capacitance: float    # F, AO with the driver's gate, over its travel
     slew_current: float      # A, the wide side's share of the tail with AO at VSS
-    buffer_current: float    # A, buffer tail at the working point, both halves
     load_capacitance: float  # F, VREF's load
-    filter_tau: float        # s, the low-pass on the second tail half's gate
+    soft_tau: float          # s, SS's RC from ENB
+    soft_gm: float           # S, buffer through its degeneration, switch open
+    full_gm: float           # S, buffer with the switch on
+    release_v: float         # V, SS at which the switch conducts half the full transconductance
+    supply: float            # V, SS's start in power-down
     unity_hz: float          # core loop
     margin_deg: float        # core loop
     burst: float             # V, VC above its working level with AO at its upper limit
@@ -28,29 +31,34 @@ def slew_time(ao_op, capacitance, current):
     return capacitance * ao_op / current
 
 
-def rise(t, buffer_current, load_capacitance, filter_tau):
-    """VREF after slewing for t. One tail half follows MIRG at once, the other through its gate's low-pass, so
-    C dV/dt = I/2 + I/2 (1 - exp(-t/tau))."""
-    half = buffer_current / 2
-    if filter_tau == 0:
-        return buffer_current * t / load_capacitance
-    return half * (2 * t - filter_tau * (1 - math.exp(-t / filter_tau))) / load_capacitance
+def release_time(soft_tau, supply, release_v):
+    """SS falls from VDD through its RC once ENB falls, and the switch takes over the degeneration at
+    t_r = tau_ss ln(VDD / V_release) after enable."""
+    if soft_tau <= 0:
+        raise ValueError(f"soft-start time constant {soft_tau} s is not positive")
+    if not 0 < release_v < supply:
+        raise ValueError(f"release level {release_v} V lies outside 0 to {supply} V")
+    return soft_tau * math.log(supply / release_v)
 
 
-def rise_time(vref, buffer_current, load_capacitance, filter_tau=0.0):
-    """The buffer slews its load up to the final value, by bisection on the monotonic rise."""
-    if buffer_current <= 0 or load_capacitance <= 0:
-        raise ValueError("buffer current and load must be positive")
-    if filter_tau < 0:
-        raise ValueError(f"filter time constant {filter_tau} s is negative")
-    low, high = vref * load_capacitance / buffer_current, 2 * vref * load_capacitance / buffer_current
-    for _ in range(100):
-        middle = (low + high) / 2
-        if rise(middle, buffer_current, load_capacitance, filter_tau) < vref:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+def soft_rise(t, vref, load_capacitance, soft_gm):
+    """VREF after following VC for t through the degenerated pair, a first-order low-pass:
+    VREF = VC (1 - exp(-t / tau)), tau = C_L / G_ss with G_ss = 2 / (R_d + 2/gm)."""
+    if load_capacitance <= 0 or soft_gm <= 0:
+        raise ValueError("load and soft-start transconductance must be positive")
+    if t < 0:
+        raise ValueError(f"soft start of {t} s is negative")
+    return vref * (1 - math.exp(-t * soft_gm / load_capacitance))
+
+
+def follow_time(error, load_capacitance, full_gm, band=BAND):
+    """After release the buffer at full speed closes the error left by the soft start:
+    t_f = C_L / G_full ln(error / e)."""
+    if load_capacitance <= 0 or full_gm <= 0:
+        raise ValueError("load and full transconductance must be positive")
+    if error <= band:
+        return 0.0
+    return load_capacitance / full_gm * math.log(error / band)
 
 
 def loop_poles(unity_hz, margin_deg):
@@ -75,12 +83,20 @@ def settle_time(step, unity_hz, margin_deg, band=BAND):
 
 
 def stages(p):
-    """The start-up after enable as its sequence of stages, in seconds."""
+    """The start-up after enable as its sequence of stages, in seconds. VREF follows VC from the end of AO's slew
+    t_a = t_tail + t_slew until the release, t_soft = max(0, t_r - t_a), then the buffer follows at full speed for
+    t_f. The core loop takes out the burst from t_a, so only its settling beyond VREF's arrival counts,
+    max(0, t_settle - t_soft - t_f)."""
+    slew = slew_time(p.ao_op, p.ao_capacitance, p.slew_current)
+    soft = max(0.0, release_time(p.soft_tau, p.supply, p.release_v) - p.tail_delay - slew)
+    error = p.vref - soft_rise(soft, p.vref, p.load_capacitance, p.soft_gm)
+    follow = follow_time(error, p.load_capacitance, p.full_gm)
     return {
         "tail on": p.tail_delay,
-        "AO slew": slew_time(p.ao_op, p.ao_capacitance, p.slew_current),
-        "VREF rise": rise_time(p.vref, p.buffer_current, p.load_capacitance, p.filter_tau),
-        "loop settling": settle_time(p.burst, p.unity_hz, p.margin_deg),
+        "AO slew": slew,
+        "soft start": soft,
+        "follow": follow,
+        "loop settling": max(0.0, settle_time(p.burst, p.unity_hz, p.margin_deg) - soft - follow),
     }
 
 
