@@ -128,18 +128,21 @@ class StartupTest(unittest.TestCase):
     def test_slew_by_hand(self):
         self.assertAlmostEqual(startup.slew_time(0.8, 1e-12, 4e-6), 0.2e-6, delta=1e-15)
 
-    def test_rise_by_hand(self):
-        self.assertAlmostEqual(startup.rise_time(0.6, 4e-6, 5e-12), 0.75e-6, delta=1e-15)
+    def test_release_by_hand(self):
+        # SS falls from 1.8 V to 0.6 V in tau ln 3
+        self.assertAlmostEqual(startup.release_time(1.5e-6, 1.8, 0.6), 1.647918e-6, delta=1e-12)
+        self.assertGreater(startup.release_time(1.5e-6, 1.8, 0.4), startup.release_time(1.5e-6, 1.8, 0.6))
 
-    def test_rise_with_filtered_half(self):
-        # at 1 us with tau 0.5 us: 2 uA / 5 pF times (2 us - 0.5 us (1 - exp(-2))) = 0.627067 V
-        self.assertAlmostEqual(startup.rise_time(0.627067, 4e-6, 5e-12, 0.5e-6), 1.0e-6, delta=1e-12)
-        self.assertAlmostEqual(startup.rise(1.0e-6, 4e-6, 5e-12, 0.5e-6), 0.627067, delta=1e-6)
+    def test_soft_rise_by_hand(self):
+        # 5 pF on 5 uS is 1 us, so one time constant reaches 1 - 1/e of VC
+        self.assertAlmostEqual(startup.soft_rise(1e-6, 0.6, 5e-12, 5e-6), 0.379272, delta=1e-6)
+        self.assertAlmostEqual(startup.soft_rise(0.0, 0.6, 5e-12, 5e-6), 0.0, delta=1e-15)
+        self.assertAlmostEqual(startup.soft_rise(2e-6, 0.6, 5e-12, 10e-6), 0.6 * (1 - math.exp(-4)), delta=1e-9)
 
-    def test_rise_limits_of_the_filter(self):
-        # a filter far slower than the rise leaves the first half alone, twice the time
-        self.assertAlmostEqual(startup.rise_time(0.6, 4e-6, 5e-12, 1.0), 1.5e-6, delta=1e-10)
-        self.assertLess(startup.rise_time(0.6, 4e-6, 5e-12, 0.1e-6), startup.rise_time(0.6, 4e-6, 5e-12, 0.5e-6))
+    def test_follow_by_hand(self):
+        # 5 pF on 50 uS is 0.1 us, and 100 mV to 1 mV takes ln 100 of it
+        self.assertAlmostEqual(startup.follow_time(0.1, 5e-12, 50e-6), 0.460517e-6, delta=1e-12)
+        self.assertEqual(startup.follow_time(0.5e-3, 5e-12, 50e-6), 0.0)
 
     def test_poles_at_45_degrees(self):
         natural, damping = startup.loop_poles(1e6, 45.0)
@@ -165,20 +168,47 @@ class StartupTest(unittest.TestCase):
                 startup.slew_time(*arguments)
         with self.assertRaises(ValueError):
             startup.loop_poles(1e6, 90.0)
+        for arguments in ((0.0, 1.8, 0.6), (1.5e-6, 1.8, 0.0), (1.5e-6, 1.8, 1.8), (1.5e-6, 1.8, -0.6)):
+            with self.assertRaises(ValueError):
+                startup.release_time(*arguments)
+        for arguments in ((1e-6, 0.6, 0.0, 5e-6), (1e-6, 0.6, 5e-12, 0.0), (-1e-6, 0.6, 5e-12, 5e-6)):
+            with self.assertRaises(ValueError):
+                startup.soft_rise(*arguments)
         with self.assertRaises(ValueError):
-            startup.rise_time(0.6, 0.0, 5e-12)
-        with self.assertRaises(ValueError):
-            startup.rise_time(0.6, 4e-6, 5e-12, -1e-7)
+            startup.follow_time(0.1, 5e-12, 0.0)
 
-    def test_stages_add_up(self):
-        p = startup.StartupParameters(tail_delay=1e-9, ao_op=0.8, ao_capacitance=1e-12, slew_current=4e-6,
-                                      buffer_current=4e-6, load_capacitance=5e-12, filter_tau=0.0, unity_hz=1e6,
-                                      margin_deg=45.0, burst=0.25, vref=0.6)
+    def parameters(self, **changes):
+        values = dict(tail_delay=10e-9, ao_op=0.8, ao_capacitance=1e-12, slew_current=4e-6, load_capacitance=5e-12,
+                      soft_tau=1.5e-6, soft_gm=5e-6, full_gm=50e-6, release_v=0.6, supply=1.8, unity_hz=1e6,
+                      margin_deg=45.0, burst=0.25, vref=0.6)
+        values.update(changes)
+        return startup.StartupParameters(**values)
+
+    def test_stages_by_hand(self):
+        # VREF follows from 0.21 us to the release at 1.647918 us, then the rest closes at 0.1 us a time constant
+        p = self.parameters()
         stages = startup.stages(p)
+        soft = 1.647918e-6 - 0.21e-6
+        follow = 0.1e-6 * math.log(0.6 * math.exp(-soft / 1e-6) / 1e-3)
+        self.assertAlmostEqual(stages["tail on"], 10e-9, delta=1e-18)
         self.assertAlmostEqual(stages["AO slew"], 0.2e-6, delta=1e-15)
-        self.assertAlmostEqual(stages["VREF rise"], 0.75e-6, delta=1e-15)
-        self.assertAlmostEqual(stages["loop settling"], startup.settle_time(0.25, 1e6, 45.0), delta=1e-18)
-        self.assertAlmostEqual(startup.startup_time(p), sum(stages.values()), delta=1e-18)
+        self.assertAlmostEqual(stages["soft start"], soft, delta=1e-12)
+        self.assertAlmostEqual(stages["follow"], follow, delta=1e-12)
+        self.assertAlmostEqual(follow, 0.495901e-6, delta=1e-12)
+        self.assertEqual(stages["loop settling"], 0.0)
+        self.assertAlmostEqual(startup.startup_time(p), 1.647918e-6 + follow, delta=1e-12)
+
+    def test_slow_loop_outlasts_the_buffer(self):
+        # a 50 kHz loop settles the burst after VREF has followed, and counts from the end of AO's slew
+        p = self.parameters(unity_hz=50e3)
+        settle = startup.settle_time(0.25, 50e3, 45.0)
+        self.assertAlmostEqual(startup.startup_time(p), 0.21e-6 + settle, delta=1e-12)
+
+    def test_release_before_the_slew_follows_from_zero(self):
+        p = self.parameters(soft_tau=0.1e-6)
+        stages = startup.stages(p)
+        self.assertEqual(stages["soft start"], 0.0)
+        self.assertAlmostEqual(stages["follow"], 0.1e-6 * math.log(600), delta=1e-12)
 
 
 # DECK READINGS
