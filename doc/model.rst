@@ -30,9 +30,11 @@ amp                     at the corner's temperature: gain, the output's upper li
                         the driver's gate at 1/6, 1/2 and 5/6 of its travel, the tail switch's gate
                         level at half current, and the input noise at 10 kHz referred to node B
 buffer                  the buffer at the working point with its 5 pF load: tail current, offset, input
-                        noise, the time constant of the low-pass on its second tail half's gate; the
-                        load's capacitance; one degenerated copy as drawn in the core (its gm and
-                        current noise)
+                        noise, and the time constant of SS against ENB; the load's capacitance; one
+                        degenerated copy as drawn in the core (its gm and current noise); a second buffer
+                        with EN low, so its switch stays open, and a third with EN high, each with its
+                        output held at VC's level, for the transconductance through the degeneration and
+                        at full speed; the switch alone, its gate swept, for its release level
 gm                      the amplifier's load and the buffer's pair and load, each diode-connected at half
                         its tail, for their gm
 enable                  EN through 1 kohm to the amplifier's tail gate, the time to the tail switch's
@@ -85,38 +87,46 @@ and so is the master's and driver's noise, which moves every copy alike.
 Start-up after enable
 ---------------------
 
-The model counts four stages in series (``model/startup.py``):
+The model counts five stages in series (``model/startup.py``):
 
-=================== ====================================== =============================================
-Stage               Time                                   From
-=================== ====================================== =============================================
-Tail on             t_tail                                 enable deck
-Common-mode step    t_slew = C_AO V_AO / I_slew            amp deck (C_AO, I_slew), core and taps decks
-and AO's slew                                              (V_AO at the working point)
-VREF's rise         t_rise from C_L VREF = I_b/2 (2 t -    buffer deck (I_b both tail halves, tau the
-                    tau (1 - exp(-t/tau)))                 second half's gate filter, C_L)
-Loop settling       t_settle = ln(dV / (e sqrt(1 -         loop deck (crossover fu, margin PM); dV from
-                    z^2))) / (z wn)                        the core deck at AO's upper limit, which
-                                                           comes from the amp deck or the enable deck
-=================== ====================================== =============================================
+=================== ============================================ =========================================
+Stage               Time                                         From
+=================== ============================================ =========================================
+Tail on             t_tail                                       enable deck
+AO's slew           t_slew = C_AO V_AO / I_slew                  amp deck (C_AO, I_slew), core and taps
+                                                                 decks (V_AO at the working point)
+Soft start          t_soft = max(0, t_r - t_tail - t_slew),      buffer deck (tau_ss, V_rel, G_ss, C_L)
+                    t_r = tau_ss ln(VDD / V_rel)
+Follow              t_f = C_L / G_full ln(dV_r / e)              buffer deck (G_full, C_L)
+Loop settling       max(0, t_settle - t_soft - t_f), t_settle =  loop deck (crossover fu, margin PM); dV
+                    ln(dV / (e sqrt(1 - z^2))) / (z wn)          from the core deck at AO's upper limit
+=================== ============================================ =========================================
 
 At enable the tail current steps into both drains while the NMOS load is still off, and the wide
 side takes r/(1+r) of it into AO. That is the current that the amplifier gives into AO held at VSS,
-so AO slews at it to its working level. The copies then turn on. The buffer's tail is two equal
-halves at the working point: the first follows MIRG at once, and the second's gate follows it through
-a low-pass of time constant tau, read from the buffer deck as the filter's phase at 100 kHz. VREF
-therefore rises as C_L dV/dt = I_b/2 + I_b/2 (1 - exp(-t/tau)), and the rise stage ends where it
-reaches its final value.
+so AO slews at it to its working level and the copies turn on.
+
+From then on the buffer's pair works through the 400 kohm between its sources, so VREF follows VC
+as a first-order low-pass, VREF = VC (1 - exp(-t / tau)) with tau = C_L / G_ss. The mirror adds the
+two sides' currents, so G_ss = 2 / (R_d + 2/gm). The buffer deck reads G_ss with the switch held
+open and the output held at VC's level, and G_full in the same way with EN high. SS falls from VDD
+through its RC once ENB falls, and we take the switch as released when SS reaches the level at
+which the switch alone, its source at the pair's source level, conducts G_full / 2. The buffer's
+transconductance is then half its full value. That gives the release time t_r above, with tau_ss
+read from the phase of SS against ENB at 10 kHz. The soft start ends at the release with VREF short
+of its final value by dV_r = VREF exp(-t_soft / tau), which the buffer then closes at full speed
+within e = 1 mV.
 
 Meanwhile the copies drive VC past its final value while A and B charge, with AO at the top of its
 range. That upper limit is the lower of the amplifier's own (the amp deck's output with its input far
 below balance) and the level at which AO stands the limiter's turn-on voltage above MIRG. The enable
 deck reads that turn-on voltage from the limiter alone, with its source at MIRG's working level and
 the amplifier's slew current in it, and the core deck's sweep of AO gives MIRG and VC at each level.
-The excess dV of VC over its working level there is the burst that the loop must take out, and the
-loop is counted from the time VREF arrives, with that error, to within e = 1 mV. The loop is taken as
-two poles with the measured crossover and margin: the second pole at wu tan(PM), so
-wn = wu sqrt(tan PM) and z = sqrt(tan PM) / 2.
+The excess dV of VC over its working level there is the burst that the loop must take out. The loop
+is taken as two poles with the measured crossover and margin: the second pole at wu tan(PM), so
+wn = wu sqrt(tan PM) and z = sqrt(tan PM) / 2. It starts on the burst as AO arrives and runs while
+the soft start filters VC, so only what is left of it after VREF arrives counts. The rise leaves the
+burst out, because the low-pass of about 1 us passes little of it.
 
 Agreement with the transistors
 ------------------------------
@@ -146,18 +156,33 @@ Untrimmed spread, model, 3 sigma (mV)   15.8              16.0              15.7
 
 .. end of agreement
 
-The locked row holds the start-up error at tt to 15 %, and the project row model_startup holds the
-model's own start-up to 3 us at every corner. The model reads the start-up 6.5 % long at tt, 12.1 %
-short at slow_cold and 32.0 % long at fast_hot. Its stages are a simplification of what the
-transistors do:
+The table above comes from the sign-off run before the buffer's soft start, with the stages that
+model then had. The figures below come from the model's present stages on the schematics (no
+mismatch), from ``signoff sim signoff/cockcrowref.toml model --corner CORNER --schematic`` at each
+corner:
 
-- At slow_cold AO reaches its working level 0.11 us later than the common-mode step predicts, and
-  VREF first reaches its final value 0.25 us later than the rise stage gives, because the buffer's
-  tail carries less than its final current while MIRG is still falling.
-- The transistors' burst ends before VREF arrives and then decays while VREF settles, where the model
-  counts the loop's whole settling from VREF's arrival. At fast_hot the core deck's VC at AO's upper
-  limit (555 mV above its working level) is larger than the transistors' peak of VC, about 300 mV,
-  because AO does not stay at its limit long enough for VC to get there.
+=================================== ================= ================= ==================
+Figure, model / transistors         tt                slow_cold         fast_hot
+=================================== ================= ================= ==================
+Start-up after enable (us)          2.3542 / 2.4087   2.3937 / 2.6399   2.1827 / 2.0633
+VREF first at its final value (us)  2.3542 / 2.2656   2.3937 / 1.7430   2.1827 / 2.1099
+Release t_r (us)                    1.9725            2.1023            1.7981
+SS time constant tau_ss (us)        1.849             2.175             1.554
+Release level V_rel (V)             0.620             0.616             0.622
+G_ss / G_full (uS)                  4.74 / 63.1       9.13 / 62.3       5.07 / 55.2
+Start-up error (%)                  -2.3              -9.3              +5.8
+=================================== ================= ================= ==================
+
+The locked row holds the start-up error at tt to 15 %, and the project row model_startup holds the
+model's own start-up to 3 us at every corner. The release sets the start-up at every corner, and the
+loop's settling ends well before it. Its stages are a simplification of what the transistors do:
+
+- The switch turns on over a few hundred nanoseconds as SS passes the release level, so VREF
+  already speeds up before t_r, and the model's single release point stands for that span.
+- At slow_cold the tail halves are in triode, so each source has a lower resistance to VDD, which
+  shunts the degeneration, and G_ss is nearly twice that at tt. The burst then carries VREF to its final value 0.65 us before the model
+  does, and the transistors settle 0.25 us later than the model because VREF must come back from
+  above.
 
 Mismatch and the trim yield
 ---------------------------
@@ -188,8 +213,6 @@ Planted fault
 
 The fault buffer_tail_resistor draws the degeneration of both halves of the buffer's tail ten times
 too long, 550 kohm for 55 kohm, as if the second line had been copied from a mistyped first. The
-buffer block's tail current falls to a small part of its value, the model's rise stage grows, and the
-model's start-up after enable reads 3.71 / 4.86 / 3.32 us at tt / slow_cold / fast_hot, so the row
-model_startup fails. The transistors agree: under the fault they read 3.32 / 4.33 / 2.23 us (the
-model bench in the fault's run within the sign-off run that the README names, with the fault's
-buffer drawn and extracted).
+buffer block's tail current falls to a small part of its value and its full-speed transconductance
+with it, so the model's follow stage grows and the model's start-up after enable passes the row
+model_startup.
