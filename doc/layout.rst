@@ -49,27 +49,34 @@ edges, and every net between blocks runs in one vertical channel between the two
     |  +-------------------------+ +---------+ +-------------------------+  |  |
     |  | core 190.4 x 227.2      | | channel | | enable 28.6 x 17.3      |  |  |
     |  |                         | | 21.9 um | | amplifier 87.9 x 74.7   |  |  |
-    |  | mirror row              | |         | | risers 8.1 um           |  | 244.8 um
-    |  | npn array, driver row   | | 17      | | buffer, turned,         |  |  |
-    |  | resistor row            | | tracks  | |   124.8 x 59.2          |  |  |
-    |  |                         | |         | | trim 131.1 x 61.1       |  |  |
-    |  +-------------------------+ +---------+ +-------------------------+  |  |
+    |  | mirror row              | |         | | risers 9.0 um           |  |  |
+    |  | npn array, driver row   | | 17      | | buffer, turned,         |  | 295.1 um
+    |  | resistor row            | | tracks  | |   128.3 x 111.4         |  |  |
+    |  +-------------------------+ |         | |                         |  |  |
+    |    free strip, 50.3 um       |         | | trim 131.1 x 61.1       |  |  |
+    |                              +---------+ +-------------------------+  |  |
     +--VSS-VDD--------------------- VREF EN TRIM5..TRIM0 -------------------+  v
 
 - Width: 8.8 um of rings on each side, the core's 190.4 um, 1 um, the channel's 21.9 um, 1 um and the
   trim's 131.1 um, which is the widest block of the column.
-- Height: the core's 227.2 um and 8.8 um of rings above and below. The column (the enable, the
-  amplifier, the buffer's risers, the turned buffer and the trim, with 2 um gaps) leaves 2.9 um of it
-  spare.
-- Area: 363.0 x 244.8 um, 88,876 um2. The plan's estimate was about 80,000 um2. The sketch came out
-  11 % larger because the trim, 131 um long, sets the column's width, and the rings and the channel
-  take 17.6 um and 23.9 um of the width.
+- Height: the column's 277.5 um and 8.8 um of rings above and below. The column holds the enable, the
+  amplifier, the buffer's risers, the turned buffer and the trim, with 2 um gaps. It is taller than
+  the core, which stands at the top and leaves a free strip of 50.3 um below it.
+- Area: 363.0 x 295.1 um, 107,122 um2. The buffer's soft start made the macro 20.5 % larger than
+  before (363.0 x 244.8 um, 88,876 um2, with the core setting the height). The buffer grew from
+  59.2 x 124.8 um to 111.4 x 128.3 um, because its resistors hold about 1,360 um2 more rppd (XRF is
+  twice as long, and XRDI and XRDF are new), the pair's four wells and the wells of the switch and
+  the reset widen the PMOS row, and XCF grew from 15 x 15 um to 22 x 22 um. The plan's estimate was
+  about 80,000 um2, and the macro before the soft start already came out 11 % above it, because the
+  trim, 131 um long, sets the column's width, and the rings and the channel take 17.6 um and 23.9 um
+  of the width.
 
-The buffer is 59.2 x 124.8 um, set by its 1 Mohm filter resistor and its two 55 kohm tail resistors.
-Upright it would make the column 57 um taller than the core, so it is placed a quarter turn
-clockwise, with its pins facing up. Each of its pins continues up on Metal3 past the block's edge,
-drops to Metal2 and rises to a Metal3 track of its own above the buffer, which runs left into the
-channel.
+The buffer is 111.4 x 128.3 um, set by its resistor row (see Buffer below). It is placed a quarter
+turn clockwise, with its pins facing up, so it takes 111.4 um of the column's height and its risers
+9.0 um more. Upright it would take 128.3 um and a 2 um gap, and the macro would be 9.9 um taller.
+Each of its pins continues up on Metal3 past the block's edge, drops to Metal2 and rises to a Metal3
+track of its own above the buffer, which runs left into the channel. Its eight pins carry seven
+macro nets (OUT and FB are both VREF), and each net takes 0.9 um of the risers' height.
 
 Supplies and substrate
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -218,22 +225,25 @@ resistor. Because every segment carries its own two contact heads, the heads sca
 resistor alike. The script refuses a matched length that is more than 0.5 % away from a whole
 number of segments. Other resistors are cut into the fewest segments of at most 80 um, each rounded
 to the 5 nm grid, except XRT, which is cut at 20 um to fit the height of the amplifier's lower row,
-and the buffer's XRST, XRST2 and XRF, which are cut at 72 um.
+and the buffer's resistors, which are cut at 60 um (XRST and XRST2) and at 65 um (XRDI, XRDF and
+XRF). Every buffer chain then has an even number of segments, and the last three share one segment
+length.
 
-============== ========== ======== ============ ============ =========== ===========
-Resistor       Schematic  Segments Drawn length Drawn        Schematic   Drawn
-               length                           segment      (tt)        (tt)
-============== ========== ======== ============ ============ =========== ===========
-R1A, R2A       1194.0 um  15       1194.0 um    79.6 um      306.83 kohm 307.81 kohm
-R1B, R2B       1990.0 um  25       1990.0 um    79.6 um      511.34 kohm 513.02 kohm
-R0             636.8 um   8        636.8 um     79.6 um      163.68 kohm 164.17 kohm
-R3             1830.8 um  23       1830.8 um    79.6 um      470.43 kohm 471.97 kohm
-XRSA, B, C     1114.4 um  14       1114.4 um    79.6 um      286.38 kohm 287.29 kohm
-RDEG (0.5 um)  67.9 um    1        67.9 um      67.9 um      34.62 kohm  34.62 kohm
-XRT (0.5 um)   291.1 um   15       291.075 um   19.405 um    147.96 kohm 149.91 kohm
-XRST (2 um)    430.0 um   6        429.99 um    71.665 um    55.60 kohm  55.78 kohm
-XRF (0.5 um)   1945.0 um  28       1945.02 um   69.465 um    987.84 kohm 991.63 kohm
-============== ========== ======== ============ ============ =========== ===========
+=================== ========= ======== ============ ========= ============ ============
+Resistor            Schematic Segments Drawn length Drawn     Schematic    Drawn
+                    length                          segment   (tt)         (tt)
+=================== ========= ======== ============ ========= ============ ============
+R1A, R2A            1194.0 um 15       1194.0 um    79.6 um   306.83 kohm  307.81 kohm
+R1B, R2B            1990.0 um 25       1990.0 um    79.6 um   511.34 kohm  513.02 kohm
+R0                  636.8 um  8        636.8 um     79.6 um   163.68 kohm  164.17 kohm
+R3                  1830.8 um 23       1830.8 um    79.6 um   470.43 kohm  471.97 kohm
+XRSA, B, C          1114.4 um 14       1114.4 um    79.6 um   286.38 kohm  287.29 kohm
+RDEG (0.5 um)       67.9 um   1        67.9 um      67.9 um   34.62 kohm   34.62 kohm
+XRT (0.5 um)        291.1 um  15       291.075 um   19.405 um 147.96 kohm  149.91 kohm
+XRST (2 um)         430.0 um  8        430.0 um     53.75 um  55.60 kohm   55.85 kohm
+XRDI, XRDF (0.5 um) 389.0 um  6        389.01 um    64.835 um 197.68 kohm  198.38 kohm
+XRF (0.5 um)        3890.0 um 60       3890.1 um    64.835 um 1975.53 kohm 1983.84 kohm
+=================== ========= ======== ============ ========= ============ ============
 
 The values come from ngspice with the kit's rppd model at tt (res_typ, 27 C). Each drawn value is the
 chain of segments between the resistor's two nets in ``build/extracted/cockcrowref_core.spice`` and
@@ -245,9 +255,10 @@ contact heads, is 1.32 % above, which lowers the tail current by about as much. 
 R3/R1 is 23/40 in the drawing and within 0.003 % of it in the schematic, and the drawn R1/R0 is
 0.026 % above the schematic's. R0 gains 0.49 kohm, about half a trim unit, which the 27 C trim takes
 up. The trim units, XRL1 and XRL2 are drawn as single devices of the schematic's size. The buffer's
-rows come from ``build/extracted/cockcrowref_buffer.spice`` in the same way (a scratch deck under
-``build/``, not kept). XRST2 is drawn exactly as XRST, so the two tail resistors stay equal, 0.31 %
-above the schematic, and XRF is 0.38 % above it, which lengthens the tail filter's time constant by as much.
+rows come from ``build/extracted/cockcrowref_buffer.spice`` of the build of commit 8da05f1 in the same
+way (a scratch deck under ``build/``, not kept). XRST2 is drawn exactly as XRST, so the two tail
+resistors stay equal, 0.44 % above the schematic. XRDI and XRDF are drawn alike as well, 0.36 % above
+it. XRF is 0.42 % above the schematic, which lengthens the fall of SS after enable by as much.
 
 Buffer
 ------
@@ -256,40 +267,43 @@ Buffer
 
    ``cockcrowref_buffer`` as drawn by ``make layout``, pictured by ``make layout-figures`` (``klayout -zz -r layout/figure.py``).
 
-The buffer is 59.2 x 124.8 um in three rows: the resistors at the top, the PMOS in the middle and
-the NMOS at the bottom. Its resistors set its size. XRST, XRST2 and XRF hold 2690 um2 of rppd, and
-their row alone is 58.0 x 77.6 um, 61 % of the block. The PMOS row is as wide, so the resistors are
-cut to fill that width. A smaller buffer needs smaller resistors (rhigh for XRF, for example), which
-is a change to the schematic.
+The buffer is 111.4 x 128.3 um in three rows: the resistors at the top, the PMOS in the middle and
+the NMOS at the bottom. Its resistors set its size. XRST, XRST2, XRDI, XRDF and XRF hold about
+4,050 um2 of rppd, and their row alone is 105.9 x 70.8 um, 52 % of the block. It is 6.8 um wider
+than the PMOS row, and the five spines at the right edge take the last 5.5 um of the width. A
+smaller buffer needs smaller resistors (rhigh for XRF, for example), which is a change to the
+schematic.
 
-- Resistors. XRST and XRST2 are six segments of 2 x 71.665 um each, interleaved in the mirror
-  symmetric order ``ABABABBABABA`` between two dummies, so the two tail halves share one centroid.
-  XRF follows as 28 segments of 0.5 x 69.465 um between two dummies. The bodies stand 0.3 um apart
-  (pitches of 2.3 and 0.8 um), which the kit's KLayout deck and Magic both accept; at the 0.5 um of
-  the other blocks the row would be 7 um wider than the PMOS row. Every chain has an even number of
-  segments, so it enters and leaves at the bottom, and the dummies are on VDD. The row therefore
-  reaches only the channel below it.
-- PMOS. The tail halves XMT and XMT2 stand side by side, each in an n-well of its own tied to its
-  source (ST and ST2), with the source strip joined to the ring on Metal1. The input pair follows in
-  its own n-well on TAIL. XMI (I) and XMF (F), four fingers of 20 x 1 um each, are one
-  shared-diffusion device in the order ::
-
-      I FF II FF I
-
-  Between the two end fingers, each two fingers share a drain strip. The order is mirror symmetric,
-  and both devices have their centroid at the centre. XMI owns the two end strips, so D has three drain strips against
-  OUT's two. A dummy finger of the same size closes each end, with every terminal on TAIL and its
-  gate tied to the ring on Metal1. The netlist's finger counts were kept, because four fingers each
-  give this pattern. XCF stands beside the pair with its top plate on BG. Gates go to the channel
-  above, and drains and TAIL to the channel below.
+- Resistors. XRST and XRST2 are eight segments of 2 x 53.75 um each, interleaved in the mirror
+  symmetric order ``ABBAABBAABBAABBA`` between two dummies, so the two tail halves share one
+  centroid. XRDI and XRDF follow, six segments of 0.5 x 64.835 um each in the order
+  ``ABABABBABABA`` between two dummies, so the two halves of the degeneration share one centroid as
+  well. XRF closes the row as 60 segments of the same size between two dummies. The bodies stand
+  0.3 um apart (pitches of 2.3 and 0.8 um), which the kit's KLayout deck and Magic both accept. At
+  the 0.5 um of the other blocks the row would be 18.2 um wider. Every chain has an even number of
+  segments, so it enters and leaves on one side. XRDI and XRDF leave at the top, where only SI, MID
+  and SF run, and the other chains at the bottom, next to the transistors that they feed. The
+  dummies are on VDD.
+- PMOS. Every PMOS sits in an n-well of its own inside an n-tie ring on its bulk, and the wells
+  stand 2 um apart. XMI and XMF are each drawn as two halves of 40/1 um in two fingers of 20 um,
+  placed as ``XMI XMF XMF XMI``, so the two devices share one centroid. Each half's well is tied by
+  its ring to its device's source (SI or SF), because a common well would move at the release and
+  during the soft start and couple through XMI's gate into VC. The tail halves stand on either side
+  of the pair, XMT on the left and XMT2 on the right, each in a well on its source (ST and ST2),
+  with the source strip joined to the ring on Metal1. The switch XMSW follows in a well on SF, then
+  the reset XMSR in a well on VDD, and XCF (22 x 22 um) closes the row with both plates led up. The
+  gates go to the channel above, except the reset's (EN), which goes to the channel below. The
+  tails' rings, which carry their sources, go up with the gates. Every other ring and strip goes
+  down, except XMSR's, which go up to SS and VDD.
 - NMOS. The load is drawn as halves of 4/8 um in the order XMN1 XMN2 XMN2 XMN1, so the two
   devices share one centroid, followed by XMRT and XMRD, in one p-tie ring. The four load gates are
   joined by one Metal1 line below the row, which meets the drain strip of the first XMN1 half, so D
   needs no track of its own below the row. The reset gates (ENB) go down, and all strips go up.
 
-The channel between the resistors and the PMOS carries VDD, ST, ST2, BIASG, BG, IN and FB, the one
-between the PMOS and the NMOS carries TAIL, D, OUT and VSS, and ENB runs alone below the block. Every
-net has tracks in one channel only, so the buffer needs no spine.
+The channel above the resistors carries SI, MID and SF. The one between the resistors and the PMOS
+carries VDD, ST, ST2, ENB, SS, BIASG, IN, FB and VSS, and the one between the PMOS and the NMOS
+carries SI, D, SF, OUT, EN, VSS and MID. ENB runs alone below the block. SI, MID, SF, ENB and VSS
+have tracks in two channels each, and a Metal2 spine at the right edge joins each of them.
 
 Enable
 ------
@@ -315,25 +329,31 @@ block alone, simulated on the extracted netlist. The figures below are from ``ma
 ``signoff run`` on each configuration, in the CI run of commit 9a7d29e, with every check
 passed (extracted layout, no mismatch) and the core's planted fault caught by LVS. The guard ring left
 the amplifier's offset unchanged to the last digit. The macro's own configuration,
-``signoff/cockcrowref_macro.toml``, is in the last row.
+``signoff/cockcrowref_macro.toml``, is in the last row. The sizes, areas and LVS counts of the
+buffer and the macro are from the build of commit 8da05f1, after the buffer's soft start, on which
+``signoff run`` passed its drc and lvs checks for the buffer and its drc, lvs and lef checks for the
+macro. The row figures of the buffer and the macro were not run again on that build, and are marked
+with the run that made them, on the buffer without the soft start.
 
-============ ============= ========== =========== =======================================================
-Block        Size (um)     Area (um2) LVS         Row, tt, slow_cold and fast_hot
-============ ============= ========== =========== =======================================================
-trim         131.1 x 61.1  8014       69 devices, LSB step 3.109, 3.111 and 3.097 % of the mid-code
-                                      8 ports     resistance, at least 2.9 %
-amplifier    87.9 x 74.7   6561       13 devices, offset from the width ratio 23.15, 19.74 and 27.37 mV,
-                                      6 ports     at least 3 mV
-core         190.4 x 227.2 43269      55 devices, VC where TA equals TB 475.6, 498.2 and 447.4 mV,
-                                      9 ports     within 420 to 520 mV
-buffer       59.2 x 124.8  7384       12 devices, follower error VREF - VC 0.508, 0.526 and 0.435 mV,
-                                      7 ports     within 0 to 0.82 mV
-enable       28.6 x 17.3   495        6 devices,  ENB down to 10 % of VDD 1.514, 1.873 and 1.328 ns
-                                      7 ports     after EN's edge, at most 10 ns
-macro        363.0 x 244.8 88876      every block start-up after enable 1.789, 2.475 and 1.399 us; after
+============ ============= ========== ============ =======================================================
+Block        Size (um)     Area (um2) LVS          Row, tt, slow_cold and fast_hot
+============ ============= ========== ============ =======================================================
+trim         131.1 x 61.1  8014       69 devices,  LSB step 3.109, 3.111 and 3.097 % of the mid-code
+                                      8 ports      resistance, at least 2.9 %
+amplifier    87.9 x 74.7   6561       13 devices,  offset from the width ratio 23.15, 19.74 and 27.37 mV,
+                                      6 ports      at least 3 mV
+core         190.4 x 227.2 43269      55 devices,  VC where TA equals TB 475.6, 498.2 and 447.4 mV,
+                                      9 ports      within 420 to 520 mV
+buffer       111.4 x 128.3 14290      16 devices,  follower error VREF - VC 0.508, 0.526 and 0.435 mV,
+                                      8 ports      within 0 to 0.82 mV (run of 9a7d29e, without the
+                                                   soft start)
+enable       28.6 x 17.3   495        6 devices,   ENB down to 10 % of VDD 1.514, 1.873 and 1.328 ns
+                                      7 ports      after EN's edge, at most 10 ns
+macro        363.0 x 295.1 107122     every block  start-up after enable 1.789, 2.475 and 1.399 us; after
                                       and 10 ports the ramp 1.920, 1.157 and 2.570 us (at most 3); PSRR
-                                                  at 1 kHz 66.3, 55.7 and 59.5 dB (at least 40)
-============ ============= ========== =========== =======================================================
+                                                   at 1 kHz 66.3, 55.7 and 59.5 dB (at least 40) (run
+                                                   of 9a7d29e, without the soft start)
+============ ============= ========== ============ =======================================================
 
 Areas are signoff's CELL.area_um2. The kit's KLayout deck finds no violation in any block (signoff's
 drc check, in which density and antenna rules are not run). In LVS the dummies drop out, because
@@ -408,34 +428,36 @@ and allowed per rule and kit cell and then every box with its instance. Its pars
 the allowance and the choice between overlapping instances are tested by ``tests/test_magic_drc.py``
 on the reports in ``tests/cases/magic_drc``.
 
-The counts and times below are from ``make magic-drc`` in the CI run of commit 9a7d29e on two cores
-(29 kit cells checked bare in 6.8 s). Magic gives these bare counts:
+The counts and times below are from ``make magic-drc`` on the build of commit 8da05f1, run outside
+CI with one Magic process at a time (30 kit cells checked bare in 7.4 s). Magic gives these bare
+counts:
 
-======================== ==================================================
-Kit cell                 Bare error boxes
-======================== ==================================================
-npn13G2                  4 LU.d and LU.d1
-cmim                     4 MIM.e on each of the four smaller sizes, none on
-                         the buffer's 15 x 15 um XCF
-nmosHV                   2 LU.b (one finger), 5 (40/1 um, 4 fingers),
-                         3 (64/0.45 um, 2 fingers)
-pmosHV                   2 LU.a (one finger), 9 (the buffer's 8-finger pair),
-                         53 (the amplifier's 52-finger pair)
+========================= ==================================================
+Kit cell                  Bare error boxes
+========================= ==================================================
+npn13G2                   4 LU.d and LU.d1
+cmim                      4 MIM.e on each of the five sizes, the buffer's
+                          22 x 22 um XCF among them
+nmosHV                    2 LU.b (one finger), 5 (40/1 um, 4 fingers),
+                          3 (64/0.45 um, 2 fingers)
+pmosHV                    2 LU.a (one finger), 3 (the halves of the buffer's
+                          pair, 40/1 um, 2 fingers), 53 (the amplifier's
+                          52-finger pair)
 rppd, each of seven sizes none
-======================== ==================================================
+========================= ==================================================
 
 ========= =========== ============================================================= ========
 Top cell  Error boxes Where                                                         Time (s)
 ========= =========== ============================================================= ========
-trim      0                                                                         5.7
-amplifier 8           MIM.e, four around each cmim (XCO and XCM)                    15.0
-core      264         LU.d and LU.d1, four on the ring of each of the 64 npn13G2    6.9
+trim      0                                                                         7.1
+amplifier 8           MIM.e, four around each cmim (XCO and XCM)                    16.8
+core      264         LU.d and LU.d1, four on the ring of each of the 64 npn13G2    10.2
                       (36 units and 28 dummies), and MIM.e, four around each cmim
                       (XC2A and XCV)
-buffer    0                                                                         5.2
-enable    0                                                                         2.0
-macro     272         the core's 264 and the amplifier's 8, in 408 kit cell         51.0
-                      instances
+buffer    4           MIM.e, four around XCF                                        7.2
+enable    0                                                                         2.1
+macro     276         the core's 264, the amplifier's 8 and the buffer's 4, in 461  47.7
+                      kit cell instances
 ========= =========== ============================================================= ========
 
 Every instance stays within its bare counts, so the five blocks and the macro pass. The MOS cells'
@@ -469,6 +491,7 @@ Figures
 
 The pictures in this document are generated from the GDS by ``klayout -zz -r layout/figure.py``
 after ``make layout``. Each carries a line that names the script and the GDS it came from. The
-macro's picture is from the build of commit 9a7d29e, and the amplifier's, the
-buffer's and the enable's from the build with the amplifier's guard ring. The trim and core pictures
-are older, because their GDS have come out of every later build shape for shape as before.
+macro's picture is from the build of commit 8da05f1 and the buffer's from that of d240b47, both with
+the buffer's soft start. The amplifier's and the enable's are from the build with the amplifier's
+guard ring. The trim and core pictures are older, because their GDS have come out of every later
+build shape for shape as before.
