@@ -381,7 +381,7 @@ def buffer_deck(header, netlist, supply, vc_op, mirg_op):
     """The readings at the working point, then the soft start's: SS's time constant from its phase against ENB,
     the transconductance with the switch open and at full speed, and the gate level at which the switch alone,
     its source at the pair's source level, conducts half the full transconductance."""
-    switch = moved("buffer", (("XMSW", "swd swg sws sws", "XMSWL"),))
+    switch = moved("buffer", (("XMSI", "swd swg sws sws", "XMSWL"),))
     echo_op = (echo("buffer_current", "i(vibuf)") + echo("buffer_offset", "v(out)-v(in)")
                + echo("copy_current", "i(vcopyd)"))
     echo_ac = (echo("load_capacitance", f"abs(imag(i(vcl)))/(2*pi*{PROBE_HZ})")
