@@ -222,26 +222,44 @@ Change                                                   Overshoot; start-up aft
 ======================================================== ==================================================
 1. a switch in series with the buffer's tail, its gate   46 / 38 / 50 mV; 2.98 / 3.87 / 2.18 us: while VREF
    falling from VDD with ENB through 3 Mohm and 0.34 pF  slewed, its well (the pair's common source) lifted
-   (scratch)                                             VC by about 45 mV through the gate on VC
+                                                         VC by about 45 mV through the gate on VC
 2. the pair degenerated with 200 kohm in each source,    0 / 11 / 0 mV; 2.26 / 2.53 / 2.15 us: at the release
    shorted by switches on SS, common well on the tail    the well fell 0.4 V and pulled VC 25 mV low at
-   (scratch)                                             fast_hot
+                                                         fast_hot
 3. tail halves into the two sources, 400 kohm between    4.6 / 82 / 5.3 mV; 2.18 / 2.59 / 2.13 us
-   them, well at its midpoint (scratch)
+   them, well at its midpoint
 4. as 3, each device in a well on its own source, SS     8.0 / 92 / 1.1 mV; 1.87 / 2.58 / 1.83 us
-   from 2 Mohm and 0.49 pF (scratch)
-5. as 4 with 0.73 pF (taken)                             0.3 / 48 / 0.6 mV; 2.17 / 2.64 / 2.05 us (scratch);
-                                                         0.5 to 12 mV and 2.02 to 2.67 us over 60 samples of
-                                                         the schematic
-6. as 4 with 0.94 pF (scratch)                           0.2 / 34 / 0.3 mV; 2.56 / 2.82 / 2.40 us
+   from 2 Mohm and 0.49 pF
+5. as 4 with 0.73 pF                                     0.3 / 48 / 0.6 mV; 2.17 / 2.64 / 2.05 us; in the
+                                                         sign-off run of commit 034b464 (all blocks
+                                                         extracted, 60 samples) 0.02 to 40.9 mV, worst at
+                                                         slow_cold, and 1.90 to 2.51 us, but the recovery
+                                                         from the supply dip broke (failure note, buffer
+                                                         without current after a dip)
+6. as 4 with 0.94 pF                                     0.2 / 34 / 0.3 mV; 2.56 / 2.82 / 2.40 us
+7. as 5 with 300 or 400 kohm between the sources         slow_cold 37 or 31 mV, but 2.25 or 2.50 us at tt
+                                                         and 2.32 or 2.41 us at fast_hot
+8. tail halves into one node, 150 kohm from it to each   0.4 / 30 / 0.4 mV; 1.98 / 2.67 / 1.86 us; with
+   source, a 20/0.45 um switch across each, own wells,   200 kohm, 10/0.45 um switches and 0.49 or 0.60 pF,
+   SS from 2 Mohm and 0.54 pF                            35 or 6.6 mV and 2.68 or 2.80 us at slow_cold
+9. as 8 with the second half's gate filter back, 1 Mohm  0.01 / 43 / 0.3 mV; 2.03 / 2.68 / 1.89 us; the dip
+   and 0.15 pF, SS's capacitor 0.54 pF (taken)           deck at fast_hot, every block but the buffer
+                                                         extracted, 2.05 to 2.43 us over five samples;
+                                                         with the filter at 0.34 pF 15 to 46 mV and 2.81 to
+                                                         2.88 us at slow_cold
 ======================================================== ==================================================
+
+Every change trades the overshoot at slow_cold against the start-up at slow_cold, because there
+VREF must not reach VC before about 2 us after enable, and the soft start must then let go in time
+for the 2.55 us row while VC itself settles at about 2.45 us. The row stays a stretch row, listed in
+signoff/pending with the sign-off run's figure.
 
 Faster recovery at slow_cold (startup_enable_margin)
 ----------------------------------------------------
 
-With the soft start of change 5, the start-up after enable at slow_cold waits for VC itself, which
-comes within 1 mV of its final value 2.43 to 2.47 us after enable on the scratch netlists. These
-changes were tried on it, each with the soft start in place:
+With the soft start of changes 3 to 5, the start-up after enable at slow_cold waits for VC itself,
+which comes within 1 mV of its final value 2.43 to 2.47 us after enable on the scratch netlists.
+These changes were tried on it, each with the soft start of change 3 in place:
 
 ======================================================== ==================================================
 Change                                                   VC within 1 mV at slow_cold; VREF
@@ -259,5 +277,4 @@ none (soft start of change 3)                            2.43 us; 2.59 us
 
 None moved the recovery, because it is not set by the amplifier's speed. Once B has passed its final
 value, TB lags B through the divider and the pair's gate capacitance, and VC's excess falls with B's
-own time constant (design notes, start-up sequence). The row stays in the pending list with the
-sign-off run's figure.
+own time constant (design notes, start-up sequence).

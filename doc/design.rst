@@ -41,8 +41,9 @@ given in its section below:
 - A 52 fF MIM from VDD to VC makes up part of the copies' shortfall while the supply ramps.
 - An NMOS diode from AO to MIRG in the enable block limits AO's wind-up once the driver is in
   triode.
-- The buffer's tail is two halves on MIRG, one into each source of its 80/1 um pair, and a soft
-  start timed from ENB degenerates the pair with 400 kohm for the first microseconds after enable.
+- The buffer's tail is two halves on MIRG, the second behind a low-pass referred to VDD, and a soft
+  start timed from ENB degenerates its 80/1 um pair with 150 kohm in each source for the first
+  microseconds after enable.
 
 Sizing method
 -------------
@@ -109,16 +110,18 @@ Buffer, trim and enable
 Device                      Size                           Bias (tt)    Reason
 =========================== ============================== ============ =========================
 Buffer tail halves XMT,      4/2 um with 55 kohm each       3.37 uA      together 6.7 uA for the
-XMT2, gates on MIRG                                        each         ramp's recovery
+XMT2, gates MIRG and BG                                    each         ramp's recovery
+Tail filter XRB, XCB        1 Mohm, 0.15 pF to VDD                      carries the tail through
+                                                                        the core's collapse
 Buffer pair XMI, XMF        80/1 um, 4 fingers, each in    3.37 uA      0.5 mV; own wells keep
                             a well on its own source                    the sources off VC
-Soft-start degeneration     2 x 200 kohm between SI, SF                 VREF a low-pass of VC
-XRDI, XRDF                                                              after enable
-Release switch XMSW         10/0.45 um, gate SS            on           about 2 kohm released
-Soft-start timer XRF, XCF   2 Mohm from ENB, 0.73 pF                    SS falls with ENB
+Soft-start degeneration     150 kohm from TAIL to each                  VREF a low-pass of VC
+XRDI, XRDF                  source                                      after enable
+Release switches XMSI, XMSF 20/0.45 um, gate SS            on           about 1 kohm released
+Soft-start timer XRF, XCF   2 Mohm from ENB, 0.54 pF                    SS falls with ENB
 XMSR (SS reset)             1/0.45 um, gate EN             off          re-arms in power-down
 Buffer load                 8/8 um                         3.37 uA      64 um2 for matching
-Buffer resets               1/0.45 um, MID and D           off
+Buffer resets               1/0.45 um, TAIL and D          off
 Limiter XMAW, AO to MIRG    4/2 um NMOS diode              0.17 nA at   off when settled
                                                            slow_cold
 Trim unit                   rppd 1/3.58 um                              990 ohm, 0.5 % of R0
@@ -217,16 +220,15 @@ which happens after B has passed its final value: TB lags B through the divider,
 capacitance and the divider strings' own capacitance. B then overshoots by 50 to 95 mV and the loop
 takes about 1 us more to bring the current back.
 
-Two changes were taken:
+The limiter XMAW, an NMOS diode from AO to MIRG in the enable block, was taken against it. It
+conducts once AO stands a threshold above MIRG, which is where the driver has entered triode and a
+higher AO gives no more current, so it holds AO there instead of letting it wind up. In the settled
+state AO is 0.56 V above MIRG at slow_cold and less elsewhere. The limiter bench reads its current at
+-20 and 85 C at each corner, 0.17 nA at most (slow_cold, -20 C), and its share of VREF, 24 uV at
+most, which is 0.4 ppm/C against the trimmed coefficient. A wider limiter leaked enough to cost PSRR
+at 1 kHz (failure note). The limiter holds the overshoot on the supply ramp to 15 to 26 mV over 60
+samples (full run), where it was 63 to 87 mV, and the row overshoot_supply is met and binding.
 
-- The limiter XMAW, an NMOS diode from AO to MIRG in the enable block. It conducts once AO stands a
-  threshold above MIRG, which is where the driver has entered triode and a higher AO gives no more
-  current, so it holds AO there instead of letting it wind up. In the settled state AO is 0.56 V
-  above MIRG at slow_cold and less elsewhere; the limiter bench reads its current at -20 and 85 C at
-  each corner, 0.17 nA at most (slow_cold, -20 C), and its share of VREF, 24 uV at most, which is
-  0.4 ppm/C against the trimmed coefficient. A wider limiter leaked enough to cost PSRR at 1 kHz
-  (failure note). The limiter holds the overshoot on the supply ramp to 15 to 26 mV over 60 samples
-  (full run), where it was 63 to 87 mV, and the row overshoot_supply is met and binding.
 The buffer's tail was split in two halves in the same step, for a faster recovery at the end of the
 supply ramp. The second half first sat behind a low-pass on its gate, which slowed VREF's first slew
 but did not keep it under 30 mV (attempts note).
@@ -275,22 +277,24 @@ slew the pair's input device is off and its source and well rise with VREF, and 
 capacitance to the gate (about 0.1 pF) lifts VC by C R3 dVREF/dt, 45 mV at tt for a slew of
 0.8 V/us. VREF then overshoots by that lift even when VC's own excess is gone (attempts note).
 
-The soft start keeps the buffer linear instead. The tail halves feed the pair's two sources SI and SF,
-and 400 kohm between them degenerates the pair, so after enable VREF follows VC as a first-order
-low-pass of about 2 us into 5 pF, and VC's burst reaches VREF faded. Each device of the pair sits in a
-well on its own source, so neither well moves against the gate on VC. The switch XMSW shorts the
-400 kohm as its gate SS falls. SS is ENB through 2 Mohm with 0.73 pF to VSS, reset to VDD through
-XMSR while EN is low, so the switch starts to conduct about 1 us after enable and carries the whole
-tail from about 1.5 us on. It holds no state from the core: at enable it runs from ENB alone, and
+The soft start keeps the buffer linear instead. The tail halves feed one node TAIL, and 150 kohm
+from TAIL to each source degenerates the pair, so after enable VREF follows VC as a first-order
+low-pass into 5 pF, and VC's burst reaches VREF faded. The drop of the tail current across those
+resistors also starves the tail halves where the supply is lowest, so VREF rises most slowly at
+slow_cold, where VC recovers slowest. Each device of the pair sits in a well on its own source,
+so no well moves against the gate on VC. Two switches, XMSI and XMSF, short the resistors as their
+gate SS falls. SS is ENB through 2 Mohm with 0.54 pF to VSS, reset to VDD through XMSR while EN is
+low, so the switches start to conduct about 1 us after enable and carry the whole tail about
+2 us after it. The soft start holds no state from the core: at enable it runs from ENB alone, and
 through a supply dip or a ramp EN stays high, SS stays at VSS and the buffer stays at full speed.
 
-With the soft start VREF peaks 0 to 12 mV above its final value after enable over the schematic's 60
-samples, and the radio mirrors' peak current falls to 1.0 to 1.5 times their settled current, where
-it was 4.7 to 36 times. Start-up after enable is then set by the release at tt and fast_hot and by
-VC's own recovery at slow_cold, 2.02 to 2.47 us at tt and fast_hot and 2.59 to 2.67 us at slow_cold
-on the schematic, so the 2.55 us margin row is missed at slow_cold (pending list). The release cannot
-come earlier without bringing VREF to VC while its excess at slow_cold is still above 30 mV: with SS's
-capacitor at 0.49 pF VREF peaked 92 mV above its final value at slow_cold.
+The second tail half keeps a low-pass on its gate from MIRG (1 Mohm and 0.15 pF to VDD). After a
+supply dip at fast_hot the core's current collapses for about 0.5 us before the asymmetry restarts
+it. With both halves on MIRG the buffer then lost its whole tail and VREF stood near 0.8 V until
+the core was back, and the recovery took 3.3 to 3.5 us against the 3 us row. The filtered half
+carries VREF down with VC through the collapse (failure note, buffer without current after a dip).
+Its filter is a third of the wake-up step's, because a slower one drifted the buffer's current
+during the last millivolt of the start-up after enable.
 
 Supply ramp
 ~~~~~~~~~~~
