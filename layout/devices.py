@@ -15,10 +15,11 @@ MATCHED = ["XR1A", "XR1B", "XR2A", "XR2B", "XR0", "XR3", "XRSA", "XRSB", "XRSC"]
 LONGEST_SEGMENT = 80.0
 GRID = 0.005
 
-# The amplifier's tail resistor is folded to the height of the load row, beside XRL1 and XRL2. The
-# buffer's resistors are cut to 65 um at most, so its resistor row is no wider than its PMOS row
-# and the soft-start and degeneration resistors share one segment; each takes an even count.
-SHORTER_SEGMENT = {"XRT": 20.0, "XRST": 60.0, "XRST2": 60.0, "XRF": 65.0, "XRDI": 65.0, "XRDF": 65.0}
+# The amplifier's tail resistor is folded to the height of the load row, beside XRL1 and XRL2. Each of
+# the buffer's resistors takes an even count, so it leaves on the side where it enters. XRF and XRB are
+# cut at 70 um, which keeps the turned buffer no wider than the trim in the macro's column, and the
+# others at the even count above that.
+SHORTER_SEGMENT = {"XRT": 20.0, "XRST": 60.0, "XRST2": 60.0, "XRF": 70.0, "XRB": 70.0, "XRDI": 50.0, "XRDF": 50.0}
 
 
 def read_subckt(block):
@@ -83,13 +84,14 @@ def device_cell(name, device):
     return cell(model, mos_values(params, um(params, "w")))
 
 
-# input pairs drawn as one shared-diffusion device: the amplifier's with its balance fingers
-PAIRS = {"cockcrowref_amp": ("XM1", "XM2", "XM1C")}
+# devices drawn as one shared-diffusion device: the amplifier's input pair with its balance fingers,
+# and the buffer's two switches about their common source
+PAIRS = {"cockcrowref_amp": ("XM1", "XM2", "XM1C"), "cockcrowref_buffer": ("XMSI", "XMSF")}
 
 
 def pair_cells(instances, names):
-    """The input pair and its balance fingers drawn as one shared-diffusion device, and one finger
-    of it for the dummies."""
+    """Devices drawn as one shared-diffusion device (an input pair and its balance fingers), and one
+    finger of it for the dummies."""
     params = [instances[name]["params"] for name in names]
     fingers = [int(p.get("ng", "1")) for p in params]
     widths = {round(um(p, "w") / n, 4) for p, n in zip(params, fingers)}

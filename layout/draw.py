@@ -764,23 +764,46 @@ def next_well(right):
     return right + 2 * WELL_MARGIN + 2.0
 
 
+def shared_well(row, names, start, base, gate_side="up"):
+    """Devices of one gate, source and bulk drawn as one shared-diffusion device from start, their
+    drains on the outer strips and the source in the middle, in an n-well inside a tie ring on the
+    bulk; returns the ring's right edge."""
+    block = row.block
+    nets = [block.instances[name]["nets"] for name in names]
+    if len(names) != 2 or nets[0][1:] != nets[1][1:]:
+        raise SystemExit(f"{', '.join(names)} must be two devices of one gate, source and bulk to share a well")
+    device = block.device(None, devices.pair_cells(block.instances, names)[0][0])
+    block.placed.update(names)
+    activ = device.largest(ACTIV)
+    top = base + activ[1][1] - activ[0][1]
+    gate, source, bulk = nets[0][1:]
+    end = mos(row, device, start + 1.8, base, [nets[0][0], source, nets[1][0]], [(0, 1, gate)], gate_side)
+    right = ring(row, start, base - 1.6, end + 1.2, top + 1.5, bulk, "n", "down" if gate_side == "up" else "up")
+    box(row.cell, NWELL, start - WELL_MARGIN, base - 2.3, right + WELL_MARGIN, top + 2.2)
+    row.cover(TGO, WELL_MARGIN, [(start, base - 1.6, right, top + 1.5)])
+    return right
+
+
 def buffer():
     block = Block("cockcrowref_buffer")
     nets = {name: block.instances[name]["nets"] for name in block.instances}
     pmos, nmos, rppd = of_model(block, "sg13_hv_pmos"), of_model(block, "sg13_hv_nmos"), of_model(block, "rppd")
     pair = [name for name in devices.HALVED[block.name] if name in pmos]
+    switches = list(devices.PAIRS[block.name])
     sources = {nets[name][2] for name in pair}
-    tails = [name for name in pmos if name not in pair and nets[name][0] in sources and nets[name][2] not in sources]
-    switch = [name for name in pmos if {nets[name][0], nets[name][2]} == sources]
-    reset = [name for name in pmos if name not in pair + tails + switch]
+    if {nets[name][0] for name in switches} != sources:
+        raise SystemExit(f"{block.name}: the switches must drain into the pair's sources")
+    tail = nets[switches[0]][2]
+    tails = [name for name in pmos if nets[name][0] == tail]
+    reset = [name for name in pmos if name not in pair + tails + switches]
     tail_resistors = [name for name in rppd if nets[name][0] == "VDD"]
     degeneration = [name for name in rppd if set(nets[name][:2]) & sources]
     filters = [name for name in rppd if name not in tail_resistors + degeneration]
 
     # RESISTOR ROW: the tail degenerations interleaved, the pair's degeneration interleaved, then the
-    # soft-start resistor; dummies on VDD
-    # The pair's degeneration leaves at the top, where only SI, MID and SF run; the others leave at the
-    # bottom, next to the transistors that they feed.
+    # gate filter and the soft-start resistor; dummies on VDD
+    # The pair's degeneration leaves at the top, where only TAIL, SI and SF run; the others leave at
+    # the bottom, next to the transistors that they feed.
     row = block.row("resistors")
     groups = [[chain(block, [name]) for name in names] for names in (tail_resistors, degeneration)]
     groups += [[chain(block, [name])] for name in filters]
@@ -793,11 +816,12 @@ def buffer():
         x = resistors(row, group, dummy, start=x, enter_top=top, pitch=spaced(block, dummy), ground="VDD") + 2.0
 
     # PMOS ROW: the tail halves about the pair's halves in ABBA, every device in a well of its own on
-    # its source, then the switch, the soft-start reset and XCF; gates up but the reset's
+    # its source, then the switches in one well on TAIL, the soft-start reset, XCB and XCF; gates up
+    # but the reset's
     row = block.row("pmos")
     base = 2.6
     halves = {name: block.device(None, devices.half_cell(block.instances[name])[0]) for name in pair}
-    cells = {name: block.device(name) for name in tails + switch + reset}
+    cells = {name: block.device(name) for name in tails + reset}
 
     def height(names, table):
         return max(table[n].largest(ACTIV)[1][1] - table[n].largest(ACTIV)[0][1] for n in names)
@@ -807,12 +831,12 @@ def buffer():
                       gate_side="up")
     right = own_wells(row, tails[1:], cells, None, base, height(tails, cells), start=next_well(right),
                       gate_side="up", tied=True)
-    right = own_wells(row, switch, cells, None, base, height(switch, cells), start=next_well(right), gate_side="up")
+    right = shared_well(row, switches, next_well(right), base)
     right = own_wells(row, reset, cells, None, base, height(reset, cells), start=next_well(right))
     for name in of_model(block, "cap_cmim"):
         right = mim(row, name, right + WELL_MARGIN + 2.0, 0.0)
 
-    # LOAD ROW: load halves in ABBA, their gates joined to the diode, then the MID and D resets,
+    # LOAD ROW: load halves in ABBA, their gates joined to the diode, then the TAIL and D resets,
     # in a substrate-tie ring; strips up, reset gates down
     row = block.row("load")
     order, cells = load_order(block, nmos)
