@@ -15,11 +15,10 @@ MATCHED = ["XR1A", "XR1B", "XR2A", "XR2B", "XR0", "XR3", "XRSA", "XRSB", "XRSC"]
 LONGEST_SEGMENT = 80.0
 GRID = 0.005
 
-# The amplifier's tail resistor is folded to the height of the load row, beside XRL1 and XRL2. Each of
-# the buffer's resistors takes an even count, so it leaves on the side where it enters. XRF and XRB are
-# cut at 70 um, which keeps the turned buffer no wider than the trim in the macro's column, and the
-# others at the even count above that.
-SHORTER_SEGMENT = {"XRT": 20.0, "XRST": 60.0, "XRST2": 60.0, "XRF": 70.0, "XRB": 70.0, "XRDI": 50.0, "XRDF": 50.0}
+# The amplifier's tail resistor is folded to the height of the load row, beside XRL1 and XRL2. The
+# buffer's resistors are cut at 75 um, where each takes an even count and so leaves on the side where
+# it enters; longer segments would widen the macro by more than they shorten it.
+SHORTER_SEGMENT = {"XRT": 20.0, "XRST": 75.0, "XRST2": 75.0, "XRB": 75.0, "XRDI": 75.0, "XRDF": 75.0, "XRF": 75.0}
 
 
 def read_subckt(block):
