@@ -7,7 +7,7 @@ MACRO cockcrowref
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN cockcrowref 0 0 ;
-  SIZE 363.04 BY 317.77 ;
+  SIZE 367.205 BY 300.57 ;
   SYMMETRY X Y ;
   PIN VDD
     DIRECTION INOUT ;
@@ -91,17 +91,17 @@ MACRO cockcrowref
   END VREF
   OBS
     LAYER Metal1 ;
-      RECT 0 1 363.04 317.77 ;
+      RECT 0 1 367.205 300.57 ;
     LAYER Metal2 ;
-      RECT 0 1 363.04 317.77 ;
+      RECT 0 1 367.205 300.57 ;
     LAYER Metal3 ;
-      RECT 0 1 363.04 317.77 ;
+      RECT 0 1 367.205 300.57 ;
     LAYER Metal4 ;
-      RECT 0 1 363.04 317.77 ;
+      RECT 0 1 367.205 300.57 ;
     LAYER Metal5 ;
-      RECT 0 1 363.04 317.77 ;
+      RECT 0 1 367.205 300.57 ;
     LAYER TopMetal1 ;
-      RECT 0 1 363.04 317.77 ;
+      RECT 0 1 367.205 300.57 ;
   END
 END cockcrowref
 
