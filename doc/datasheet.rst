@@ -9,7 +9,7 @@ In power-down it draws under 1 nA and holds VREF at VSS.
 
 The core is a current-mode bandgap with a 1:8 npn13G2 pair. It needs no start-up circuit, because
 the error amplifier's input pair is built 26:14 in width, so the zero-current state is not an
-equilibrium. The whole macro is drawn, 363.0 x 295.1 um with every pin on its lower edge, and comes
+equilibrium. The whole macro is drawn, 367.2 x 300.6 um with every pin on its lower edge, and comes
 with a LEF abstract and an xschem symbol.
 
 Pins
@@ -198,9 +198,9 @@ Layout
 
 .. figure:: layout_macro.png
 
-   The macro, 363.0 x 295.1 um (``make layout-figures``).
+   The macro, 367.2 x 300.6 um (``make layout-figures``).
 
-The macro's outline is 363.04 x 295.07 um, 107,122 um2, with every pin on its lower edge. Its views are
+The macro's outline is 367.205 x 300.57 um, 110,371 um2, with every pin on its lower edge. Its views are
 the GDS written by ``make layout``, the LEF abstract ``ip/cockcrowref.lef``, the xschem symbol
 ``ip/cockcrowref.sym`` and the netlist ``ip/cockcrowref.spice``. The LEF obstructs Metal1 to
 TopMetal1 over the whole macro but the 1 um strip along its lower edge that only the pin tabs cross,
@@ -227,7 +227,7 @@ Block            Size (um)          Area (um2)
 Core             190.4 x 227.2      43269
 Amplifier        87.9 x 74.7        6561
 Trim             131.1 x 61.1       8014
-Buffer           111.4 x 128.3      14290
+Buffer           116.9 x 135.3      15811
 Enable           28.6 x 17.3        495
 ================ ================== ============
 

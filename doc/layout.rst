@@ -43,37 +43,41 @@ the macro's area. The core is the largest block and has all of its pins on its r
 stands on the left. The other four blocks form a column on the right with their pins on their left
 edges, and every net between blocks runs in one vertical channel between the two. ::
 
-    <------------------------------ 363.0 um ------------------------------>
+    <------------------------------ 367.2 um ------------------------------>
     +-----------------------------------------------------------------------+  ^
     |  VSS ring (Metal4) over the substrate tie, VDD ring (Metal5) inside   |  |
     |  +-------------------------+ +---------+ +-------------------------+  |  |
     |  | core 190.4 x 227.2      | | channel | | enable 28.6 x 17.3      |  |  |
     |  |                         | | 21.9 um | | amplifier 87.9 x 74.7   |  |  |
     |  | mirror row              | |         | | risers 9.0 um           |  |  |
-    |  | npn array, driver row   | | 17      | | buffer, turned,         |  | 295.1 um
-    |  | resistor row            | | tracks  | |   128.3 x 111.4         |  |  |
+    |  | npn array, driver row   | | 17      | | buffer, turned,         |  | 300.6 um
+    |  | resistor row            | | tracks  | |   135.3 x 116.9         |  |  |
     |  +-------------------------+ |         | |                         |  |  |
-    |    free strip, 50.3 um       |         | | trim 131.1 x 61.1       |  |  |
+    |    free strip, 55.8 um       |         | | trim 131.1 x 61.1       |  |  |
     |                              +---------+ +-------------------------+  |  |
     +--VSS-VDD--------------------- VREF EN TRIM5..TRIM0 -------------------+  v
 
 - Width: 8.8 um of rings on each side, the core's 190.4 um, 1 um, the channel's 21.9 um, 1 um and the
-  trim's 131.1 um, which is the widest block of the column.
-- Height: the column's 277.5 um and 8.8 um of rings above and below. The column holds the enable, the
+  turned buffer's 135.3 um, which is the widest block of the column.
+- Height: the column's 283.0 um and 8.8 um of rings above and below. The column holds the enable, the
   amplifier, the buffer's risers, the turned buffer and the trim, with 2 um gaps. It is taller than
-  the core, which stands at the top and leaves a free strip of 50.3 um below it.
-- Area: 363.0 x 295.1 um, 107,122 um2. The buffer's soft start made the macro 20.5 % larger than
-  before (363.0 x 244.8 um, 88,876 um2, with the core setting the height). The buffer grew from
-  59.2 x 124.8 um to 111.4 x 128.3 um, because its resistors hold about 1,360 um2 more rppd (XRF is
-  twice as long, and XRDI and XRDF are new), the pair's four wells and the wells of the switch and
-  the reset widen the PMOS row, and XCF grew from 15 x 15 um to 22 x 22 um. The plan's estimate was
-  about 80,000 um2, and the macro before the soft start already came out 11 % above it, because the
-  trim, 131 um long, sets the column's width, and the rings and the channel take 17.6 um and 23.9 um
-  of the width.
+  the core, which stands at the top and leaves a free strip of 55.8 um below it.
+- Area: 367.2 x 300.6 um, 110,371 um2. The buffer's common tail made the macro 4.2 um wider, 5.5 um
+  taller and 3.0 % larger than with the soft start's first buffer (363.0 x 295.1 um, 107,122 um2),
+  and 24.2 % larger than before the soft start (363.0 x 244.8 um, 88,876 um2, with the core setting
+  the height). The buffer grew from 111.4 x 128.3 um to 116.9 x 135.3 um, because the gate filter's
+  XRB adds 973 um2 of rppd. The plan's estimate was about 80,000 um2, and the macro before the soft
+  start already came out 11 % above it, because the trim, 131 um long, sets the column's width, and
+  the rings and the channel take 17.6 um and 23.9 um of the width.
 
-The buffer is 111.4 x 128.3 um, set by its resistor row (see Buffer below). It is placed a quarter
-turn clockwise, with its pins facing up, so it takes 111.4 um of the column's height and its risers
-9.0 um more. Upright it would take 128.3 um and a 2 um gap, and the macro would be 9.9 um taller.
+The buffer is 116.9 x 135.3 um, set by its resistor row (see Buffer below). It is placed a quarter
+turn clockwise, with its pins facing up, so it takes 116.9 um of the column's height and its risers
+9.0 um more, and its 135.3 um set the column's width. The length of its resistor segments trades
+the two. Cut at 70 um, the buffer was 134.1 x 129.9 um, no wider than the trim when turned, and the
+macro 363.0 x 317.8 um (115,363 um2). Cut at 75 um it gives the smallest macro of the cuts tried
+from 70 to 78 um at which every chain has an even number of segments. Upright, the
+buffer would take 135.3 um and a 2 um gap, and the macro would be 11.4 um taller and 4.2 um
+narrower, about 2,900 um2 more.
 Each of its pins continues up on Metal3 past the block's edge, drops to Metal2 and rises to a Metal3
 track of its own above the buffer, which runs left into the channel. Its eight pins carry seven
 macro nets (OUT and FB are both VREF), and each net takes 0.9 um of the risers' height.
@@ -99,7 +103,7 @@ only between the pins that it joins. The script refuses a floorplan in which stu
 within 0.3 um of each other. TA and TB keep an empty pitch on each side, as A and B do in the core.
 They lie between the VSS trunk and AO, at least 4.9 um from MIRG and 5.8 um from the VDD trunk, and
 cross the other tracks only at right angles on their stubs. The longest routes between blocks are
-MIRG (116 um, from the core's channel below the npn row up to the enable), ENB (101 um) and TA
+MIRG (116 um, from the core's channel below the npn row up to the enable), ENB (99 um) and TA
 (78 um, from below the npn row up to the amplifier's inputs). TB and AO leave the core above the npn
 row, beside the amplifier's pins, and run 24 um and 14 um.
 
@@ -225,9 +229,8 @@ resistor. Because every segment carries its own two contact heads, the heads sca
 resistor alike. The script refuses a matched length that is more than 0.5 % away from a whole
 number of segments. Other resistors are cut into the fewest segments of at most 80 um, each rounded
 to the 5 nm grid, except XRT, which is cut at 20 um to fit the height of the amplifier's lower row,
-and the buffer's resistors, which are cut at 60 um (XRST and XRST2) and at 65 um (XRDI, XRDF and
-XRF). Every buffer chain then has an even number of segments, and the last three share one segment
-length.
+and the buffer's resistors, which are cut at 75 um. Every buffer chain then has an even number of
+segments, and XRF and XRB share one segment length.
 
 =================== ========= ======== ============ ========= ============ ============
 Resistor            Schematic Segments Drawn length Drawn     Schematic    Drawn
@@ -240,9 +243,10 @@ R3                  1830.8 um 23       1830.8 um    79.6 um   470.43 kohm  471.9
 XRSA, B, C          1114.4 um 14       1114.4 um    79.6 um   286.38 kohm  287.29 kohm
 RDEG (0.5 um)       67.9 um   1        67.9 um      67.9 um   34.62 kohm   34.62 kohm
 XRT (0.5 um)        291.1 um  15       291.075 um   19.405 um 147.96 kohm  149.91 kohm
-XRST (2 um)         430.0 um  8        430.0 um     53.75 um  55.60 kohm   55.85 kohm
-XRDI, XRDF (0.5 um) 389.0 um  6        389.01 um    64.835 um 197.68 kohm  198.38 kohm
-XRF (0.5 um)        3890.0 um 60       3890.1 um    64.835 um 1975.53 kohm 1983.84 kohm
+XRST (2 um)         430.0 um  6        429.99 um    71.665 um 55.60 kohm   55.78 kohm
+XRDI, XRDF (0.5 um) 291.0 um  4        291.0 um     72.75 um  147.91 kohm  148.33 kohm
+XRF (0.5 um)        3890.0 um 52       3890.12 um   74.81 um  1975.53 kohm 1982.73 kohm
+XRB (0.5 um)        1945.0 um 26       1945.06 um   74.81 um  987.84 kohm  991.37 kohm
 =================== ========= ======== ============ ========= ============ ============
 
 The values come from ngspice with the kit's rppd model at tt (res_typ, 27 C). Each drawn value is the
@@ -255,10 +259,11 @@ contact heads, is 1.32 % above, which lowers the tail current by about as much. 
 R3/R1 is 23/40 in the drawing and within 0.003 % of it in the schematic, and the drawn R1/R0 is
 0.026 % above the schematic's. R0 gains 0.49 kohm, about half a trim unit, which the 27 C trim takes
 up. The trim units, XRL1 and XRL2 are drawn as single devices of the schematic's size. The buffer's
-rows come from ``build/extracted/cockcrowref_buffer.spice`` of the build of commit 8da05f1 in the same
+rows come from ``build/extracted/cockcrowref_buffer.spice`` of the build of commit 8fb957d in the same
 way (a scratch deck under ``build/``, not kept). XRST2 is drawn exactly as XRST, so the two tail
-resistors stay equal, 0.44 % above the schematic. XRDI and XRDF are drawn alike as well, 0.36 % above
-it. XRF is 0.42 % above the schematic, which lengthens the fall of SS after enable by as much.
+resistors stay equal, 0.31 % above the schematic. XRDI and XRDF are drawn alike as well, 0.28 % above
+it. XRF and XRB are both 0.36 % above the schematic, which lengthens the fall of SS after enable and
+the time constant of the tail's gate filter by as much.
 
 Buffer
 ------
@@ -267,42 +272,44 @@ Buffer
 
    ``cockcrowref_buffer`` as drawn by ``make layout``, pictured by ``make layout-figures`` (``klayout -zz -r layout/figure.py``).
 
-The buffer is 111.4 x 128.3 um in three rows: the resistors at the top, the PMOS in the middle and
-the NMOS at the bottom. Its resistors set its size. XRST, XRST2, XRDI, XRDF and XRF hold about
-4,050 um2 of rppd, and their row alone is 105.9 x 70.8 um, 52 % of the block. It is 6.8 um wider
-than the PMOS row, and the five spines at the right edge take the last 5.5 um of the width. A
-smaller buffer needs smaller resistors (rhigh for XRF, for example), which is a change to the
-schematic.
+The buffer is 116.9 x 135.3 um in three rows: the resistors at the top, the PMOS in the middle and
+the NMOS at the bottom. Its resistors set its size. XRST, XRST2, XRB, XRDI, XRDF and XRF hold about
+4,930 um2 of rppd, and their row alone is 111.6 x 77.1 um, 54 % of the block. It is 0.7 um wider
+than the PMOS row, and the five spines at the right edge take the last 5.3 um of the width. A
+smaller buffer needs smaller resistors (rhigh for XRF and XRB, for example), which is a change to
+the schematic.
 
-- Resistors. XRST and XRST2 are eight segments of 2 x 53.75 um each, interleaved in the mirror
-  symmetric order ``ABBAABBAABBAABBA`` between two dummies, so the two tail halves share one
-  centroid. XRDI and XRDF follow, six segments of 0.5 x 64.835 um each in the order
-  ``ABABABBABABA`` between two dummies, so the two halves of the degeneration share one centroid as
-  well. XRF closes the row as 60 segments of the same size between two dummies. The bodies stand
-  0.3 um apart (pitches of 2.3 and 0.8 um), which the kit's KLayout deck and Magic both accept. At
-  the 0.5 um of the other blocks the row would be 18.2 um wider. Every chain has an even number of
-  segments, so it enters and leaves on one side. XRDI and XRDF leave at the top, where only SI, MID
-  and SF run, and the other chains at the bottom, next to the transistors that they feed. The
-  dummies are on VDD.
-- PMOS. Every PMOS sits in an n-well of its own inside an n-tie ring on its bulk, and the wells
-  stand 2 um apart. XMI and XMF are each drawn as two halves of 40/1 um in two fingers of 20 um,
-  placed as ``XMI XMF XMF XMI``, so the two devices share one centroid. Each half's well is tied by
-  its ring to its device's source (SI or SF), because a common well would move at the release and
-  during the soft start and couple through XMI's gate into VC. The tail halves stand on either side
-  of the pair, XMT on the left and XMT2 on the right, each in a well on its source (ST and ST2),
-  with the source strip joined to the ring on Metal1. The switch XMSW follows in a well on SF, then
-  the reset XMSR in a well on VDD, and XCF (22 x 22 um) closes the row with both plates led up. The
-  gates go to the channel above, except the reset's (EN), which goes to the channel below. The
-  tails' rings, which carry their sources, go up with the gates. Every other ring and strip goes
-  down, except XMSR's, which go up to SS and VDD.
+- Resistors. XRST and XRST2 are six segments of 2 x 71.665 um each, interleaved in the mirror
+  symmetric order ``ABABABBABABA`` between two dummies, so the two tail halves share one centroid.
+  XRDI and XRDF follow, four segments of 0.5 x 72.75 um each in the order ``ABBAABBA`` between two
+  dummies, so the two halves of the degeneration share one centroid as well. XRB (26 segments of
+  0.5 x 74.81 um) and XRF (52 of the same size) close the row, each between two dummies of its own.
+  The bodies stand 0.3 um apart (pitches of 2.3 and 0.8 um), which the kit's KLayout deck and Magic
+  both accept. At the 0.5 um of the other blocks the row would be 20.4 um wider. Every chain has an
+  even number of segments, so it enters and leaves on one side. XRDI and XRDF leave at the top,
+  where only TAIL, SI and SF run, and the other chains at the bottom, next to the transistors that
+  they feed. The dummies are on VDD, and two of them stand between XRB and XRF, so the gate filter
+  is shielded from ENB's edge on XRF.
+- PMOS. Every PMOS sits in an n-well inside an n-tie ring on its bulk, and the wells stand 2 um
+  apart. XMI and XMF are each drawn as two halves of 40/1 um in two fingers of 20 um, placed as
+  ``XMI XMF XMF XMI``, so the two devices share one centroid. Each half's well is tied by its ring
+  to its device's source (SI or SF), because a well on TAIL would move with it and couple through
+  XMI's gate into VC. The tail halves stand on either side of the pair, XMT on the left and XMT2 on
+  the right, each in a well on its source (ST and ST2), with the source strip joined to the ring on
+  Metal1. Both drain into TAIL. The switches XMSI and XMSF follow as one device of two 20/0.45 um
+  fingers, with TAIL on the middle strip and SI and SF on the outer ones, in one well on TAIL. Then
+  come the reset XMSR in a well on VDD, XCB (10 x 10 um) and XCF (19 x 19 um), both with their
+  plates led up. The gates go to the channel above, except the reset's (EN), which goes to the
+  channel below. The tails' rings, which carry their sources, go up with the gates. Every other ring
+  and strip goes down, except XMSR's, which go up to SS and VDD.
 - NMOS. The load is drawn as halves of 4/8 um in the order XMN1 XMN2 XMN2 XMN1, so the two
   devices share one centroid, followed by XMRT and XMRD, in one p-tie ring. The four load gates are
   joined by one Metal1 line below the row, which meets the drain strip of the first XMN1 half, so D
   needs no track of its own below the row. The reset gates (ENB) go down, and all strips go up.
 
-The channel above the resistors carries SI, MID and SF. The one between the resistors and the PMOS
-carries VDD, ST, ST2, ENB, SS, BIASG, IN, FB and VSS, and the one between the PMOS and the NMOS
-carries SI, D, SF, OUT, EN, VSS and MID. ENB runs alone below the block. SI, MID, SF, ENB and VSS
+The channel above the resistors carries TAIL, SI and SF. The one between the resistors and the PMOS
+carries VDD, ST, ST2, BIASG, BG, ENB, SS, IN, FB and VSS, and the one between the PMOS and the NMOS
+carries TAIL, SI, D, SF, OUT, EN and VSS. ENB runs alone below the block. TAIL, SI, SF, ENB and VSS
 have tracks in two channels each, and a Metal2 spine at the right edge joins each of them.
 
 Enable
@@ -330,10 +337,10 @@ block alone, simulated on the extracted netlist. The figures below are from ``ma
 passed (extracted layout, no mismatch) and the core's planted fault caught by LVS. The guard ring left
 the amplifier's offset unchanged to the last digit. The macro's own configuration,
 ``signoff/cockcrowref_macro.toml``, is in the last row. The sizes, areas and LVS counts of the
-buffer and the macro are from the build of commit 8da05f1, after the buffer's soft start, on which
-``signoff run`` passed its drc and lvs checks for the buffer and its drc, lvs and lef checks for the
-macro. The row figures of the buffer and the macro were not run again on that build, and are marked
-with the run that made them, on the buffer without the soft start.
+buffer and the macro are from the build of commit 8fb957d, with the buffer's common tail, on which
+``signoff run`` passed its drc and lvs checks for the buffer and its drc, lvs, lef and rebuilt
+checks for the macro. The row figures of the buffer and the macro were not run again on that build,
+and are marked with the run that made them, on the buffer without the soft start.
 
 ============ ============= ========== ============ =======================================================
 Block        Size (um)     Area (um2) LVS          Row, tt, slow_cold and fast_hot
@@ -344,12 +351,12 @@ amplifier    87.9 x 74.7   6561       13 devices,  offset from the width ratio 2
                                       6 ports      at least 3 mV
 core         190.4 x 227.2 43269      55 devices,  VC where TA equals TB 475.6, 498.2 and 447.4 mV,
                                       9 ports      within 420 to 520 mV
-buffer       111.4 x 128.3 14290      16 devices,  follower error VREF - VC 0.508, 0.526 and 0.435 mV,
+buffer       116.9 x 135.3 15811      19 devices,  follower error VREF - VC 0.508, 0.526 and 0.435 mV,
                                       8 ports      within 0 to 0.82 mV (run of 9a7d29e, without the
                                                    soft start)
 enable       28.6 x 17.3   495        6 devices,   ENB down to 10 % of VDD 1.514, 1.873 and 1.328 ns
                                       7 ports      after EN's edge, at most 10 ns
-macro        363.0 x 295.1 107122     every block  start-up after enable 1.789, 2.475 and 1.399 us; after
+macro        367.2 x 300.6 110371     every block  start-up after enable 1.789, 2.475 and 1.399 us; after
                                       and 10 ports the ramp 1.920, 1.157 and 2.570 us (at most 3); PSRR
                                                    at 1 kHz 66.3, 55.7 and 59.5 dB (at least 40) (run
                                                    of 9a7d29e, without the soft start)
@@ -428,35 +435,35 @@ and allowed per rule and kit cell and then every box with its instance. Its pars
 the allowance and the choice between overlapping instances are tested by ``tests/test_magic_drc.py``
 on the reports in ``tests/cases/magic_drc``.
 
-The counts and times below are from ``make magic-drc`` on the build of commit 8da05f1, run outside
-CI with one Magic process at a time (30 kit cells checked bare in 7.4 s). Magic gives these bare
+The counts and times below are from ``make magic-drc`` on the build of commit 8fb957d, run outside
+CI with one Magic process at a time (32 kit cells checked bare in 7.6 s). Magic gives these bare
 counts:
 
 ========================= ==================================================
 Kit cell                  Bare error boxes
 ========================= ==================================================
 npn13G2                   4 LU.d and LU.d1
-cmim                      4 MIM.e on each of the five sizes, the buffer's
-                          22 x 22 um XCF among them
+cmim                      4 MIM.e on each of the six sizes, the buffer's
+                          XCB (10 x 10 um) and XCF (19 x 19 um) among them
 nmosHV                    2 LU.b (one finger), 5 (40/1 um, 4 fingers),
                           3 (64/0.45 um, 2 fingers)
 pmosHV                    2 LU.a (one finger), 3 (the halves of the buffer's
-                          pair, 40/1 um, 2 fingers), 53 (the amplifier's
-                          52-finger pair)
-rppd, each of seven sizes none
+                          pair, 40/1 um, and its switches, 40/0.45 um, each
+                          in 2 fingers), 53 (the amplifier's 52-finger pair)
+rppd, each of eight sizes none
 ========================= ==================================================
 
 ========= =========== ============================================================= ========
 Top cell  Error boxes Where                                                         Time (s)
 ========= =========== ============================================================= ========
-trim      0                                                                         7.1
-amplifier 8           MIM.e, four around each cmim (XCO and XCM)                    16.8
+trim      0                                                                         7.3
+amplifier 8           MIM.e, four around each cmim (XCO and XCM)                    17.0
 core      264         LU.d and LU.d1, four on the ring of each of the 64 npn13G2    10.2
                       (36 units and 28 dummies), and MIM.e, four around each cmim
                       (XC2A and XCV)
-buffer    4           MIM.e, four around XCF                                        7.2
-enable    0                                                                         2.1
-macro     276         the core's 264, the amplifier's 8 and the buffer's 4, in 461  47.7
+buffer    8           MIM.e, four around each cmim (XCB and XCF)                    8.0
+enable    0                                                                         2.2
+macro     280         the core's 264, the amplifier's 8 and the buffer's 8, in 474  52.8
                       kit cell instances
 ========= =========== ============================================================= ========
 
@@ -491,7 +498,7 @@ Figures
 
 The pictures in this document are generated from the GDS by ``klayout -zz -r layout/figure.py``
 after ``make layout``. Each carries a line that names the script and the GDS it came from. The
-macro's picture is from the build of commit 8da05f1 and the buffer's from that of d240b47, both with
-the buffer's soft start. The amplifier's and the enable's are from the build with the amplifier's
+macro's and the buffer's pictures are from the build of commit 8fb957d, with the buffer's common
+tail. The amplifier's and the enable's are from the build with the amplifier's
 guard ring. The trim and core pictures are older, because their GDS have come out of every later
 build shape for shape as before.

@@ -6,7 +6,7 @@ be within 1 mV of its final value 3 us after EN rises. It runs from 1.62 to 1.98
 and drives 5 pF of bias-mirror gates. The core is a Banba current-mode bandgap with a 1:8 npn13G2
 pair. It has no start-up injector: the error amplifier's input pair is built 26:14 in width, so the
 zero-current state is not an equilibrium. A 6-bit trim of the PTAT resistor at 27 C sets the output.
-The whole macro is drawn: the five blocks are assembled in one cell of 363.0 x 295.1 um with every
+The whole macro is drawn: the five blocks are assembled in one cell of 367.2 x 300.6 um with every
 pin on its lower edge, handed over with a LEF abstract and an xschem symbol. Every transistor row is
 judged on the extracted blocks, and start-up and supply rejection on the whole extracted macro as
 well, so the wiring between the blocks is judged too. A limiter on the amplifier's output keeps it
@@ -47,7 +47,7 @@ designers should start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst
 
 | Macro | |
 |---|---|
-| Outline | 363.04 x 295.07 um, 107,122 um2 (prBoundary) |
+| Outline | 367.205 x 300.57 um, 110,371 um2 (prBoundary) |
 | Pins | lower edge: VSS on Metal4 and VDD on Metal5 (3 um tabs of the supply rings), VREF, EN and TRIM5..TRIM0 on Metal2 |
 | Obstructions | Metal1 to TopMetal1 over the whole outline but the 1 um strip along the lower edge that only the pin tabs cross; TopMetal2 free |
 | Views | GDS from `make layout`, LEF abstract `ip/cockcrowref.lef`, xschem symbol `ip/cockcrowref.sym`, netlist `ip/cockcrowref.spice` |
