@@ -103,8 +103,8 @@ A starred typical value is the median of the 20 mismatch samples at tt, where th
 The stretch rows are goals of the specification that gate nothing. The overshoot, dip, mirror and
 limiter rows are the design's own, printed because a bias-mirror load sees the peak. The overshoot on
 the supply ramp and the recovery from a supply dip are met and gate like the specification's rows.
-The overshoot after enable and after a supply dip is not met (design notes, overshoot and supply
-dip).
+The overshoot after enable is met at tt and fast_hot and not at slow_cold, and the overshoot after a
+supply dip is not met (design notes, soft start of the buffer and supply dip).
 
 Whole macro
 -----------
@@ -117,30 +117,36 @@ names):
 =========================================================== =========== ====== ========= ======== =====
 Parameter                                                   Limit       tt     slow_cold fast_hot Unit
 =========================================================== =========== ====== ========= ======== =====
-Start-up after enable, to within 1 mV of the final value    at most 3   1.789  2.475     1.399    us
-Start-up after the 10 us supply ramp reaches 1.62 V         at most 3   1.920  1.157     2.570    us
-PSRR at 1 kHz                                               at least 40 66.32  55.69     59.47    dB
+Start-up after enable, to within 1 mV of the final value    at most 3   2.051  2.732     1.873    us
+Start-up after the 10 us supply ramp reaches 1.62 V         at most 3   1.909  1.148     2.564    us
+PSRR at 1 kHz                                               at least 40 66.46  55.56     59.49    dB
 =========================================================== =========== ====== ========= ======== =====
 
 Wake-up as the radio sees it
 ----------------------------
 
-At every enable VREF first reaches its final value 0.6 to 1.3 us after EN rises (model bench, no
-mismatch), passes it, and comes back within 1 mV. The peak above the final value and the radio mirrors' current at that peak, over their
-settled current, over the 20 mismatch samples at each corner (full run, extracted):
+After enable the buffer follows the core through a soft start. For its first 1.5 to 2 us the buffer's
+pair works through 150 kohm in each source, so VREF rises as a smooth low-pass of the core's output
+and does not pass on the core's own overshoot, and then the buffer is at full speed. Power-down
+re-arms the soft start; gaps of 1 and 10 us between bursts were simulated. VREF therefore
+rises without a peak at tt and fast_hot and passes its final value by a few tens of millivolts at
+slow_cold. The peak above the final value and the radio mirrors' current at that peak, over their
+settled current, over the 20 mismatch samples at each corner (sign-off run that the README names,
+extracted):
 
 =========== ================================== ========================================
 Corner      VREF above its final value (mV)    Mirror current at the peak / settled
 =========== ================================== ========================================
-tt          238 to 242                         15 to 19
-slow_cold   129 to 145                         20 to 31
-fast_hot    191 to 197                         4.8 to 5.3
+tt          0 to 0.2                           1.00
+slow_cold   30.6 to 39.5                       2.6 to 3.2
+fast_hot    0 to 0.6                           1.00 to 1.01
 =========== ================================== ========================================
 
-A mirror biased from VREF draws that burst at every wake-up. On the supply ramp the peak is 17 to
-27 mV. After a dip of the supply to 1.2 V for 2 us VREF recovers within 2.1 us of the supply's
-return, and peaks up to 406 mV above its final value at fast_hot. The supply rejection falls to
-about -5 dB near 1 MHz, at the core loop's crossover, and is 32 to 35 dB at 20.8 MHz (curve below).
+At the ends of the trim codes in production (12 and 47) the peak at slow_cold is 17 to 26 mV and 42
+to 44 mV. On the supply ramp the peak is 16 to 27 mV. After a dip of the supply to 1.2 V for 2 us
+VREF recovers within 2.1 us of the supply's return, and peaks up to 424 mV above its final value at
+fast_hot. The supply rejection falls to about -5 dB near 1 MHz, at the core loop's crossover, and is
+32 to 35 dB at 20.8 MHz (curve below).
 
 Trim at test
 ------------

@@ -17,7 +17,9 @@ Figures below name the run that made them. "Schematic" means the netlists in ``i
 "extracted" means the drawn blocks from their layouts. Up to the sign-off run of commit c4dc18a,
 which "full run" names below, those were the core, the amplifier and the trim, with the buffer and
 the enable as schematics; since commit 9a7d29e ``signoff run signoff/cockcrowref.toml`` takes all five
-blocks from their layouts (the layout notes).
+blocks from their layouts (the layout notes). "Soft-start run" names that command's run of commit
+STEP_COMMIT, the design with the buffer's soft start, with 20 mismatch samples at each corner on all
+five blocks extracted.
 
 Departures from the architecture
 --------------------------------
@@ -197,11 +199,9 @@ core then charges A and B at the copies' largest current, which their degenerati
 1.4 times the final one at slow_cold and to 1.6 to 1.8 times at tt and fast_hot, while AO rests at
 the top of its range. B carries 32 units of substrate capacitance and takes 0.86 us at slow_cold to
 charge. VC, with only R3, CV and the buffer's gate on it, follows the copies' current at once, and
-peaks 0.8 to 1.0 V (the burst). VREF follows VC through the buffer, whose slew and settling now set
-the start-up: 1.75 / 2.43 / 1.36 us at tt / slow_cold / fast_hot without mismatch and 2.50 us on the
-worst of 60 samples, at slow_cold (full run), against 2.78 us before this step. The late ringing
-peak that decided the settle time at slow_cold (failure note, start-up at slow_cold after the
-floorplan) stays inside the band.
+peaks 0.8 to 1.0 V (the burst). The buffer's soft start keeps that burst off VREF (below). The
+start-up after enable reads 1.79 to 2.16 us at tt and fast_hot and 2.47 to 2.78 us at slow_cold over
+60 samples (soft-start run).
 
 Enable tail gate
 ~~~~~~~~~~~~~~~~
@@ -296,6 +296,18 @@ carries VREF down with VC through the collapse (failure note, buffer without cur
 Its filter is a third of the wake-up step's, because a slower one drifted the buffer's current
 during the last millivolt of the start-up after enable.
 
+With the soft start VREF peaks 0 to 0.64 mV above its final value after enable at tt and fast_hot
+and 30.6 to 39.5 mV at slow_cold, over 20 samples at each corner, and the radio mirrors' peak current
+falls to 1.0 times their settled current at tt and fast_hot and 2.6 to 3.2 times at slow_cold, where
+it was 4.7 to 36 times (soft-start run). The start-up after enable takes 1.79 to 2.16 us at tt and
+fast_hot. At slow_cold it takes 2.47 to 2.78 us, inside the specification's 3 us but past the
+project's 2.55 us on 17 of 20 samples. There VC itself undershoots its final value by about 1.6 mV
+after the burst and comes back within 1 mV only 2.5 to 2.7 us after enable, while the filtered tail
+half still lags MIRG by a few millivolts (scratch copy of the startup deck on the same extracted
+netlists, slow_cold samples 9 and 11). Both rows stay in the pending list. At the ends of the trim
+codes in production, 12 and 47, the start-up at slow_cold reads 2.57 to 2.69 us and the overshoot
+17 to 26 mV at code 12 and 42 to 44 mV at code 47 (startup_code bench, five samples each).
+
 Supply ramp
 ~~~~~~~~~~~
 
@@ -344,7 +356,9 @@ the end of the ramp stays inside the 1 mV band, and the core loop's compensation
 (failure note, start-up after the ramp at the high-supply crossings). The buffer's speed does. With
 the buffer's tail at 6.7 uA, the limiter and CV at 52 fF (5.85 x 5.85 um), the ramp start-up reads
 at most 1.90 / 1.15 / 2.56 us at the three corners over 60 samples (full run) and at most 2.963 us at the
-crossings (``make crossed``); with CV left at 75 fF the crossings read 2.98 us. VREF runs 14 to
+crossings (``make crossed``); with CV left at 75 fF the crossings read 2.98 us. With the soft start,
+which is released through the whole ramp, it reads at most 2.55 us over 60 samples (soft-start run)
+and at most 2.948 us at the crossings. VREF runs 14 to
 15 mV below its final value while the supply ramps at tt and fast_hot (full run), and 7 to 18 mV at
 the crossings. CV also raises PSRR at
 1 kHz, from 63.5 to 66.7 dB at tt without mismatch in the design before this step, by cancelling
@@ -363,10 +377,13 @@ At 1.2 V the core cannot hold its current and A, B and VC sink. At the return ed
 by about 0.38 V through the pair's gate-to-well capacitance and AO rises with the tail node, so the
 copies drive VC to about 1 V before the loop takes over. Before this step the core then collapsed
 at fast_hot and restarted by its asymmetry, and VREF, held up by the buffer while MIRG sat at VDD,
-recovered 3.7 us after the supply was back. With this step's changes the recovery takes 1.29 to
-2.20 us over 60 samples and the output after the dip equals the one before within 2 uV (full run);
-both rows are met and binding. The overshoot is 36 to 399 mV, worst at fast_hot, and stays a stretch
-row (attempts note).
+recovered 3.7 us after the supply was back. With the wake-up step's changes the recovery took 1.29
+to 2.20 us over 60 samples and the output after the dip equalled the one before within 2 uV (full
+run); both rows are met and binding. The core's current still collapses for about 0.5 us after the
+return edge at fast_hot, and the buffer's filtered tail half carries VREF through it (failure note,
+buffer without current after a dip). With the soft start the recovery takes 1.17 to 2.07 us and the
+output after the dip equals the one before within 0.3 uV (soft-start run). The overshoot is 60 to
+424 mV, worst at fast_hot, and stays a stretch row (attempts note).
 
 Power-down
 ----------
@@ -418,8 +435,10 @@ its layout and then one device parameter at a time. A drawn 74 fF capacitor from
 does that job, and C_AO fell to 0.1 pF to keep start-up at slow_cold under 3 us. The tap ratio
 stays near 0.62, since a higher one lost margin (failure note). In the drawn core B's channel tracks
 keep 1.4 um from their neighbours: at 0.5 um their coupling into B had cut the margin at fast_hot to
-45.5 degrees (failure note, start-up at slow_cold after the floorplan). The margins are now 52.2 to
-63.6 degrees for the core loop and 73.7 to 76.6 for the buffer (full run, no mismatch).
+45.5 degrees (failure note, start-up at slow_cold after the floorplan). The margins are now 53.0 to
+63.7 degrees for the core loop and 74.8 to 77.4 for the buffer (soft-start run, no mismatch), and
+the core loop crosses over at 0.72 / 1.02 / 1.32 MHz at slow_cold / tt / fast_hot (the model bench's
+loop deck in the same run). The window was not narrowed in this step (attempts note).
 
 Supply rejection
 ----------------
@@ -429,9 +448,9 @@ Three changes raised PSRR at 1 kHz from 45 dB without mismatch in the first cut 
 weak-inversion load moves D by only about 0.15 V per volt of supply where an 8/16 um load moved it
 0.29 V; and the resistor tail's current follows VDD about half as much as the triode device's.
 The copies' degeneration raises their output resistance as well, and CV cancels part of the pair's
-capacitive path at 1 kHz (supply ramp, above). On the extracted layout PSRR at 1 kHz is 49.1 to
-69.5 dB over the 60 samples of the full run, worst at slow_cold, where it was 53.8 to 72.4 dB before
-the limiter: at slow_cold AO stands 0.56 V above MIRG, the limiter's settled current of 0.17 nA
+capacitive path at 1 kHz (supply ramp, above). On the extracted layout PSRR at 1 kHz is 47.0 to
+70.7 dB over the 60 samples of the soft-start run (49.1 to 69.5 dB in the full run), worst at
+slow_cold, where it was 53.8 to 72.4 dB before the limiter: at slow_cold AO stands 0.56 V above MIRG, the limiter's settled current of 0.17 nA
 depends on that difference, and MIRG follows the supply while AO does not (failure note, limiter too
 strong). The psrr bench still prints the amplifier's input-referred supply sensitivity
 (amp_input_uv_per_v).
@@ -442,7 +461,8 @@ Over frequency
 The psrr bench sweeps 10 Hz to 30 MHz and prints the rejection at 1 MHz and at 20.8 MHz, the radio's
 transmitter pulse rate and its receiver's highest quench rate, and the least value over the sweep.
 The least value lies at 1.0 to 1.7 MHz at every corner, at the core loop's crossover, and there VREF
-carries more ripple than VDD: -3.3 to -5.5 dB over the 60 samples (full run). At 20.8 MHz the
+carries more ripple than VDD: -3.3 to -5.5 dB over the 60 samples (full run, and the soft-start
+run alike). At 20.8 MHz the
 rejection is 32 to 34 dB. The scratch runs of the attempts note (extracted netlists of the design
 before this step, no mismatch, tt) located the dip:
 
@@ -492,45 +512,50 @@ Sparse solver fill in and run over a hundred times slower).
 Layout and extraction
 ---------------------
 
-The core, amplifier and trim are drawn by ``make layout`` and described in the layout notes. Each
-has its own configuration of kind analog (zero DRC errors in KLayout's deck, an LVS match in netgen,
+The five blocks are drawn by ``make layout`` and assembled into the macro, as the layout notes
+describe. Each block has its own configuration of kind analog (zero DRC errors in KLayout's deck, an LVS match in netgen,
 and one row on the block alone), and ``make magic-drc`` runs Magic's DRC as well. The models
-configuration simulates their extracted netlists (``parasitics = "c"``).
+configuration simulates their extracted netlists (``parasitics = "c"``), and the macro's own
+configuration simulates the whole macro extracted flat.
 
 Crossed corners
 ---------------
 
 ``make crossed`` runs the startup, powerup, loop, psrr, powerdown and trim benches once, without
 mismatch, at eight crossings of the specification's ranges (``benches/crossed.toml``). It is not part
-of CI. The figures below are from its run on the extracted core, amplifier and trim of commit
-c4dc18a (``build/crossed/summary.txt``). The powerdown bench runs at the crossing's own temperature
-there, not at 85 C.
+of CI. The figures below are from its run on all five blocks extracted at commit STEP_COMMIT
+(``build/crossed/summary.txt``). The powerdown bench runs at the crossing's own temperature there,
+not at 85 C.
 
 =================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
 Crossing            MOS   VDD  Temp   Start-up Start-up Core   Buffer PSRR 1 kHz Trimmed
                           (V)  (C)    enable   ramp     margin margin (dB)       output, coeff.
                                       (us)     (us)     (deg)  (deg)             (mV, ppm/C)
 =================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
-cold_high           ss    1.98 -20    2.23     2.960    69.4   74.2   57.1       599.71, 10.3
-hot_low             ff    1.62 85     1.82     0.964    48.6   73.3   61.8       599.90, 5.9
-slow_fast_passives  ss    1.62 -20    2.05     1.003    53.2   75.3   52.4       600.28, 7.8
-fast_slow_passives  ff    1.98 85     1.99     2.963    63.5   75.3   66.4       600.24, 7.8
-sf_cold_low         sf    1.62 -20    1.87     0.923    62.5   74.4   57.7       599.70, 5.8
-sf_hot_high         sf    1.98 85     1.68     2.745    57.5   74.7   64.4       599.70, 10.9
-fs_cold_low         fs    1.62 -20    2.21     0.910    59.6   75.5   59.8       599.61, 6.2
-fs_hot_high         fs    1.98 85     1.68     2.719    54.8   74.9   67.2       599.61, 12.8
+cold_high           ss    1.98 -20    2.46     2.947    69.5   75.3   57.1       599.74, 10.3
+hot_low             ff    1.62 85     1.61     1.017    49.0   74.5   61.8       599.93, 5.9
+slow_fast_passives  ss    1.62 -20    2.09     1.060    53.4   76.2   52.2       600.32, 7.8
+fast_slow_passives  ff    1.98 85     2.63     2.948    63.9   76.3   66.5       600.27, 7.8
+sf_cold_low         sf    1.62 -20    2.23     0.922    62.6   75.4   57.5       599.73, 5.8
+sf_hot_high         sf    1.98 85     2.25     2.730    58.1   75.7   64.4       599.73, 10.8
+fs_cold_low         fs    1.62 -20    2.30     0.916    59.7   76.4   59.5       599.64, 6.2
+fs_hot_high         fs    1.98 85     2.28     2.708    55.4   76.0   67.3       599.64, 12.9
 =================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
 
 Resistors, capacitors and npn follow the MOS corner at cold_high (wcs) and hot_low (bcs), are fast
 (bcs) with slow MOS at slow_fast_passives and slow (wcs) with fast MOS at fast_slow_passives, and are
 typical at the sf and fs crossings. Every block works at every crossing, every locked row is met,
-and the power-down current stays under 0.6 nA. The overshoot on the ramp is 14 to 27 mV at the
-crossings.
+and the power-down current stays under 0.6 nA. The overshoot on the ramp is 14 to 28 mV at the
+crossings. The overshoot after enable is under 0.5 mV at the crossings with hot or fast passives
+and 40 to 69 mV at the three cold crossings at 1.62 V, where VC recovers slowest and SS falls
+fastest against it (slow_fast_passives, with fast resistors and capacitors, reads the most).
 
 The 1.98 V crossings are the slowest after the ramp, because there the ramp ends 1.8 us after the
 supply crosses 1.62 V and the step at the end of the ramp must settle in the remaining 1.2 us.
-Before this step fast_slow_passives read 3.061 us; it now reads 2.963 us and cold_high 2.960 us, the
-thinnest margin of the design (failure note, start-up after the ramp at the high-supply crossings).
+Before the wake-up step fast_slow_passives read 3.061 us; it read 2.963 us after it and reads
+2.948 us with the soft start, still the thinnest margin of the design (failure note, start-up after
+the ramp at the high-supply crossings). The start-up after enable is slowest at fast_slow_passives,
+2.63 us, where slow resistors and capacitors hold the soft start back longest.
 
 Model
 -----

@@ -106,9 +106,10 @@ At enable the tail current steps into both drains while the NMOS load is still o
 side takes r/(1+r) of it into AO. That is the current that the amplifier gives into AO held at VSS,
 so AO slews at it to its working level and the copies turn on.
 
-From then on the buffer's pair works through the 400 kohm between its sources, so VREF follows VC
-as a first-order low-pass, VREF = VC (1 - exp(-t / tau)) with tau = C_L / G_ss. The mirror adds the
-two sides' currents, so G_ss = 2 / (R_d + 2/gm). The buffer deck reads G_ss with the switch held
+From then on the buffer's pair works through 150 kohm (R_s) from its tail node to each source, so
+VREF follows VC as a first-order low-pass, VREF = VC (1 - exp(-t / tau)) with tau = C_L / G_ss. The
+mirror adds the two sides' currents, so G_ss = 1 / (R_s + 1/gm), with gm the pair's at the tail
+current that it then carries. The buffer deck reads G_ss with the switch held
 open and the output held at VC's level, and G_full in the same way with EN high. SS falls from VDD
 through its RC once ENB falls, and we take the switch as released when SS reaches the level at
 which the switch alone, its source at the pair's source level, conducts G_full / 2. The buffer's

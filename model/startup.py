@@ -43,7 +43,7 @@ def release_time(soft_tau, supply, release_v):
 
 def soft_rise(t, vref, load_capacitance, soft_gm):
     """VREF after following VC for t through the degenerated pair, a first-order low-pass:
-    VREF = VC (1 - exp(-t / tau)), tau = C_L / G_ss with G_ss = 2 / (R_d + 2/gm)."""
+    VREF = VC (1 - exp(-t / tau)), tau = C_L / G_ss with G_ss = 1 / (R_s + 1/gm)."""
     if load_capacitance <= 0 or soft_gm <= 0:
         raise ValueError("load and soft-start transconductance must be positive")
     if t < 0:
