@@ -59,42 +59,44 @@ and supply.
 
 .. characteristics: written by tools/characteristics.py from the last sign-off run
 
-Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit 9a7d29e, verdict OPEN.
+Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-21, commit 479f716, verdict OPEN.
 
-========================================================================================== ============================= ========= =========== ======== ======= ========= ==================
-Parameter                                                                                  Limit                         Min       Typ         Max      Unit    Source    Status
-========================================================================================== ============================= ========= =========== ======== ======= ========= ==================
-Start-up after enable, to within 1 mV of the final value                                   at most 3                     1.366     1.754 *     2.603    us      extracted met
-Start-up after enable, stretch goal                                                        at most 1.5                   1.366     1.754 *     2.603    us      extracted missed (stretch)
-Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value       at most 3                     1.13      1.905 *     2.56     us      extracted met
-Start-up after the supply ramp, stretch goal                                               at most 1.5                   1.13      1.905 *     2.56     us      extracted missed (stretch)
-Output at mid-code after enable, typical corner without mismatch                           at least 560, at most 640     600.3     600.3       600.3    mV      extracted met
-Output at mid-code after enable, every corner with mismatch                                at least 560, at most 640     587       601.3 *     611.8    mV      extracted met
-Output after trim, 27 C, 1.8 V                                                             at least 598.2, at most 601.8 599.2     599.8 *     600.8    mV      extracted met
-Coefficient after trim, box method over -20 to 85 C                                        at most 80                    5.17      12.05 *     49.14    ppm/C   extracted met
-Coefficient after trim, stretch goal                                                       at most 40                    5.17      12.05 *     49.14    ppm/C   extracted missed (stretch)
-Output at mid-code before trim, 27 C, 1.8 V (spread reported)                              no limit                      590       601.3 *     612.7    mV      extracted measured (stretch)
-PSRR at 1 kHz                                                                              at least 40                   47.76     63.2 *      70.79    dB      extracted met
-Enabled supply current, typical                                                            at most 20                    18.59     18.59       18.59    uA      extracted met
-Power-down current at 85 C                                                                 at most 100                   0.3432    0.4052 *    0.5449   nA      extracted met
-Output noise density at 10 kHz from .noise, typical                                        at most 1.5                   0.5154    0.5154      0.5154   uV/rtHz extracted met
-Phase margin of the core loop                                                              at least 45                   53.86     60.7        64.35    deg     extracted met
-Phase margin of the output buffer with its 5 pF load                                       at least 45                   73.92     74.03       76.76    deg     extracted met
-Model start-up time against the transistors, typical                                       at most 15                    6.542     6.542       6.542    %       model     met
-Peak of VREF above its final value after enable                                            at most 30                    128.9     240.2 *     242.3    mV      extracted missed (stretch)
-Peak of VREF above its final value on the supply ramp                                      at most 30                    16.7      21.01 *     27.14    mV      extracted met
-Start-up after enable with 15 % margin on the specification's 3 us                         at most 2.55                  1.366     1.754 *     2.603    us      extracted missed
-Anti-windup limiter's current in the settled state at -20 C                                at most 1                     3.433e-11 3.535e-06   0.1678   nA      extracted met
-Anti-windup limiter's current in the settled state at 85 C                                 at most 1                     1.782e-06 1.782e-06   0.009697 nA      extracted met
-VREF moved by the limiter's settled current at -20 C                                       at most 100                   0.00814   0.032       24.42    uV      extracted met
-VREF moved by the limiter's settled current at 85 C                                        at most 100                   0.02285   0.04415     1.418    uV      extracted met
-Start-up after enable from the model's stages, to within 1 mV of the final value           at most 3                     1.805     1.866       2.149    us      model     met
-Peak radio mirror current after enable over its settled value (reported)                   no limit                      4.832     16.7 *      30.69            extracted measured (stretch)
-Peak of VREF above its final value after a 2 us supply dip to 1.2 V                        at most 30                    40.7      46.31 *     405.5    mV      extracted missed (stretch)
-Recovery from the supply dip, from the supply being back to within 1 mV of the final value at most 3                     1.3       1.311 *     2.088    us      extracted met
-Output after the supply dip against the output before it                                   at most 1                     9.249e-05 0.0001356 * 0.001264 mV      extracted met
-Least PSRR from 10 Hz to 30 MHz                                                            at least 20                   -5.405    -4.564 *    -3.253   dB      extracted missed (stretch)
-========================================================================================== ============================= ========= =========== ======== ======= ========= ==================
+================================================================================================== ============================= ========= =========== ========= ======= ========= ==================
+Parameter                                                                                          Limit                         Min       Typ         Max       Unit    Source    Status
+================================================================================================== ============================= ========= =========== ========= ======= ========= ==================
+Start-up after enable, to within 1 mV of the final value                                           at most 3                     1.791     2.075 *     2.775     us      extracted met
+Start-up after enable, stretch goal                                                                at most 1.5                   1.791     2.075 *     2.775     us      extracted missed (stretch)
+Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value               at most 3                     1.118     1.892 *     2.553     us      extracted met
+Start-up after the supply ramp, stretch goal                                                       at most 1.5                   1.118     1.892 *     2.553     us      extracted missed (stretch)
+Output at mid-code after enable, typical corner without mismatch                                   at least 560, at most 640     600.4     600.4       600.4     mV      extracted met
+Output at mid-code after enable, every corner with mismatch                                        at least 560, at most 640     587.1     601.9 *     610.2     mV      extracted met
+Output after trim, 27 C, 1.8 V                                                                     at least 598.2, at most 601.8 599.3     599.8 *     600.6     mV      extracted met
+Coefficient after trim, box method over -20 to 85 C                                                at most 80                    6.178     13.56 *     38.42     ppm/C   extracted met
+Coefficient after trim, stretch goal                                                               at most 40                    6.178     13.56 *     38.42     ppm/C   extracted met (stretch)
+Output at mid-code before trim, 27 C, 1.8 V (spread reported)                                      no limit                      589.6     601.9 *     611.1     mV      extracted measured (stretch)
+PSRR at 1 kHz                                                                                      at least 40                   47.03     63.17 *     70.66     dB      extracted met
+Enabled supply current, typical                                                                    at most 20                    18.59     18.59       18.59     uA      extracted met
+Power-down current at 85 C                                                                         at most 100                   0.3274    0.4015 *    0.5445    nA      extracted met
+Output noise density at 10 kHz from .noise, typical                                                at most 1.5                   0.5154    0.5154      0.5154    uV/rtHz extracted met
+Phase margin of the core loop                                                                      at least 45                   52.98     59.86       63.65     deg     extracted met
+Phase margin of the output buffer with its 5 pF load                                               at least 45                   74.82     74.84       77.43     deg     extracted met
+Model start-up time against the transistors, typical                                               at most 15                    0.2391    0.2391      0.2391    %       model     met
+Peak of VREF above its final value after enable                                                    at most 30                    0         0 *         39.49     mV      extracted missed (stretch)
+Start-up after enable at the lowest and highest trim codes in production                           at most 2.55                  1.768     2.031 *     2.692     us      extracted missed (stretch)
+Peak of VREF above its final value after enable at the lowest and highest trim codes in production at most 30                    0         0.05479 *   43.85     mV      extracted missed (stretch)
+Peak of VREF above its final value on the supply ramp                                              at most 30                    16.24     20.55 *     26.77     mV      extracted met
+Start-up after enable with 15 % margin on the specification's 3 us                                 at most 2.55                  1.791     2.075 *     2.775     us      extracted missed
+Anti-windup limiter's current in the settled state at -20 C                                        at most 1                     3.433e-11 3.535e-06   0.1678    nA      extracted met
+Anti-windup limiter's current in the settled state at 85 C                                         at most 1                     1.782e-06 1.782e-06   0.009697  nA      extracted met
+VREF moved by the limiter's settled current at -20 C                                               at most 100                   0.01191   0.02474     24.4      uV      extracted met
+VREF moved by the limiter's settled current at 85 C                                                at most 100                   0.0006819 0.02498     1.411     uV      extracted met
+Start-up after enable from the model's stages, to within 1 mV of the final value                   at most 3                     1.88      2.043       2.247     us      model     met
+Peak radio mirror current after enable over its settled value (reported)                           no limit                      1         1 *         3.187             extracted measured (stretch)
+Peak of VREF above its final value after a 2 us supply dip to 1.2 V                                at most 30                    60.12     87.13 *     424.2     mV      extracted missed (stretch)
+Recovery from the supply dip, from the supply being back to within 1 mV of the final value         at most 3                     1.169     1.174 *     2.075     us      extracted met
+Output after the supply dip against the output before it                                           at most 1                     1.45e-06  8.504e-05 * 0.0002535 mV      extracted met
+Least PSRR from 10 Hz to 30 MHz                                                                    at least 20                   -5.479    -4.646 *    -3.264    dB      extracted missed (stretch)
+================================================================================================== ============================= ========= =========== ========= ======= ========= ==================
 
 A starred typical value is the median of the 20 mismatch samples at tt, where the run has no tt point without mismatch.
 

@@ -18,7 +18,7 @@ Figures below name the run that made them. "Schematic" means the netlists in ``i
 which "full run" names below, those were the core, the amplifier and the trim, with the buffer and
 the enable as schematics; since commit 9a7d29e ``signoff run signoff/cockcrowref.toml`` takes all five
 blocks from their layouts (the layout notes). "Soft-start run" names that command's run of commit
-STEP_COMMIT, the design with the buffer's soft start, with 20 mismatch samples at each corner on all
+479f716, the design with the buffer's soft start, with 20 mismatch samples at each corner on all
 five blocks extracted.
 
 Departures from the architecture
@@ -523,7 +523,7 @@ Crossed corners
 
 ``make crossed`` runs the startup, powerup, loop, psrr, powerdown and trim benches once, without
 mismatch, at eight crossings of the specification's ranges (``benches/crossed.toml``). It is not part
-of CI. The figures below are from its run on all five blocks extracted at commit STEP_COMMIT
+of CI. The figures below are from its run on all five blocks extracted at commit 479f716
 (``build/crossed/summary.txt``). The powerdown bench runs at the crossing's own temperature there,
 not at 85 C.
 

@@ -7,7 +7,7 @@ netlists of its sign-off run, and the second table keeps those findings. Each ro
 case, what was done, and the run that shows it now. "Full run" is ``signoff run
 signoff/cockcrowref.toml`` of commit c4dc18a, with 20 mismatch samples at each corner on the
 extracted core, amplifier and trim, and "corners" is ``make corners``, every bench at each corner
-without mismatch. Row 13 of the last review names its own runs.
+without mismatch. Row 13 of the third review and every row of the last one name their own runs.
 
 Review of the plan
 ------------------
@@ -176,3 +176,63 @@ this step.
      - minor
      - project row of 2.55 us after enable, met with the faster buffer; the ramp keeps the locked 3 us
      - startup bench: 2.50 us worst (full run); loop bench: 52.2 degrees at fast_hot
+
+Review of the second wake-up design
+-----------------------------------
+
+The step "a wake-up without overshoot, second design" was reviewed once more with the netlists,
+the design notes and the attempts note, and the waveforms of AO, MIRG, A, B, TA, TB, VC and VREF
+after enable were read at slow_cold and tt from scratch copies of the startup deck. The first five
+rows are that review's findings, the others what the waveforms and the records showed. "Sign-off
+run" here is ``signoff run signoff/cockcrowref.toml`` of commit 479f716, with 20 mismatch samples
+at each corner on all five blocks extracted, and "scratch" marks the copies that the attempts note
+describes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Run and figure
+   * - A limiter on AO tight enough to hold the copies within 5 % carries about 0.43 uA settled, which costs PSRR at 1 kHz and the trimmed coefficient
+     - blocking for that remedy
+     - no limiter tighter than the wake-up step's; a second limiter switched out by the soft start's SS was tried and moved nothing, because the burst at slow_cold is set by the driver's range, not by the limiter (attempts note)
+     - limiter bench: 0.17 nA and 24 uV at most (slow_cold, -20 C); psrr bench: PSRR at 1 kHz 47.0 dB worst of 60, against 49.1 dB in the wake-up step's run of 9a7d29e; trim bench: 38.4 ppm/C worst of 60, against 49.1 ppm/C in the run of 9a7d29e (sign-off run)
+   * - A crossover of 1.3 MHz at slow_cold would leave fast_hot under 45 degrees with B's pole near 1 MHz
+     - blocking
+     - the crossover window was not moved: a tail of 1.36 times the current and half of C_AO left VC's recovery at slow_cold at 2.41 to 2.43 us, because that recovery follows B's own time constant and the taps' lag behind B, not the amplifier's speed (design notes, start-up sequence; attempts note)
+     - loop bench: core margin 53.0 to 63.7 degrees, crossover 0.72 / 1.02 / 1.32 MHz at slow_cold / tt / fast_hot (sign-off run)
+   * - Doubling the resistor tail for slow_cold breaks the typical current budget, and a tail from MIRG cost 30 degrees
+     - serious
+     - the amplifier's tail is unchanged; the soft start adds no current, so the budget stays copies 3.83, driver and master 4.06, amplifier 4.07 and buffer 6.74 uA at tt on the schematic
+     - supply current 18.59 uA at tt (sign-off run)
+   * - Holding VREF back at all times breaks the ramp crossings at 1.98 V
+     - serious
+     - the soft start acts only from ENB: SS is reset to VDD while EN is low and falls through 2 Mohm after enable, and the switches carry the whole tail about 2 us after enable; through a ramp and a dip EN stays high and SS at VSS
+     - make crossed: ramp start-up 2.948 us at most, against 2.963 us before; powerup bench: 1.12 to 2.55 us and 16 to 27 mV of overshoot over 60 samples (sign-off run)
+   * - A limit that tracks the core's state has nothing to track at enable or after a dip
+     - serious
+     - the soft start holds no core state; it runs from ENB alone, so it is the same from zero current, and it stays released through a dip; the second tail half's filter on MIRG carries the buffer through the core's collapse after the dip (failure note, buffer without current after a dip)
+     - startup bench at slow_cold: 2.47 to 2.78 us; dip bench: recovery 1.17 to 2.07 us and output shift under 0.3 uV (sign-off run)
+   * - When the slew ends AO stands 0.14 V above its working level at slow_cold, MIRG 75 mV below its own, and the copies carry 25 % more than their final current; B overshoots by 30 to 40 mV
+     - serious
+     - not changed; the soft start keeps that burst off VREF (design notes, start-up sequence and soft start)
+     - startup bench: VREF 0 to 0.64 mV at tt and fast_hot and 30.6 to 39.5 mV at slow_cold, against 129 to 242 mV above its final value after enable, mirror peak 1.0 to 3.2, against 4.8 to 31 times the settled current (sign-off run)
+   * - VC decays from its peak at the core loop's own rate and is within 1 mV only 2.45 to 2.7 us after enable at slow_cold
+     - serious
+     - five changes tried on the recovery at slow_cold, none moved it (attempts note); the start-up at slow_cold is VC's recovery plus the buffer's closing after the release
+     - startup bench: 1.79 to 2.78 us over 60 samples (sign-off run); startup_enable_margin missed on 17 of the 20 slow_cold samples, on the pending list
+   * - The design notes said that B's 32 units of substrate capacitance set the burst; multi-emitter units cut that capacitance to 0.04 pF and moved the overshoot only from 142 to 136 mV
+     - minor
+     - the design notes now give the sequence from the waveforms at three corners: the burst is the copies' excess while AO is held at the limiter, and B's capacitance sets how long the recovery takes
+     - scratch runs at the three corners (design notes, start-up sequence)
+   * - Start-up was judged at mid-code only, while production codes run from 12 to 47 in the trim yield
+     - serious
+     - a short one-enable deck runs at codes 12 and 47 at the three corners with five samples each, for the start-up and its overshoot
+     - startup_code bench: start-up 1.77 to 2.69 us and overshoot 0 to 44 mV, worst at slow_cold (2.69 us at code 12, 44 mV at code 47) (sign-off run)
+   * - The least PSRR, the worst PSRR at 1 kHz and the trimmed coefficient's worst moved in the wake-up step
+     - minor
+     - re-read after this step and recorded, met or not; the model's trim yield re-run
+     - psrr bench: least -5.5 to -3.3 dB, as before; trim bench 38.4 ppm/C worst of 60, against 49.1 ppm/C in the run of 9a7d29e; make yield: the trimmed coefficient's median 14.0 to 16.1 ppm/C and 99th percentile 48.9 to 54.6 ppm/C at the three corners, as before, with codes from 12 to 47

@@ -333,14 +333,12 @@ Results
 Each block has its own configuration of kind analog (``signoff/cockcrowref_{trim,amp,core,buffer,enable}.toml``)
 with the three corners of the specification, its GDS, capacitance extraction and one row on the
 block alone, simulated on the extracted netlist. The figures below are from ``make layout`` and then
-``signoff run`` on each configuration, in the CI run of commit 9a7d29e, with every check
-passed (extracted layout, no mismatch) and the core's planted fault caught by LVS. The guard ring left
-the amplifier's offset unchanged to the last digit. The macro's own configuration,
-``signoff/cockcrowref_macro.toml``, is in the last row. The sizes, areas and LVS counts of the
-buffer and the macro are from the build of commit 8fb957d, with the buffer's common tail, on which
-``signoff run`` passed its drc and lvs checks for the buffer and its drc, lvs, lef and rebuilt
-checks for the macro. The row figures of the buffer and the macro were not run again on that build,
-and are marked with the run that made them, on the buffer without the soft start.
+``signoff run`` on each configuration, in the CI run of commit 9a7d29e for the trim, the amplifier
+and the core, and in the runs of commit 479f716 for the buffer, the enable and the macro, with every
+check passed (extracted layout, no mismatch) and the core's planted fault caught by LVS. The guard
+ring left the amplifier's offset unchanged to the last digit. The macro's own configuration,
+``signoff/cockcrowref_macro.toml``, is in the last row. The enable's ENB now also drives the buffer's
+soft-start resistor, whose capacitance slows its fall from about 1.5 to about 3.7 ns.
 
 ============ ============= ========== ============ =======================================================
 Block        Size (um)     Area (um2) LVS          Row, tt, slow_cold and fast_hot
@@ -351,15 +349,13 @@ amplifier    87.9 x 74.7   6561       13 devices,  offset from the width ratio 2
                                       6 ports      at least 3 mV
 core         190.4 x 227.2 43269      55 devices,  VC where TA equals TB 475.6, 498.2 and 447.4 mV,
                                       9 ports      within 420 to 520 mV
-buffer       116.9 x 135.3 15811      19 devices,  follower error VREF - VC 0.508, 0.526 and 0.435 mV,
-                                      8 ports      within 0 to 0.82 mV (run of 9a7d29e, without the
-                                                   soft start)
-enable       28.6 x 17.3   495        6 devices,   ENB down to 10 % of VDD 1.514, 1.873 and 1.328 ns
+buffer       116.9 x 135.3 15811      19 devices,  follower error VREF - VC 0.519, 0.536 and 0.443 mV,
+                                      8 ports      within 0 to 0.82 mV
+enable       28.6 x 17.3   495        6 devices,   ENB down to 10 % of VDD 3.655, 4.436 and 3.287 ns
                                       7 ports      after EN's edge, at most 10 ns
-macro        367.2 x 300.6 110371     every block  start-up after enable 1.789, 2.475 and 1.399 us; after
-                                      and 10 ports the ramp 1.920, 1.157 and 2.570 us (at most 3); PSRR
-                                                   at 1 kHz 66.3, 55.7 and 59.5 dB (at least 40) (run
-                                                   of 9a7d29e, without the soft start)
+macro        367.2 x 300.6 110371     every block  start-up after enable 2.051, 2.732 and 1.873 us; after
+                                      and 10 ports the ramp 1.909, 1.148 and 2.564 us (at most 3); PSRR
+                                                   at 1 kHz 66.5, 55.6 and 59.5 dB (at least 40)
 ============ ============= ========== ============ =======================================================
 
 Areas are signoff's CELL.area_um2. The kit's KLayout deck finds no violation in any block (signoff's
@@ -385,7 +381,7 @@ Benches
 - ``benches/block_buffer.sp`` places the buffer in the reference. The core, the amplifier, the
   trim at mid-code and the enable, all from their schematics, give it VC through R3 and its copy and
   MIRG from the master, and ``bench_load`` (5 pF of MIM and two mirror gates) loads VREF. From the
-  operating point the row reads the follower error VREF - VC, 0.51 mV at tt with VC at 599.8 mV.
+  operating point the row reads the follower error VREF - VC, 0.52 mV at tt with VC at 599.8 mV.
   No figure is printed if VC is below 300 mV, because a reference that is off leaves no error at
   all. The limit is derived in ``signoff/cockcrowref_buffer.toml``. The trim removes the error at
   27 C, so only its change over temperature reaches the coefficient.

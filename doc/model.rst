@@ -139,40 +139,40 @@ sign-off run that the README names (all five blocks extracted, no mismatch):
 
 .. agreement: written by tools/characteristics.py from the last sign-off run
 
-Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-20, commit 9a7d29e, verdict OPEN.
+Figures from ``signoff run signoff/cockcrowref.toml`` on 2026-12-21, commit 479f716, verdict OPEN.
 
-======================================= ================= ================= ==================
+======================================= ================= ================= =================
 Figure, model / transistors             tt                slow_cold         fast_hot
-======================================= ================= ================= ==================
-Start-up after enable (us)              1.8663 / 1.7517   2.1487 / 2.4447   1.8053 / 1.3675
-AO first at its working level (us)      0.14356 / 0.17295 0.20508 / 0.31747 0.10042 / 0.094847
-VREF first at its final value (us)      0.77328 / 0.81278 1.0146 / 1.2675   0.6568 / 0.60124
-VREF at mid-code (mV)                   600.21 / 600.34   603.11 / 603.25   596.54 / 596.67
-Box coefficient at mid-code (ppm/C)     6.121 / 5.7587    31.014 / 32.059   25.149 / 25.297
-Coefficient at the model's code (ppm/C) 6.121 / 5.7587    8.4792 / 8.3039   12.206 / 12.805
-Start-up error (%)                      +6.5              -12.1             +32.0
+======================================= ================= ================= =================
+Start-up after enable (us)              2.0433 / 2.0482   2.2472 / 2.689    1.8797 / 1.8668
+AO first at its working level (us)      0.14356 / 0.17255 0.20508 / 0.31268 0.10042 / 0.10072
+VREF first at its final value (us)      2.0433 / 2.2026   2.2472 / 1.8727   1.8797 / 1.9507
+VREF at mid-code (mV)                   600.22 / 600.35   603.12 / 603.26   596.55 / 596.68
+Box coefficient at mid-code (ppm/C)     6.1209 / 5.7744   31.014 / 32.059   25.148 / 25.328
+Coefficient at the model's code (ppm/C) 6.1209 / 5.7744   8.479 / 8.3197    12.206 / 12.853
+Start-up error (%)                      -0.2              -16.4             +0.7
 Noise at 10 kHz, model (uV/rtHz)        0.522             0.509             0.539
 Untrimmed spread, model, 3 sigma (mV)   15.8              16.0              15.7
-======================================= ================= ================= ==================
+======================================= ================= ================= =================
 
 .. end of agreement
 
-The table above comes from the sign-off run before the buffer's soft start, with the stages that
-model then had. The figures below come from the model's present stages on the schematics (no
-mismatch), from ``signoff sim signoff/cockcrowref.toml model --corner CORNER --schematic`` at each
-corner:
+The soft start's parameters, as the buffer deck read them in the same run (model bench, extracted
+blocks, no mismatch):
 
 =================================== ================= ================= ==================
-Figure, model / transistors         tt                slow_cold         fast_hot
+Reading                             tt                slow_cold         fast_hot
 =================================== ================= ================= ==================
-Start-up after enable (us)          2.3542 / 2.4087   2.3937 / 2.6399   2.1827 / 2.0633
-VREF first at its final value (us)  2.3542 / 2.2656   2.3937 / 1.7430   2.1827 / 2.1099
-Release t_r (us)                    1.9725            2.1023            1.7981
-SS time constant tau_ss (us)        1.849             2.175             1.554
-Release level V_rel (V)             0.620             0.616             0.622
-G_ss / G_full (uS)                  4.74 / 63.1       9.13 / 62.3       5.07 / 55.2
-Start-up error (%)                  -2.3              -9.3              +5.8
+SS time constant tau_ss (us)        1.619             1.882             1.378
+Release level V_rel (V)             0.644             0.620             0.665
+Release t_r (us)                    1.665             1.807             1.503
+G_ss / G_full (uS)                  5.92 / 62.8       5.19 / 61.9       6.53 / 55.0
+Burst dV (mV)                       373               142               555
 =================================== ================= ================= ==================
+
+The model meets the agreement row at tt (0.2 %). At slow_cold it is 16 % early: VC's own recovery
+there, which undershoots by about 1.6 mV after the burst (design notes, soft start of the buffer),
+outlasts the model's two-pole settling from the burst.
 
 The locked row holds the start-up error at tt to 15 %, and the project row model_startup holds the
 model's own start-up to 3 us at every corner. The release sets the start-up at every corner, and the
@@ -180,10 +180,9 @@ loop's settling ends well before it. Its stages are a simplification of what the
 
 - The switch turns on over a few hundred nanoseconds as SS passes the release level, so VREF
   already speeds up before t_r, and the model's single release point stands for that span.
-- At slow_cold the tail halves are in triode, so each source has a lower resistance to VDD, which
-  shunts the degeneration, and G_ss is nearly twice that at tt. The burst then carries VREF to its final value 0.65 us before the model
-  does, and the transistors settle 0.25 us later than the model because VREF must come back from
-  above.
+- At slow_cold VC undershoots its final value by about 1.6 mV after the burst and creeps back, and
+  the filtered tail half still lags MIRG, so the transistors settle 0.44 us after the model, whose
+  loop stage is a two-pole loop without that creep.
 
 Mismatch and the trim yield
 ---------------------------
@@ -203,7 +202,8 @@ Mismatch and the trim yield
 Current-factor terms are left out, and so is the lengths' effect through the threshold in the short
 pair, which the error budget by sensitivity finds the largest single term on the schematic. The
 bench prints the model's untrimmed spread (3 sigma), about 16 mV at every corner, where the 20
-samples of the transistors at each corner span 586.2 to 615.0 mV in all.
+samples of the transistors at each corner span 589.6 to 611.1 mV in all (sign-off run that the
+README names).
 
 ``make yield`` (``tools/trim_yield.py``) draws 1000 circuits at each corner with a fixed seed from
 block simulations of the schematic netlists, applies the production trim and judges each against

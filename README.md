@@ -10,15 +10,16 @@ The whole macro is drawn: the five blocks are assembled in one cell of 367.2 x 3
 pin on its lower edge, handed over with a LEF abstract and an xschem symbol. Every transistor row is
 judged on the extracted blocks, and start-up and supply rejection on the whole extracted macro as
 well, so the wiring between the blocks is judged too. A limiter on the amplifier's output keeps it
-from winding up, so VREF peaks less than 30 mV above its final value on the supply ramp, and the
-buffer's speed brings it within 1 mV 2.60 us after enable at worst, inside the specification's 3 us
-but one mismatch sample past the project's own 2.55 us margin (signoff/pending); after enable it
-still peaks 129 to 242 mV above its final value. A Python model of the output, its noise and its start-up takes its
+from winding up, so VREF peaks less than 30 mV above its final value on the supply ramp. After
+enable the buffer follows the core through a soft start timed from ENB, so VREF rises without a peak
+at tt and fast_hot and peaks 31 to 40 mV above its final value at slow_cold, where it was 129 to
+242 mV before, and it is within 1 mV 2.78 us after enable at worst, inside the specification's 3 us
+but past the project's own 2.55 us margin at slow_cold (signoff/pending). A Python model of the output, its noise and its start-up takes its
 parameters from block simulations at each corner and is held to the transistors. The radio's
 designers should start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
-  EN --1k--> enable --ENB--> amplifier tail switch + 150k       power-down: MIRG to VDD;
+  EN --1k--> enable --ENB--> amplifier tail switch + 150k       power-down: MIRG, SS to VDD;
                |  limiter: NMOS diode from AO to MIRG         AO, A, B, D, TAIL and VREF to VSS
                v
    TA --> (+)
@@ -29,7 +30,9 @@ designers should start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst
         A                            B                            VC (52 fF        | halves + 55k, the
                                                                       to VDD)      | second's gate
    Q1 (4 units) || R1a-TA-R1b   Q2 (32 units) || R2a-TB-R2b        R3 --> buffer --> VREF -- 5 pF
-                                 | emitters                          through 1M, 0.34 pF to VDD
+                                 | emitters                          through 1M, 0.15 pF to VDD;
+                                 |                 soft start: 150k from the tail to each source of
+                                 |                 the pair, shorted as SS (ENB, 2M, 0.54 pF) falls
                                  R0 fixed
                                  |
    TRIM[5:0] ------------------> six rppd segments, each shorted by an NMOS switch, to VSS
@@ -60,40 +63,42 @@ on every corner and mismatch sample; the open rows and parts not yet built are i
 
 <!-- results: written by tools/readme_table.py -->
 
-Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-20, commit 9a7d29e, verdict OPEN. Every transistor figure is from the extracted layouts of amp, buffer, core, enable and trim (capacitance only).
+Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-21, commit 479f716, verdict OPEN. Every transistor figure is from the extracted layouts of amp, buffer, core, enable and trim (capacitance only).
 
 | Row | Limit | Worst | Unit | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up after enable, to within 1 mV of the final value | at most 3 | 2.6026 | us | slow_cold sample 3 | 1.3658 to 2.6026 | extracted amp, buffer, core, enable and trim | met |
-| Start-up after enable, stretch goal | at most 1.5 | 2.6026 | us | slow_cold sample 3 | 1.3658 to 2.6026 | extracted amp, buffer, core, enable and trim | missed (stretch) |
-| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value | at most 3 | 2.5603 | us | fast_hot sample 18 | 1.13 to 2.5603 | extracted amp, buffer, core, enable and trim | met |
-| Start-up after the supply ramp, stretch goal | at most 1.5 | 2.5603 | us | fast_hot sample 18 | 1.13 to 2.5603 | extracted amp, buffer, core, enable and trim | missed (stretch) |
-| Output at mid-code after enable, typical corner without mismatch | at least 560, at most 640 | 600.34 | mV | tt | 600.34 to 600.34 | extracted amp, buffer, core, enable and trim | met |
-| Output at mid-code after enable, every corner with mismatch | at least 560, at most 640 | 587.03 | mV | fast_hot sample 16 | 587.03 to 611.76 | extracted amp, buffer, core, enable and trim | met |
-| Output after trim, 27 C, 1.8 V | at least 598.2, at most 601.8 | 600.84 | mV | fast_hot sample 3 | 599.22 to 600.84 | extracted amp, buffer, core, enable and trim | met |
-| Coefficient after trim, box method over -20 to 85 C | at most 80 | 49.139 | ppm/C | fast_hot sample 19 | 5.17 to 49.139 | extracted amp, buffer, core, enable and trim | met |
-| Coefficient after trim, stretch goal | at most 40 | 49.139 | ppm/C | fast_hot sample 19 | 5.17 to 49.139 | extracted amp, buffer, core, enable and trim | missed (stretch) |
-| Output at mid-code before trim, 27 C, 1.8 V (spread reported) | no limit | 603.5 | mV | tt sample 1 | 589.96 to 612.66 | extracted amp, buffer, core, enable and trim | measured (stretch) |
-| PSRR at 1 kHz | at least 40 | 47.761 | dB | slow_cold sample 18 | 47.761 to 70.792 | extracted amp, buffer, core, enable and trim | met |
+| Start-up after enable, to within 1 mV of the final value | at most 3 | 2.775 | us | slow_cold sample 11 | 1.7913 to 2.775 | extracted amp, buffer, core, enable and trim | met |
+| Start-up after enable, stretch goal | at most 1.5 | 2.775 | us | slow_cold sample 11 | 1.7913 to 2.775 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value | at most 3 | 2.5534 | us | fast_hot sample 11 | 1.1183 to 2.5534 | extracted amp, buffer, core, enable and trim | met |
+| Start-up after the supply ramp, stretch goal | at most 1.5 | 2.5534 | us | fast_hot sample 11 | 1.1183 to 2.5534 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| Output at mid-code after enable, typical corner without mismatch | at least 560, at most 640 | 600.35 | mV | tt | 600.35 to 600.35 | extracted amp, buffer, core, enable and trim | met |
+| Output at mid-code after enable, every corner with mismatch | at least 560, at most 640 | 587.07 | mV | fast_hot sample 16 | 587.07 to 610.24 | extracted amp, buffer, core, enable and trim | met |
+| Output after trim, 27 C, 1.8 V | at least 598.2, at most 601.8 | 599.33 | mV | slow_cold sample 20 | 599.33 to 600.58 | extracted amp, buffer, core, enable and trim | met |
+| Coefficient after trim, box method over -20 to 85 C | at most 80 | 38.423 | ppm/C | fast_hot sample 19 | 6.178 to 38.423 | extracted amp, buffer, core, enable and trim | met |
+| Coefficient after trim, stretch goal | at most 40 | 38.423 | ppm/C | fast_hot sample 19 | 6.178 to 38.423 | extracted amp, buffer, core, enable and trim | met (stretch) |
+| Output at mid-code before trim, 27 C, 1.8 V (spread reported) | no limit | 605.03 | mV | tt sample 1 | 589.58 to 611.07 | extracted amp, buffer, core, enable and trim | measured (stretch) |
+| PSRR at 1 kHz | at least 40 | 47.034 | dB | slow_cold sample 18 | 47.034 to 70.656 | extracted amp, buffer, core, enable and trim | met |
 | Enabled supply current, typical | at most 20 | 18.592 | uA | tt | 18.592 to 18.592 | extracted amp, buffer, core, enable and trim | met |
-| Power-down current at 85 C | at most 100 | 0.54489 | nA | fast_hot temp=85 sample 13 | 0.34318 to 0.54489 | extracted amp, buffer, core, enable and trim | met |
-| Output noise density at 10 kHz from .noise, typical | at most 1.5 | 0.51537 | uV/rtHz | tt | 0.51537 to 0.51537 | extracted amp, buffer, core, enable and trim | met |
-| Phase margin of the core loop | at least 45 | 53.86 | deg | fast_hot | 53.86 to 64.355 | extracted amp, buffer, core, enable and trim | met |
-| Phase margin of the output buffer with its 5 pF load | at least 45 | 73.924 | deg | fast_hot | 73.924 to 76.755 | extracted amp, buffer, core, enable and trim | met |
-| Model start-up time against the transistors, typical | at most 15 | 6.5424 | % | tt | 6.5424 to 6.5424 | model, blocks of extracted amp, buffer, core, enable and trim | met |
-| Peak of VREF above its final value after enable | at most 30 | 242.28 | mV | tt sample 2 | 128.95 to 242.28 | extracted amp, buffer, core, enable and trim | missed (stretch) |
-| Peak of VREF above its final value on the supply ramp | at most 30 | 27.144 | mV | fast_hot sample 10 | 16.702 to 27.144 | extracted amp, buffer, core, enable and trim | met |
-| Start-up after enable with 15 % margin on the specification's 3 us | at most 2.55 | 2.6026 | us | slow_cold sample 3 | 1.3658 to 2.6026 | extracted amp, buffer, core, enable and trim | missed |
+| Power-down current at 85 C | at most 100 | 0.54446 | nA | fast_hot temp=85 sample 13 | 0.32736 to 0.54446 | extracted amp, buffer, core, enable and trim | met |
+| Output noise density at 10 kHz from .noise, typical | at most 1.5 | 0.51541 | uV/rtHz | tt | 0.51541 to 0.51541 | extracted amp, buffer, core, enable and trim | met |
+| Phase margin of the core loop | at least 45 | 52.975 | deg | fast_hot | 52.975 to 63.653 | extracted amp, buffer, core, enable and trim | met |
+| Phase margin of the output buffer with its 5 pF load | at least 45 | 74.822 | deg | fast_hot | 74.822 to 77.431 | extracted amp, buffer, core, enable and trim | met |
+| Model start-up time against the transistors, typical | at most 15 | 0.2391 | % | tt | 0.2391 to 0.2391 | model, blocks of extracted amp, buffer, core, enable and trim | met |
+| Peak of VREF above its final value after enable | at most 30 | 39.49 | mV | slow_cold sample 18 | 0 to 39.49 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| Start-up after enable at the lowest and highest trim codes in production | at most 2.55 | 2.6918 | us | slow_cold code=12 sample 1 | 1.7676 to 2.6918 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| Peak of VREF above its final value after enable at the lowest and highest trim codes in production | at most 30 | 43.849 | mV | slow_cold code=47 sample 1 | 0 to 43.849 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| Peak of VREF above its final value on the supply ramp | at most 30 | 26.771 | mV | fast_hot sample 10 | 16.243 to 26.771 | extracted amp, buffer, core, enable and trim | met |
+| Start-up after enable with 15 % margin on the specification's 3 us | at most 2.55 | 2.775 | us | slow_cold sample 11 | 1.7913 to 2.775 | extracted amp, buffer, core, enable and trim | missed |
 | Anti-windup limiter's current in the settled state at -20 C | at most 1 | 0.16783 | nA | slow_cold | 3.4331e-11 to 0.16783 | extracted amp, buffer, core, enable and trim | met |
 | Anti-windup limiter's current in the settled state at 85 C | at most 1 | 0.0096966 | nA | slow_cold | 1.7821e-06 to 0.0096966 | extracted amp, buffer, core, enable and trim | met |
-| VREF moved by the limiter's settled current at -20 C | at most 100 | 24.42 | uV | slow_cold | 0.0081398 to 24.42 | extracted amp, buffer, core, enable and trim | met |
-| VREF moved by the limiter's settled current at 85 C | at most 100 | 1.418 | uV | slow_cold | 0.022852 to 1.418 | extracted amp, buffer, core, enable and trim | met |
-| Start-up after enable from the model's stages, to within 1 mV of the final value | at most 3 | 2.1487 | us | slow_cold | 1.8053 to 2.1487 | model, blocks of extracted amp, buffer, core, enable and trim | met |
-| Peak radio mirror current after enable over its settled value (reported) | no limit | 16.212 |  | tt sample 1 | 4.8325 to 30.691 | extracted amp, buffer, core, enable and trim | measured (stretch) |
-| Peak of VREF above its final value after a 2 us supply dip to 1.2 V | at most 30 | 405.53 | mV | fast_hot sample 3 | 40.7 to 405.53 | extracted amp, buffer, core, enable and trim | missed (stretch) |
-| Recovery from the supply dip, from the supply being back to within 1 mV of the final value | at most 3 | 2.088 | us | fast_hot sample 16 | 1.3001 to 2.088 | extracted amp, buffer, core, enable and trim | met |
-| Output after the supply dip against the output before it | at most 1 | 0.0012642 | mV | slow_cold sample 14 | 9.249e-05 to 0.0012642 | extracted amp, buffer, core, enable and trim | met |
-| Least PSRR from 10 Hz to 30 MHz | at least 20 | -5.4051 | dB | fast_hot sample 13 | -5.4051 to -3.2528 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| VREF moved by the limiter's settled current at -20 C | at most 100 | 24.399 | uV | slow_cold | 0.011906 to 24.399 | extracted amp, buffer, core, enable and trim | met |
+| VREF moved by the limiter's settled current at 85 C | at most 100 | 1.4113 | uV | slow_cold | 0.00068188 to 1.4113 | extracted amp, buffer, core, enable and trim | met |
+| Start-up after enable from the model's stages, to within 1 mV of the final value | at most 3 | 2.2472 | us | slow_cold | 1.8797 to 2.2472 | model, blocks of extracted amp, buffer, core, enable and trim | met |
+| Peak radio mirror current after enable over its settled value (reported) | no limit | 1.0011 |  | tt sample 1 | 1 to 3.1873 | extracted amp, buffer, core, enable and trim | measured (stretch) |
+| Peak of VREF above its final value after a 2 us supply dip to 1.2 V | at most 30 | 424.15 | mV | fast_hot sample 3 | 60.121 to 424.15 | extracted amp, buffer, core, enable and trim | missed (stretch) |
+| Recovery from the supply dip, from the supply being back to within 1 mV of the final value | at most 3 | 2.0749 | us | fast_hot sample 16 | 1.1687 to 2.0749 | extracted amp, buffer, core, enable and trim | met |
+| Output after the supply dip against the output before it | at most 1 | 0.0002535 | mV | tt sample 11 | 1.45e-06 to 0.0002535 | extracted amp, buffer, core, enable and trim | met |
+| Least PSRR from 10 Hz to 30 MHz | at least 20 | -5.4791 | dB | fast_hot sample 4 | -5.4791 to -3.2643 | extracted amp, buffer, core, enable and trim | missed (stretch) |
 
 <!-- end of results -->
 
@@ -104,22 +109,23 @@ macro's DRC, LVS and LEF abstract.
 
 <!-- macro results: written by tools/readme_table.py -->
 
-Figures from `signoff run signoff/cockcrowref_macro.toml` on 2026-12-20, commit 9a7d29e, verdict PASS. Every figure is from the whole macro's layout, extracted flat (capacitance only).
+Figures from `signoff run signoff/cockcrowref_macro.toml` on 2026-12-21, commit 479f716, verdict PASS. Every figure is from the whole macro's layout, extracted flat (capacitance only).
 
 | Row | Limit | Worst | Unit | Where | Range | Source | Status |
 |---|---|---|---|---|---|---|---|
-| Start-up after enable, to within 1 mV of the final value, whole extracted macro | at most 3 | 2.4751 | us | slow_cold | 1.3995 to 2.4751 | extracted macro | met |
-| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value, whole extracted macro | at most 3 | 2.5697 | us | fast_hot | 1.1569 to 2.5697 | extracted macro | met |
-| PSRR at 1 kHz, whole extracted macro | at least 40 | 55.689 | dB | slow_cold | 55.689 to 66.319 | extracted macro | met |
+| Start-up after enable, to within 1 mV of the final value, whole extracted macro | at most 3 | 2.7316 | us | slow_cold | 1.8731 to 2.7316 | extracted macro | met |
+| Start-up after a 10 us supply ramp reaches 1.62 V, to within 1 mV of the final value, whole extracted macro | at most 3 | 2.5642 | us | fast_hot | 1.1483 to 2.5642 | extracted macro | met |
+| PSRR at 1 kHz, whole extracted macro | at least 40 | 55.562 | dB | slow_cold | 55.562 to 66.462 | extracted macro | met |
 
 <!-- end of macro results -->
 
 Outside the specification's three corners, `make crossed` runs the benches once without mismatch at
 eight crossings of its ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, MOS against passives,
 sf and fs). Every block works at each and every locked row is met; the start-up after the supply ramp
-at the 1.98 V crossings, 2.963 us at most, has the least margin (doc/design.rst, crossed corners).
-After enable VREF still peaks 129 to 242 mV above its final value, which the project's stretch row of
-30 mV does not accept; the attempts note (doc/attempts.rst) records why.
+at the 1.98 V crossings, 2.948 us at most, has the least margin (doc/design.rst, crossed corners).
+After enable VREF peaks 31 to 40 mV above its final value at slow_cold, which the project's stretch
+row of 30 mV does not accept; the attempts note (doc/attempts.rst) records the nine attempts of the
+soft start and why the overshoot at slow_cold trades against the start-up there.
 
 ## Running it
 
