@@ -17,7 +17,9 @@ Figures below name the run that made them. "Schematic" means the netlists in ``i
 "extracted" means the drawn blocks from their layouts. Up to the sign-off run of commit c4dc18a,
 which "full run" names below, those were the core, the amplifier and the trim, with the buffer and
 the enable as schematics; since commit 9a7d29e ``signoff run signoff/cockcrowref.toml`` takes all five
-blocks from their layouts (the layout notes).
+blocks from their layouts (the layout notes). "Soft-start run" names that command's run of commit
+479f716, the design with the buffer's soft start, with 20 mismatch samples at each corner on all
+five blocks extracted.
 
 Departures from the architecture
 --------------------------------
@@ -41,8 +43,9 @@ given in its section below:
 - A 52 fF MIM from VDD to VC makes up part of the copies' shortfall while the supply ramps.
 - An NMOS diode from AO to MIRG in the enable block limits AO's wind-up once the driver is in
   triode.
-- The buffer's tail is two halves on MIRG, the second behind a low-pass referred to VDD, and its
-  pair is 80/1 um.
+- The buffer's tail is two halves on MIRG, the second behind a low-pass referred to VDD, and a soft
+  start timed from ENB degenerates its 80/1 um pair with 150 kohm in each source for the first
+  microseconds after enable.
 
 Sizing method
 -------------
@@ -110,9 +113,15 @@ Device                      Size                           Bias (tt)    Reason
 =========================== ============================== ============ =========================
 Buffer tail halves XMT,      4/2 um with 55 kohm each       3.37 uA      together 6.7 uA for the
 XMT2, gates MIRG and BG                                    each         ramp's recovery
-Tail filter XRF, XCF        1 Mohm, 0.34 pF to VDD                      0.38 to 0.54 us, slows
-                                                                        VREF's first slew
-Buffer pair                 80/1 um, 4 fingers             3.37 uA      bulk at source, 0.5 mV
+Tail filter XRB, XCB        1 Mohm, 0.15 pF to VDD                      carries the tail through
+                                                                        the core's collapse
+Buffer pair XMI, XMF        80/1 um, 4 fingers, each in    3.37 uA      0.5 mV; own wells keep
+                            a well on its own source                    the sources off VC
+Soft-start degeneration     150 kohm from TAIL to each                  VREF a low-pass of VC
+XRDI, XRDF                  source                                      after enable
+Release switches XMSI, XMSF 20/0.45 um, gate SS            on           about 1 kohm released
+Soft-start timer XRF, XCF   2 Mohm from ENB, 0.54 pF                    SS falls with ENB
+XMSR (SS reset)             1/0.45 um, gate EN             off          re-arms in power-down
 Buffer load                 8/8 um                         3.37 uA      64 um2 for matching
 Buffer resets               1/0.45 um, TAIL and D          off
 Limiter XMAW, AO to MIRG    4/2 um NMOS diode              0.17 nA at   off when settled
@@ -128,8 +137,8 @@ Current budget at typical (schematic, ``make oppoint``): copies 3.83 uA, driver 
 amplifier tail 4.07 uA, buffer tail 6.74 uA, 18.69 uA in all against 20 uA (18.61 uA on the
 extracted layout, full run). The buffer's tail grew from 4.18 uA for the recovery at the end of the
 supply ramp (supply ramp, below). At slow_cold its halves have only 0.12 V across them and run in
-triode, with 5.6 uA in all. The filter's time constant is the buffer deck's reading (model note),
-which includes the resistor's own capacitance.
+triode, with 5.6 uA in all. The soft start adds no current. Its timer's time constant is the buffer
+deck's reading (model note), which includes the resistor's own capacitance.
 
 Matching and the trimmed coefficient
 ------------------------------------
@@ -190,11 +199,9 @@ core then charges A and B at the copies' largest current, which their degenerati
 1.4 times the final one at slow_cold and to 1.6 to 1.8 times at tt and fast_hot, while AO rests at
 the top of its range. B carries 32 units of substrate capacitance and takes 0.86 us at slow_cold to
 charge. VC, with only R3, CV and the buffer's gate on it, follows the copies' current at once, and
-peaks 0.8 to 1.0 V (the burst). VREF follows VC through the buffer, whose slew and settling now set
-the start-up: 1.75 / 2.43 / 1.36 us at tt / slow_cold / fast_hot without mismatch and 2.50 us on the
-worst of 60 samples, at slow_cold (full run), against 2.78 us before this step. The late ringing
-peak that decided the settle time at slow_cold (failure note, start-up at slow_cold after the
-floorplan) stays inside the band.
+peaks 0.8 to 1.0 V (the burst). The buffer's soft start keeps that burst off VREF (below). The
+start-up after enable reads 1.79 to 2.16 us at tt and fast_hot and 2.47 to 2.78 us at slow_cold over
+60 samples (soft-start run).
 
 Enable tail gate
 ~~~~~~~~~~~~~~~~
@@ -213,30 +220,93 @@ which happens after B has passed its final value: TB lags B through the divider,
 capacitance and the divider strings' own capacitance. B then overshoots by 50 to 95 mV and the loop
 takes about 1 us more to bring the current back.
 
-Two changes were taken:
+The limiter XMAW, an NMOS diode from AO to MIRG in the enable block, was taken against it. It
+conducts once AO stands a threshold above MIRG, which is where the driver has entered triode and a
+higher AO gives no more current, so it holds AO there instead of letting it wind up. In the settled
+state AO is 0.56 V above MIRG at slow_cold and less elsewhere. The limiter bench reads its current at
+-20 and 85 C at each corner, 0.17 nA at most (slow_cold, -20 C), and its share of VREF, 24 uV at
+most, which is 0.4 ppm/C against the trimmed coefficient. A wider limiter leaked enough to cost PSRR
+at 1 kHz (failure note). The limiter holds the overshoot on the supply ramp to 15 to 26 mV over 60
+samples (full run), where it was 63 to 87 mV, and the row overshoot_supply is met and binding.
 
-- The limiter XMAW, an NMOS diode from AO to MIRG in the enable block. It conducts once AO stands a
-  threshold above MIRG, which is where the driver has entered triode and a higher AO gives no more
-  current, so it holds AO there instead of letting it wind up. In the settled state AO is 0.56 V
-  above MIRG at slow_cold and less elsewhere; the limiter bench reads its current at -20 and 85 C at
-  each corner, 0.17 nA at most (slow_cold, -20 C), and its share of VREF, 24 uV at most, which is
-  0.4 ppm/C against the trimmed coefficient. A wider limiter leaked enough to cost PSRR at 1 kHz
-  (failure note). The limiter holds the overshoot on the supply ramp to 15 to 26 mV over 60 samples
-  (full run), where it was 63 to 87 mV, and the row overshoot_supply is met and binding.
-- The buffer's tail in two halves, the second behind 1 Mohm and 0.34 pF to VDD, and its pair halved
-  to 80/1 um. VREF starts its slew at half the tail and reaches VC a little later in the burst, and
-  the pair's gate capacitance, through which the tail's rise pushes charge into VC, is halved. The
-  two halves together carry 6.7 uA at tt, against 4.2 uA before, which shortens the settling after
-  enable and the recovery at the end of the supply ramp.
+The buffer's tail was split in two halves in the same step, for a faster recovery at the end of the
+supply ramp. The second half first sat behind a low-pass on its gate, which slowed VREF's first slew
+but did not keep it under 30 mV (attempts note).
 
-VREF still peaks 131 to 241 mV above its final value after enable (full run). The burst is needed to
-charge B, and VC sees it because the VC copy shares MIRG with the A and B copies. Holding VREF back
-until the burst is over meets 30 mV (attempts note) but takes the start-up at slow_cold to 2.8 us and
-the start-up after the ramp at the 1.98 V crossings past 3 us, and a lead on the B-side divider meets
-it at the cost of a slow doublet and of the crossings as well (failure notes). The row stays a
-stretch row. The startup bench prints the radio mirrors' peak current over their settled current
-beside the overshoot (mirror_peak_ratio): 15 to 19 at tt, 19 to 36 at slow_cold and 4.7 to 5.2 at
-fast_hot (full run), where it was 5.2 to 76.
+Start-up sequence
+~~~~~~~~~~~~~~~~~
+
+Waveforms of VC, AO, MIRG, B, the taps, SS and VREF after enable were read at the three corners from
+scratch copies of the startup deck (extracted core, trim and enable, schematic amplifier and buffer,
+no mismatch). The sequence is the same at every corner and its pace is not:
+
+========================================= ========= ========= =========
+Event, time after EN                      slow_cold tt        fast_hot
+========================================= ========= ========= =========
+AO reaches the driver, VC starts          0.35 us   0.22 us   0.15 us
+B at its final value                      0.91 us   0.50 us   0.33 us
+VC at its peak                            1.27 us   0.63 us   0.43 us
+VC's excess at its peak                   112 mV    281 mV    216 mV
+VC within 30 mV of its final value        1.97 us   1.24 us   0.93 us
+VC within 1 mV                            2.47 us   1.70 us   2.12 us
+MIRG's lowest against its final value     -84 mV    -242 mV   -363 mV
+========================================= ========= ========= =========
+
+While A and B charge, AO stands at the limiter's level (MIRG plus a threshold) and the copies carry
+1.25 times their final current at slow_cold and up to 1.6 times at tt. VC, with only R3 and CV on it,
+follows that current at once. At fast_hot VC comes back within 30 mV early, and the last millivolt
+waits for the release of the soft start (below), whose move of the pair's sources reaches VC through
+the input device's overlap capacitance. Once B has passed its final value the amplifier turns, but it sees
+the overshoot late: TB lags B through the divider's 193 kohm and the pair's gate capacitance, and at
+slow_cold TB still stood 23 mV below 0.625 B 1.2 us after enable. VC's excess then falls with B's
+own time constant, the npn array's substrate capacitance and C2A on about 200 kohm (0.25 us at
+slow_cold). The amplifier's tail current and C_AO do not set this recovery: a tail of 1.36 times the
+current and half of C_AO moved VC's settling at slow_cold from 2.43 to 2.41 us (attempts note).
+
+The design notes once said that B's 32 units of substrate capacitance set the burst. Grouping the
+units into multi-emitter devices cut that capacitance from 0.69 to 0.04 pF in a scratch copy and moved
+the overshoot only from 142 to 136 mV, so the burst is set by the copies' excess current while AO is
+held at the limiter, and B's capacitance sets how long the recovery takes.
+
+Soft start of the buffer
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+VREF must reach its final value only after VC's excess has fallen under 30 mV, which takes 1.97 us at
+slow_cold and 1.24 us at tt. A buffer that merely slews more slowly does not do it. With a slow
+slew the pair's input device is off and its source and well rise with VREF, and the well's
+capacitance to the gate (about 0.1 pF) lifts VC by C R3 dVREF/dt, 45 mV at tt for a slew of
+0.8 V/us. VREF then overshoots by that lift even when VC's own excess is gone (attempts note).
+
+The soft start keeps the buffer linear instead. The tail halves feed one node TAIL, and 150 kohm
+from TAIL to each source degenerates the pair, so after enable VREF follows VC as a first-order
+low-pass into 5 pF, and VC's burst reaches VREF faded. The drop of the tail current across those
+resistors also starves the tail halves where the supply is lowest, so VREF rises most slowly at
+slow_cold, where VC recovers slowest. Each device of the pair sits in a well on its own source,
+so no well moves against the gate on VC. Two switches, XMSI and XMSF, short the resistors as their
+gate SS falls. SS is ENB through 2 Mohm with 0.54 pF to VSS, reset to VDD through XMSR while EN is
+low, so the switches start to conduct about 1 us after enable and carry the whole tail about
+2 us after it. The soft start holds no state from the core: at enable it runs from ENB alone, and
+through a supply dip or a ramp EN stays high, SS stays at VSS and the buffer stays at full speed.
+
+The second tail half keeps a low-pass on its gate from MIRG (1 Mohm and 0.15 pF to VDD). After a
+supply dip at fast_hot the core's current collapses for about 0.5 us before the asymmetry restarts
+it. With both halves on MIRG the buffer then lost its whole tail and VREF stood near 0.8 V until
+the core was back, and the recovery took 3.3 to 3.5 us against the 3 us row. The filtered half
+carries VREF down with VC through the collapse (failure note, buffer without current after a dip).
+Its filter is a third of the wake-up step's, because a slower one drifted the buffer's current
+during the last millivolt of the start-up after enable.
+
+With the soft start VREF peaks 0 to 0.64 mV above its final value after enable at tt and fast_hot
+and 30.6 to 39.5 mV at slow_cold, over 20 samples at each corner, and the radio mirrors' peak current
+falls to 1.0 times their settled current at tt and fast_hot and 2.6 to 3.2 times at slow_cold, where
+it was 4.7 to 36 times (soft-start run). The start-up after enable takes 1.79 to 2.16 us at tt and
+fast_hot. At slow_cold it takes 2.47 to 2.78 us, inside the specification's 3 us but past the
+project's 2.55 us on 17 of 20 samples. There VC itself undershoots its final value by about 1.6 mV
+after the burst and comes back within 1 mV only 2.5 to 2.7 us after enable, while the filtered tail
+half still lags MIRG by a few millivolts (scratch copy of the startup deck on the same extracted
+netlists, slow_cold samples 9 and 11). Both rows stay in the pending list. At the ends of the trim
+codes in production, 12 and 47, the start-up at slow_cold reads 2.57 to 2.69 us and the overshoot
+17 to 26 mV at code 12 and 42 to 44 mV at code 47 (startup_code bench, five samples each).
 
 Supply ramp
 ~~~~~~~~~~~
@@ -286,7 +356,9 @@ the end of the ramp stays inside the 1 mV band, and the core loop's compensation
 (failure note, start-up after the ramp at the high-supply crossings). The buffer's speed does. With
 the buffer's tail at 6.7 uA, the limiter and CV at 52 fF (5.85 x 5.85 um), the ramp start-up reads
 at most 1.90 / 1.15 / 2.56 us at the three corners over 60 samples (full run) and at most 2.963 us at the
-crossings (``make crossed``); with CV left at 75 fF the crossings read 2.98 us. VREF runs 14 to
+crossings (``make crossed``); with CV left at 75 fF the crossings read 2.98 us. With the soft start,
+which is released through the whole ramp, it reads at most 2.55 us over 60 samples (soft-start run)
+and at most 2.948 us at the crossings. VREF runs 14 to
 15 mV below its final value while the supply ramps at tt and fast_hot (full run), and 7 to 18 mV at
 the crossings. CV also raises PSRR at
 1 kHz, from 63.5 to 66.7 dB at tt without mismatch in the design before this step, by cancelling
@@ -305,10 +377,13 @@ At 1.2 V the core cannot hold its current and A, B and VC sink. At the return ed
 by about 0.38 V through the pair's gate-to-well capacitance and AO rises with the tail node, so the
 copies drive VC to about 1 V before the loop takes over. Before this step the core then collapsed
 at fast_hot and restarted by its asymmetry, and VREF, held up by the buffer while MIRG sat at VDD,
-recovered 3.7 us after the supply was back. With this step's changes the recovery takes 1.29 to
-2.20 us over 60 samples and the output after the dip equals the one before within 2 uV (full run);
-both rows are met and binding. The overshoot is 36 to 399 mV, worst at fast_hot, and stays a stretch
-row (attempts note).
+recovered 3.7 us after the supply was back. With the wake-up step's changes the recovery took 1.29
+to 2.20 us over 60 samples and the output after the dip equalled the one before within 2 uV (full
+run); both rows are met and binding. The core's current still collapses for about 0.5 us after the
+return edge at fast_hot, and the buffer's filtered tail half carries VREF through it (failure note,
+buffer without current after a dip). With the soft start the recovery takes 1.17 to 2.07 us and the
+output after the dip equals the one before within 0.3 uV (soft-start run). The overshoot is 60 to
+424 mV, worst at fast_hot, and stays a stretch row (attempts note).
 
 Power-down
 ----------
@@ -360,8 +435,10 @@ its layout and then one device parameter at a time. A drawn 74 fF capacitor from
 does that job, and C_AO fell to 0.1 pF to keep start-up at slow_cold under 3 us. The tap ratio
 stays near 0.62, since a higher one lost margin (failure note). In the drawn core B's channel tracks
 keep 1.4 um from their neighbours: at 0.5 um their coupling into B had cut the margin at fast_hot to
-45.5 degrees (failure note, start-up at slow_cold after the floorplan). The margins are now 52.2 to
-63.6 degrees for the core loop and 73.7 to 76.6 for the buffer (full run, no mismatch).
+45.5 degrees (failure note, start-up at slow_cold after the floorplan). The margins are now 53.0 to
+63.7 degrees for the core loop and 74.8 to 77.4 for the buffer (soft-start run, no mismatch), and
+the core loop crosses over at 0.72 / 1.02 / 1.32 MHz at slow_cold / tt / fast_hot (the model bench's
+loop deck in the same run). The window was not narrowed in this step (attempts note).
 
 Supply rejection
 ----------------
@@ -371,9 +448,9 @@ Three changes raised PSRR at 1 kHz from 45 dB without mismatch in the first cut 
 weak-inversion load moves D by only about 0.15 V per volt of supply where an 8/16 um load moved it
 0.29 V; and the resistor tail's current follows VDD about half as much as the triode device's.
 The copies' degeneration raises their output resistance as well, and CV cancels part of the pair's
-capacitive path at 1 kHz (supply ramp, above). On the extracted layout PSRR at 1 kHz is 49.1 to
-69.5 dB over the 60 samples of the full run, worst at slow_cold, where it was 53.8 to 72.4 dB before
-the limiter: at slow_cold AO stands 0.56 V above MIRG, the limiter's settled current of 0.17 nA
+capacitive path at 1 kHz (supply ramp, above). On the extracted layout PSRR at 1 kHz is 47.0 to
+70.7 dB over the 60 samples of the soft-start run (49.1 to 69.5 dB in the full run), worst at
+slow_cold, where it was 53.8 to 72.4 dB before the limiter: at slow_cold AO stands 0.56 V above MIRG, the limiter's settled current of 0.17 nA
 depends on that difference, and MIRG follows the supply while AO does not (failure note, limiter too
 strong). The psrr bench still prints the amplifier's input-referred supply sensitivity
 (amp_input_uv_per_v).
@@ -384,7 +461,8 @@ Over frequency
 The psrr bench sweeps 10 Hz to 30 MHz and prints the rejection at 1 MHz and at 20.8 MHz, the radio's
 transmitter pulse rate and its receiver's highest quench rate, and the least value over the sweep.
 The least value lies at 1.0 to 1.7 MHz at every corner, at the core loop's crossover, and there VREF
-carries more ripple than VDD: -3.3 to -5.5 dB over the 60 samples (full run). At 20.8 MHz the
+carries more ripple than VDD: -3.3 to -5.5 dB over the 60 samples (full run, and the soft-start
+run alike). At 20.8 MHz the
 rejection is 32 to 34 dB. The scratch runs of the attempts note (extracted netlists of the design
 before this step, no mismatch, tt) located the dip:
 
@@ -434,45 +512,50 @@ Sparse solver fill in and run over a hundred times slower).
 Layout and extraction
 ---------------------
 
-The core, amplifier and trim are drawn by ``make layout`` and described in the layout notes. Each
-has its own configuration of kind analog (zero DRC errors in KLayout's deck, an LVS match in netgen,
+The five blocks are drawn by ``make layout`` and assembled into the macro, as the layout notes
+describe. Each block has its own configuration of kind analog (zero DRC errors in KLayout's deck, an LVS match in netgen,
 and one row on the block alone), and ``make magic-drc`` runs Magic's DRC as well. The models
-configuration simulates their extracted netlists (``parasitics = "c"``).
+configuration simulates their extracted netlists (``parasitics = "c"``), and the macro's own
+configuration simulates the whole macro extracted flat.
 
 Crossed corners
 ---------------
 
 ``make crossed`` runs the startup, powerup, loop, psrr, powerdown and trim benches once, without
 mismatch, at eight crossings of the specification's ranges (``benches/crossed.toml``). It is not part
-of CI. The figures below are from its run on the extracted core, amplifier and trim of commit
-c4dc18a (``build/crossed/summary.txt``). The powerdown bench runs at the crossing's own temperature
-there, not at 85 C.
+of CI. The figures below are from its run on all five blocks extracted at commit 479f716
+(``build/crossed/summary.txt``). The powerdown bench runs at the crossing's own temperature there,
+not at 85 C.
 
 =================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
 Crossing            MOS   VDD  Temp   Start-up Start-up Core   Buffer PSRR 1 kHz Trimmed
                           (V)  (C)    enable   ramp     margin margin (dB)       output, coeff.
                                       (us)     (us)     (deg)  (deg)             (mV, ppm/C)
 =================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
-cold_high           ss    1.98 -20    2.23     2.960    69.4   74.2   57.1       599.71, 10.3
-hot_low             ff    1.62 85     1.82     0.964    48.6   73.3   61.8       599.90, 5.9
-slow_fast_passives  ss    1.62 -20    2.05     1.003    53.2   75.3   52.4       600.28, 7.8
-fast_slow_passives  ff    1.98 85     1.99     2.963    63.5   75.3   66.4       600.24, 7.8
-sf_cold_low         sf    1.62 -20    1.87     0.923    62.5   74.4   57.7       599.70, 5.8
-sf_hot_high         sf    1.98 85     1.68     2.745    57.5   74.7   64.4       599.70, 10.9
-fs_cold_low         fs    1.62 -20    2.21     0.910    59.6   75.5   59.8       599.61, 6.2
-fs_hot_high         fs    1.98 85     1.68     2.719    54.8   74.9   67.2       599.61, 12.8
+cold_high           ss    1.98 -20    2.46     2.947    69.5   75.3   57.1       599.74, 10.3
+hot_low             ff    1.62 85     1.61     1.017    49.0   74.5   61.8       599.93, 5.9
+slow_fast_passives  ss    1.62 -20    2.09     1.060    53.4   76.2   52.2       600.32, 7.8
+fast_slow_passives  ff    1.98 85     2.63     2.948    63.9   76.3   66.5       600.27, 7.8
+sf_cold_low         sf    1.62 -20    2.23     0.922    62.6   75.4   57.5       599.73, 5.8
+sf_hot_high         sf    1.98 85     2.25     2.730    58.1   75.7   64.4       599.73, 10.8
+fs_cold_low         fs    1.62 -20    2.30     0.916    59.7   76.4   59.5       599.64, 6.2
+fs_hot_high         fs    1.98 85     2.28     2.708    55.4   76.0   67.3       599.64, 12.9
 =================== ===== ==== ====== ======== ======== ====== ====== ========== ==========
 
 Resistors, capacitors and npn follow the MOS corner at cold_high (wcs) and hot_low (bcs), are fast
 (bcs) with slow MOS at slow_fast_passives and slow (wcs) with fast MOS at fast_slow_passives, and are
 typical at the sf and fs crossings. Every block works at every crossing, every locked row is met,
-and the power-down current stays under 0.6 nA. The overshoot on the ramp is 14 to 27 mV at the
-crossings.
+and the power-down current stays under 0.6 nA. The overshoot on the ramp is 14 to 28 mV at the
+crossings. The overshoot after enable is under 0.5 mV at the crossings with hot or fast passives
+and 40 to 69 mV at the three cold crossings at 1.62 V, where VC recovers slowest and SS falls
+fastest against it (slow_fast_passives, with fast resistors and capacitors, reads the most).
 
 The 1.98 V crossings are the slowest after the ramp, because there the ramp ends 1.8 us after the
 supply crosses 1.62 V and the step at the end of the ramp must settle in the remaining 1.2 us.
-Before this step fast_slow_passives read 3.061 us; it now reads 2.963 us and cold_high 2.960 us, the
-thinnest margin of the design (failure note, start-up after the ramp at the high-supply crossings).
+Before the wake-up step fast_slow_passives read 3.061 us; it read 2.963 us after it and reads
+2.948 us with the soft start, still the thinnest margin of the design (failure note, start-up after
+the ramp at the high-supply crossings). The start-up after enable is slowest at fast_slow_passives,
+2.63 us, where slow resistors and capacitors hold the soft start back longest.
 
 Model
 -----

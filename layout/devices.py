@@ -16,8 +16,9 @@ LONGEST_SEGMENT = 80.0
 GRID = 0.005
 
 # The amplifier's tail resistor is folded to the height of the load row, beside XRL1 and XRL2. The
-# buffer's resistors are cut at 72 um at most, which makes its resistor row as wide as its PMOS row.
-SHORTER_SEGMENT = {"XRT": 20.0, "XRST": 72.0, "XRST2": 72.0, "XRF": 72.0}
+# buffer's resistors are cut at 75 um, where each takes an even count and so leaves on the side where
+# it enters; longer segments would widen the macro by more than they shorten it.
+SHORTER_SEGMENT = {"XRT": 20.0, "XRST": 75.0, "XRST2": 75.0, "XRB": 75.0, "XRDI": 75.0, "XRDF": 75.0, "XRF": 75.0}
 
 
 def read_subckt(block):
@@ -82,13 +83,14 @@ def device_cell(name, device):
     return cell(model, mos_values(params, um(params, "w")))
 
 
-# input pairs drawn as one shared-diffusion device: the amplifier's with its balance fingers, and the buffer's
-PAIRS = {"cockcrowref_amp": ("XM1", "XM2", "XM1C"), "cockcrowref_buffer": ("XMI", "XMF")}
+# devices drawn as one shared-diffusion device: the amplifier's input pair with its balance fingers,
+# and the buffer's two switches about their common source
+PAIRS = {"cockcrowref_amp": ("XM1", "XM2", "XM1C"), "cockcrowref_buffer": ("XMSI", "XMSF")}
 
 
 def pair_cells(instances, names):
-    """The input pair and its balance fingers drawn as one shared-diffusion device, and one finger
-    of it for the dummies."""
+    """Devices drawn as one shared-diffusion device (an input pair and its balance fingers), and one
+    finger of it for the dummies."""
     params = [instances[name]["params"] for name in names]
     fingers = [int(p.get("ng", "1")) for p in params]
     widths = {round(um(p, "w") / n, 4) for p, n in zip(params, fingers)}
@@ -101,13 +103,17 @@ def pair_cells(instances, names):
 
 
 def half_cell(device):
-    """One of the two halves, side by side in parallel, that a matched MOS is drawn as."""
+    """One of the two halves, side by side in parallel, that a matched MOS is drawn as. A device of
+    an even finger count gives each half half its fingers, so the finger width is kept."""
     params = device["params"]
-    return cell(device["model"], mos_values(params, round(um(params, "w") / 2, 4)))
+    values = mos_values(params, round(um(params, "w") / 2, 4))
+    if values["ng"] % 2 == 0:
+        values["ng"] //= 2
+    return cell(device["model"], values)
 
 
 HALVED = {"cockcrowref_amp": ["XMN1", "XMN2"], "cockcrowref_core": ["XMA", "XMB", "XMC"],
-          "cockcrowref_buffer": ["XMN1", "XMN2"]}
+          "cockcrowref_buffer": ["XMN1", "XMN2", "XMI", "XMF"]}
 
 
 def all_cells():
