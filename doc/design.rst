@@ -293,8 +293,8 @@ supply dip at fast_hot the core's current collapses for about 0.5 us before the 
 it. With both halves on MIRG the buffer then lost its whole tail and VREF stood near 0.8 V until
 the core was back, and the recovery took 3.3 to 3.5 us against the 3 us row. The filtered half
 carries VREF down with VC through the collapse (failure note, buffer without current after a dip).
-Its filter is a third of the wake-up step's, because a slower one drifted the buffer's current
-during the last millivolt of the start-up after enable.
+Its capacitor is 0.15 pF, less than half of the wake-up step's 0.34 pF, because the slower filter
+drifted the buffer's current during the last millivolt of the start-up after enable.
 
 With the soft start VREF peaks 0 to 0.64 mV above its final value after enable at tt and fast_hot
 and 30.6 to 39.5 mV at slow_cold, over 20 samples at each corner, and the radio mirrors' peak current

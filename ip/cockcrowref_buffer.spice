@@ -8,7 +8,7 @@ XMT TAIL BIASG ST ST sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u 
 XRST VDD ST VSS rppd w=2u l=430u  $ 55k; the two halves carry 6.7 uA at tt, for a fast recovery at the end of the supply ramp
 XMT2 TAIL BG ST2 ST2 sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u  $ matches XMT
 XRST2 VDD ST2 VSS rppd w=2u l=430u  $ matches XRST
-XRB BIASG BG VSS rppd w=0.5u l=1945u  $ 1 Mohm; with XCB about 0.3 us, as short as still bridges the collapse
+XRB BIASG BG VSS rppd w=0.5u l=1945u  $ 1 Mohm; with XCB about 0.3 us, enough to bridge the collapse; 0.34 pF cost 0.1 to 0.2 us of start-up at slow_cold
 XCB BG VDD cap_cmim w=10u l=10u  $ 0.15 pF; top plate on BG, so the bottom plate's substrate capacitance sits on VDD
 
 * PAIR
