@@ -1,5 +1,8 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -9,6 +12,11 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 sys.path[:0] = [str(KIT / "libs.tech/klayout/python"),
                 str(KIT / "libs.tech/klayout/python/pycell4klayout-api/source/python")]
 import pya
+
+# the kit's library writes and deletes fixed file names in the temporary folder while it loads, so
+# two builds at once (signoff builds its planted faults side by side) must each have a folder of their own
+tempfile.tempdir = tempfile.mkdtemp(prefix="pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
 
 OUT = devices.ROOT / "build/layout/pcells"
