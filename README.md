@@ -140,16 +140,24 @@ bash .ci/run         # set up, then the tests: make test
 
 `make test` is the test command. It runs the unit tests, then `signoff run` on each configuration in
 `signoff/` (the models configuration, the macro's and one for each drawn block), Magic's DRC on the
-five blocks and the macro, and prints `signoff/pending`. On a clean clone of commit 9a7d29e with an
-empty HOME, `bash .ci/run` took 60.1 minutes of wall time and 109.9 CPU minutes on 2 cores (the run
-held to two of this machine's eight by `taskset -c 0,1`), and exited 0 with 292 unit tests passed,
-SIGNOFF PASS for the macro and the five blocks, SIGNOFF OPEN for the models configuration (its one
-missed row, the 2.55 us start-up margin, is on the pending list) and Magic's DRC passed. The tables
-above are from that run. That is twice the 30 minutes that CI aims at. The models configuration
-took 46.5 minutes of it and its two planted faults 6.7 more, because each transient of the whole
-reference now runs on five extracted blocks: the startup deck at slow_cold without mismatch takes
-36.8 s of CPU time with the buffer and the enable extracted against 25.7 s with them as schematics.
-Before they were drawn, on commit e90f1b7, the same CI took 26.1 minutes and 47.7 CPU minutes.
+five blocks and the macro, and prints `signoff/pending`. On a clean clone of commit 3cac9f7 with an
+empty HOME, held to two of this machine's eight cores by `taskset -c 0,1`, `bash .ci/run` ran 96.9
+minutes of wall time and 167.7 CPU minutes and stopped with exit 2. Its 294 unit tests passed, the
+models configuration's rows gave SIGNOFF OPEN after 72.6 minutes (its one missed binding row, the
+2.55 us start-up margin, is on the pending list), and then one of its two planted faults failed to
+build after 23.6 more minutes: signoff built both faults side by side, and the kit's PCell library
+raced on a temporary file of a fixed name. The macro's and the blocks' configurations and Magic's
+DRC did not run in it. Commit 73f55f4 gives each PCell build a temporary folder of its own. On a
+clean clone of that commit with an empty HOME on all eight cores, `bash .ci/run` took 30.1 minutes
+of wall time and 168.4 CPU minutes and exited 0, with 294 unit tests passed, SIGNOFF OPEN for the
+models configuration (the same one missed row, both planted faults caught), SIGNOFF PASS for the
+macro and the five blocks, and Magic's DRC passed. A run held to two cores was not repeated on it.
+On two cores that is three times the 30 minutes that CI aims at. The models configuration takes
+most of it, because each transient of the whole reference runs on five extracted blocks, and the
+start-up bench at the end codes adds 30 transients. Before the buffer and the enable were drawn,
+on commit e90f1b7, the same CI took 26.1 minutes and 47.7 CPU minutes. The tables above are from the
+sign-off run of 479f716 on this machine, whose netlists differ from those of the CI runs' commits in
+one comment only.
 
 Longer runs are make targets outside CI: `make corners` (every bench at each corner without
 mismatch), `make crossed` (the benches at eight crossings of the specification's ranges), `make
