@@ -134,8 +134,8 @@ MIRG pull-up                2/0.4 um
 =========================== ============================== ============ =========================
 
 Current budget at typical (schematic, ``make oppoint``): copies 3.83 uA, driver and master 4.06 uA,
-amplifier tail 4.07 uA, buffer tail 6.74 uA, 18.69 uA in all against 20 uA (18.61 uA on the
-extracted layout, full run). The buffer's tail grew from 4.18 uA for the recovery at the end of the
+amplifier tail 4.07 uA, buffer tail 6.74 uA, 18.69 uA in all against 20 uA (18.59 uA on the
+extracted layout, soft-start run). The buffer's tail grew from 4.18 uA for the recovery at the end of the
 supply ramp (supply ramp, below). At slow_cold its halves have only 0.12 V across them and run in
 triode, with 5.6 uA in all. The soft start adds no current. Its timer's time constant is the buffer
 deck's reading (model note), which includes the resistor's own capacitance.
