@@ -20,11 +20,15 @@ Pin          Direction Function
 ============ ========= ==========================================================================
 VDD          supply    1.62 to 1.98 V
 VSS          ground
-EN           input     high enables; low is power-down with VREF pulled to VSS
+EN           input     full-swing CMOS levels, high at VDD; high enables; low is power-down with
+                       VREF pulled to VSS
 TRIM5..TRIM0 input     static trim code, full-swing CMOS levels; 1 shorts that segment, code 32
                        (100000) is mid-code
 VREF         output    600 mV after trim; drive only capacitive and gate loads
 ============ ========= ==========================================================================
+
+EN drives the gates of PMOS devices whose sources are on VDD (the mirror's hold-off in the enable
+block and the soft start's reset in the buffer), so a high level below VDD leaves them part way on.
 
 The xschem symbol ``ip/cockcrowref.sym`` has VDD at the top, VSS at the bottom, EN and TRIM0 to
 TRIM5 on the left and VREF on the right. An instance is netlisted as a call of the subcircuit in
@@ -40,7 +44,11 @@ Condition                               Value
 ======================================= ==========================================================
 Supply                                  1.62 to 1.98 V, simulated through 10 ohm
 Junction temperature                    -20 to 85 C
-Load on VREF                            5 pF, with up to two NMOS mirror gates; no DC load
+Load on VREF                            5 pF, with up to two NMOS mirror gates; no DC load.
+                                        The benches use the kit's MIM capacitor of 57 x 57 um,
+                                        two 20/2 um mirror gates and 50 fF of wiring. That
+                                        load follows the corner's capacitor setting and
+                                        exceeds 5 pF at slow_cold.
 EN and TRIM drive                       simulated through 1 kohm with 1 ns edges
 Supply ramp                             simulated over 10 us to full supply, with EN following it
 ======================================= ==========================================================
@@ -102,11 +110,15 @@ A starred typical value is the median of the 20 mismatch samples at tt, where th
 
 .. end of characteristics
 
-The stretch rows are goals of the specification that gate nothing. The overshoot, dip, mirror and
-limiter rows are the design's own, printed because a bias-mirror load sees the peak. The overshoot on
-the supply ramp and the recovery from a supply dip are met and gate like the specification's rows.
-The overshoot after enable is met at tt and fast_hot and not at slow_cold, and the overshoot after a
-supply dip is not met (design notes, soft start of the buffer and supply dip).
+The stretch rows are goals of the specification that gate nothing. The 40 ppm/C stretch goal on the
+coefficient after trim is met on the 20 samples per corner of this run only. The trim-yield run of
+the model (``make yield`` on commit 479f716, seed 20261220, the trim yield note, results) puts the
+99th percentile at 49 to 55 ppm/C and the worst of 1000 draws at 63 to 74 ppm/C over the three
+corners, so production does not meet it. The overshoot, dip, mirror and limiter rows are the
+design's own, printed because a bias-mirror load sees the peak. The overshoot on the supply ramp and
+the recovery from a supply dip are met and gate like the specification's rows. The overshoot after
+enable is met at tt and fast_hot and not at slow_cold, and the overshoot after a supply dip is not
+met (design notes, soft start of the buffer and supply dip).
 
 Whole macro
 -----------
@@ -144,11 +156,13 @@ slow_cold   30.6 to 39.5                       2.6 to 3.2
 fast_hot    0 to 0.6                           1.00 to 1.01
 =========== ================================== ========================================
 
-At the ends of the trim codes in production (12 and 47) the peak at slow_cold is 17 to 26 mV and 42
-to 44 mV. On the supply ramp the peak is 16 to 27 mV. After a dip of the supply to 1.2 V for 2 us
-VREF recovers within 2.1 us of the supply's return, and peaks up to 424 mV above its final value at
-fast_hot. The supply rejection falls to about -5 dB near 1 MHz, at the core loop's crossover, and is
-32 to 35 dB at 20.8 MHz (curve below).
+These peaks are measured with the benches' load of the operating conditions, the kit's MIM capacitor
+and two mirror gates, which exceeds 5 pF at slow_cold. A load of exactly 5 pF peaks higher. With the
+same load, at the ends of the trim codes in production (12 and 47), the peak at slow_cold is 17 to
+26 mV and 42 to 44 mV. On the supply ramp the peak is 16 to 27 mV. After a dip of the supply to
+1.2 V for 2 us VREF recovers within 2.1 us of the supply's return, and peaks up to 424 mV above its
+final value at fast_hot. The supply rejection falls to about -5 dB near 1 MHz, at the core loop's
+crossover, and is 32 to 35 dB at 20.8 MHz (curve below).
 
 Trim at test
 ------------

@@ -297,7 +297,8 @@ Its capacitor is 0.15 pF, less than half of the wake-up step's 0.34 pF, because 
 drifted the buffer's current during the last millivolt of the start-up after enable.
 
 With the soft start VREF peaks 0 to 0.64 mV above its final value after enable at tt and fast_hot
-and 30.6 to 39.5 mV at slow_cold, over 20 samples at each corner, and the radio mirrors' peak current
+and 30.6 to 39.5 mV at slow_cold, over 20 samples at each corner with the benches' load, which
+exceeds 5 pF at slow_cold (a load of exactly 5 pF peaks higher), and the radio mirrors' peak current
 falls to 1.0 times their settled current at tt and fast_hot and 2.6 to 3.2 times at slow_cold, where
 it was 4.7 to 36 times (soft-start run). The start-up after enable takes 1.79 to 2.16 us at tt and
 fast_hot. At slow_cold it takes 2.47 to 2.78 us, inside the specification's 3 us but past the
@@ -305,8 +306,8 @@ project's 2.55 us on 17 of 20 samples. There VC itself undershoots its final val
 after the burst and comes back within 1 mV only 2.5 to 2.7 us after enable, while the filtered tail
 half still lags MIRG by a few millivolts (scratch copy of the startup deck on the same extracted
 netlists, slow_cold samples 9 and 11). Both rows stay in the pending list. At the ends of the trim
-codes in production, 12 and 47, the start-up at slow_cold reads 2.57 to 2.69 us and the overshoot
-17 to 26 mV at code 12 and 42 to 44 mV at code 47 (startup_code bench, five samples each).
+codes in production, 12 and 47, the start-up at slow_cold reads 2.57 to 2.69 us and the overshoot 17
+to 26 mV at code 12 and 42 to 44 mV at code 47 (startup_code bench, five samples each).
 
 Supply ramp
 ~~~~~~~~~~~

@@ -236,3 +236,7 @@ describes.
      - minor
      - re-read after this step and recorded, met or not; the model's trim yield re-run
      - psrr bench: least -5.5 to -3.3 dB, as before; trim bench 38.4 ppm/C worst of 60, against 49.1 ppm/C in the run of 9a7d29e; make yield: the trimmed coefficient's median 14.0 to 16.1 ppm/C and 99th percentile 48.9 to 54.6 ppm/C at the three corners, as before, with codes from 12 to 47
+   * - Documents gave the 40 ppm/C stretch row as met, overshoot without its load, and no EN level
+     - minor
+     - qualified by the trim yield; load named; EN high at VDD
+     - make yield: 99th percentile 48.9 to 54.6 ppm/C

@@ -12,11 +12,12 @@ judged on the extracted blocks, and start-up and supply rejection on the whole e
 well, so the wiring between the blocks is judged too. A limiter on the amplifier's output keeps it
 from winding up, so VREF peaks less than 30 mV above its final value on the supply ramp. After
 enable the buffer follows the core through a soft start timed from ENB, so VREF rises without a peak
-at tt and fast_hot and peaks 31 to 40 mV above its final value at slow_cold, where it was 129 to
-242 mV before, and it is within 1 mV 2.78 us after enable at worst, inside the specification's 3 us
-but past the project's own 2.55 us margin at slow_cold (signoff/pending). A Python model of the output, its noise and its start-up takes its
-parameters from block simulations at each corner and is held to the transistors. The radio's
-designers should start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
+at tt and fast_hot and, with the benches' load, peaks 31 to 40 mV above its final value at
+slow_cold, where it was 129 to 242 mV before, and it is within 1 mV 2.78 us after enable at worst,
+inside the specification's 3 us but past the project's own 2.55 us margin at slow_cold
+(signoff/pending). A Python model of the output, its noise and its start-up takes its parameters
+from block simulations at each corner and is held to the transistors. The radio's designers should
+start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst).
 
 ```
   EN --1k--> enable --ENB--> amplifier tail switch + 150k       power-down: MIRG, SS to VDD;
@@ -42,7 +43,7 @@ designers should start from the datasheet, [doc/datasheet.rst](doc/datasheet.rst
 |---|---|---|
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | ground | |
-| EN | input | high enables; low is power-down with VREF at VSS |
+| EN | input | full-swing CMOS levels, high at VDD; high enables; low is power-down with VREF at VSS |
 | TRIM5..TRIM0 | input | static trim code, 1 shorts that segment, code 32 is mid-code |
 | VREF | output | 600 mV after trim, into 5 pF |
 
@@ -102,6 +103,11 @@ Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-21, commit 479f71
 
 <!-- end of results -->
 
+The 40 ppm/C stretch goal on the coefficient after trim is met on the 20 samples per corner of this
+run only. The trim-yield run of the model (`make yield` on commit 479f716, seed 20261220, note "Trim
+yield on the model") puts the 99th percentile at 49 to 55 ppm/C and the worst of 1000 draws at 63
+to 74 ppm/C over the three corners, so production does not meet it.
+
 The macro's own configuration, `signoff/cockcrowref_macro.toml`, runs start-up after enable, start-up
 after the ramp and PSRR at 1 kHz on the whole macro extracted flat, at the three corners without
 mismatch, so the wiring between the blocks is held to the specification's limits. It also checks the
@@ -124,8 +130,11 @@ eight crossings of its ranges (slow and cold at 1.98 V, fast and hot at 1.62 V, 
 sf and fs). Every block works at each and every locked row is met; the start-up after the supply ramp
 at the 1.98 V crossings, 2.948 us at most, has the least margin (doc/design.rst, crossed corners).
 After enable VREF peaks 31 to 40 mV above its final value at slow_cold, which the project's stretch
-row of 30 mV does not accept; the attempts note (doc/attempts.rst) records the nine attempts of the
-soft start and why the overshoot at slow_cold trades against the start-up there.
+row of 30 mV does not accept. The attempts note (doc/attempts.rst) records the nine attempts of the
+soft start and why the overshoot at slow_cold trades against the start-up there. This peak, like
+every peak in the datasheet, is measured with the benches' load: the kit's MIM capacitor of
+57 x 57 um, two 20/2 um mirror gates and 50 fF of wiring. Its capacitance follows the corner's
+capacitor setting and exceeds 5 pF at slow_cold, and a load of exactly 5 pF peaks higher.
 
 ## Running it
 
