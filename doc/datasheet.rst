@@ -112,13 +112,13 @@ A starred typical value is the median of the 20 mismatch samples at tt, where th
 
 The stretch rows are goals of the specification that gate nothing. The 40 ppm/C stretch goal on the
 coefficient after trim is met on the 20 samples per corner of this run only. The trim-yield run of
-the model (``make yield`` on commit 479f716, seed 20261220, the trim yield note, results) puts the
-99th percentile at 49 to 55 ppm/C and the worst of 1000 draws at 63 to 74 ppm/C over the three
-corners, so production does not meet it. The overshoot, dip, mirror and limiter rows are the
-design's own, printed because a bias-mirror load sees the peak. The overshoot on the supply ramp and
-the recovery from a supply dip are met and gate like the specification's rows. The overshoot after
-enable is met at tt and fast_hot and not at slow_cold, and the overshoot after a supply dip is not
-met (design notes, soft start of the buffer and supply dip).
+the model that the trim yield note records (``make yield``, seed 20261220) puts the 99th percentile
+at 49 to 55 ppm/C and the worst of 1000 draws at 63 to 74 ppm/C over the three corners, so
+production does not meet it. The overshoot, dip, mirror and limiter rows are the design's own,
+printed because a bias-mirror load sees the peak. The overshoot on the supply ramp and the recovery
+from a supply dip are met and gate like the specification's rows. The overshoot after enable is met
+at tt and fast_hot and not at slow_cold, and the overshoot after a supply dip is not met (design
+notes, soft start of the buffer and supply dip).
 
 Whole macro
 -----------
@@ -156,13 +156,12 @@ slow_cold   30.6 to 39.5                       2.6 to 3.2
 fast_hot    0 to 0.6                           1.00 to 1.01
 =========== ================================== ========================================
 
-These peaks are measured with the benches' load of the operating conditions, the kit's MIM capacitor
-and two mirror gates, which exceeds 5 pF at slow_cold. A load of exactly 5 pF peaks higher. With the
-same load, at the ends of the trim codes in production (12 and 47), the peak at slow_cold is 17 to
-26 mV and 42 to 44 mV. On the supply ramp the peak is 16 to 27 mV. After a dip of the supply to
-1.2 V for 2 us VREF recovers within 2.1 us of the supply's return, and peaks up to 424 mV above its
-final value at fast_hot. The supply rejection falls to about -5 dB near 1 MHz, at the core loop's
-crossover, and is 32 to 35 dB at 20.8 MHz (curve below).
+These peaks are measured with the benches' load of the operating conditions, and a load of exactly
+5 pF peaks higher. With the same load, at the ends of the trim codes in production (12 and 47), the
+peak at slow_cold is 17 to 26 mV and 42 to 44 mV. On the supply ramp the peak is 16 to 27 mV. After
+a dip of the supply to 1.2 V for 2 us VREF recovers within 2.1 us of the supply's return, and peaks
+up to 424 mV above its final value at fast_hot. The supply rejection falls to about -5 dB near
+1 MHz, at the core loop's crossover, and is 32 to 35 dB at 20.8 MHz (curve below).
 
 Trim at test
 ------------

@@ -306,8 +306,8 @@ project's 2.55 us on 17 of 20 samples. There VC itself undershoots its final val
 after the burst and comes back within 1 mV only 2.5 to 2.7 us after enable, while the filtered tail
 half still lags MIRG by a few millivolts (scratch copy of the startup deck on the same extracted
 netlists, slow_cold samples 9 and 11). Both rows stay in the pending list. At the ends of the trim
-codes in production, 12 and 47, the start-up at slow_cold reads 2.57 to 2.69 us and the overshoot 17
-to 26 mV at code 12 and 42 to 44 mV at code 47 (startup_code bench, five samples each).
+codes in production, 12 and 47, the start-up at slow_cold reads 2.57 to 2.69 us and the overshoot
+17 to 26 mV at code 12 and 42 to 44 mV at code 47 (startup_code bench, five samples each).
 
 Supply ramp
 ~~~~~~~~~~~

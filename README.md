@@ -104,9 +104,9 @@ Figures from `signoff run signoff/cockcrowref.toml` on 2026-12-21, commit 479f71
 <!-- end of results -->
 
 The 40 ppm/C stretch goal on the coefficient after trim is met on the 20 samples per corner of this
-run only. The trim-yield run of the model (`make yield` on commit 479f716, seed 20261220, note "Trim
-yield on the model") puts the 99th percentile at 49 to 55 ppm/C and the worst of 1000 draws at 63
-to 74 ppm/C over the three corners, so production does not meet it.
+run only. The trim-yield run of the model that the note "Trim yield on the model" records
+(`make yield`, seed 20261220) puts the 99th percentile at 49 to 55 ppm/C and the worst of 1000
+draws at 63 to 74 ppm/C over the three corners, so production does not meet it.
 
 The macro's own configuration, `signoff/cockcrowref_macro.toml`, runs start-up after enable, start-up
 after the ramp and PSRR at 1 kHz on the whole macro extracted flat, at the three corners without
